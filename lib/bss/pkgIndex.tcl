@@ -1,0 +1,1 @@
+package ifneeded bss 0.1 [list source [file join $dir bss.tcl]]

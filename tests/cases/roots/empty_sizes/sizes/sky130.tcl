@@ -1,0 +1,2 @@
+# no sizes yet
+
