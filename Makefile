@@ -15,7 +15,7 @@ NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/ne
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 LIBRARY := $(wildcard lib/bss/*.tcl)
 
-.PHONY: all netlists layouts signoff test check pending pairstep ronw clean
+.PHONY: all netlists layouts signoff test check pending pairstep ronw review clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -96,6 +96,20 @@ ronw:
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/ronw.spice > build/sky130/ronw/ronw.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/sky130/ronw/.spiceinit
 	cd build/sky130/ronw && ngspice -b ronw.spice > ronw.log 2>&1 && grep '^ronw_' ronw.log
+
+# stand-in decks of the second design review, one folder and one thread each
+REVIEW_DECKS := $(wildcard benches/review/*.spice)
+
+review: $(patsubst benches/review/%.spice,build/review/%/run.log,$(REVIEW_DECKS))
+
+build/review/%/run.log: benches/review/%.spice
+	@mkdir -p $(@D)
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' $< > $(@D)/deck.spice
+	case $* in \
+	    *_sg13g2) { cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $(@D)/.spiceinit ;; \
+	    *) printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(@D)/.spiceinit ;; \
+	esac
+	cd $(@D) && PDK=$(if $(findstring _sg13g2,$*),ihp-sg13g2,sky130A) ngspice -b deck.spice > run.log 2>&1
 
 clean:
 	rm -rf build

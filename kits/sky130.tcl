@@ -27,3 +27,8 @@ set kit(current_ma_per_cut,via3) [expr {0.48 * $kit(current_derating)}]
 
 # rule LU.2, the longest distance from n-diffusion to a p-tap
 set kit(tap_distance_um) 15.0
+set kit(diff_tap_space_um) 0.38
+
+# via1 cut pitch and the metal border around a cut array
+set kit(via1_pitch_um) 0.32
+set kit(via1_border_um) 0.055

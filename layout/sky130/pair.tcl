@@ -14,9 +14,6 @@ set finger [bss::layout::finger_width [dict get $sizes w_switch_um] $fingers $gr
 set current_ma 50.0
 
 set output [file join $bss::root build sky130 gds pair.gds]
-if {[info exists env(BSS_LAYOUT_OUT)]} {
-    set output $env(BSS_LAYOUT_OUT)
-}
 file mkdir [file dirname $output]
 
 proc grid_snap {value} {
@@ -67,7 +64,7 @@ set internal_per_um [expr {double([lindex [box values] 2])}]
 set rules $sky130::ruleset
 set contact [dict get $rules contact_size]
 set surround [dict get $rules diff_surround]
-set tap_space 0.38
+set tap_space [dict get $kit diff_tap_space_um]
 set pitch [expr {$length + $contact + 2 * $surround}]
 set reach [expr {[dict get $kit tap_distance_um] - 1.0}]
 
@@ -127,6 +124,8 @@ set met1 [dict get $kit current_ma_per_um,met1]
 set strap_density [expr {[dict get $kit current_ma_per_um,met2] + [dict get $kit current_ma_per_um,met3]}]
 set trunk_density [expr {$strap_density + [dict get $kit current_ma_per_um,met4]}]
 set via1_cut [dict get $kit current_ma_per_cut,via1]
+set via1_pitch [dict get $kit via1_pitch_um]
+set via1_border [dict get $kit via1_border_um]
 set density_per_um [expr {$current_ma / ($fingers * $finger)}]
 set column_metal 0.40
 
@@ -141,7 +140,7 @@ while {2 * $density_per_um * $finger / $strap_pairs / 2.0 > $met1 * $column_meta
 set strap_current [expr {$current_ma / $strap_pairs}]
 set crossing_current [expr {2 * $density_per_um * $finger / $strap_pairs}]
 set cuts_needed [expr {int(ceil($crossing_current / $via1_cut))}]
-set strap_width [grid_snap_up [expr {max($strap_current / $strap_density, 0.11 + 0.32 * $cuts_needed)}]]
+set strap_width [grid_snap_up [expr {max($strap_current / $strap_density, 2 * $via1_border + $via1_pitch * $cuts_needed)}]]
 set strap_pitch [expr {$finger / (2.0 * $strap_pairs)}]
 if {$strap_pitch - $strap_width < 1.0} {
     error "straps of $strap_width um at a pitch of $strap_pitch um leave too little space"

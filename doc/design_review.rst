@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
+
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1.1
+     - The three sizing faults could never be caught. With halve_switch_width on SKY130, a pair of about 2000 µm per device reads about 6 Ω, but the fault build ran ``size``, whose own check rejects that size set and writes nothing. A failed build catches nothing. extra_clamp_diode and starved_enable failed in the same way.
+     - High
+     - The three patches edit the committed size files. Their builds remake the netlists and layouts from those files and never run ``size``, so the rows ron, vsg and t90 do the catching. A tcltest shows separately that ``size`` rejects each patched set.
+     - Not built yet: the three sizing faults and the tcltest of ``size``.
+   * - 1.2
+     - The SKY130 safe-operating-area rule failed every off device. At VC 4.5 V, a rail of 1.8 V and BOOT at 6.3 V with channel 0 on, the off pfet, the pull-down and the off enable device each held 6.3 V from gate to drain against the 5.5 V gate limit, a margin of -0.8 V (-4.5 V at BOOT 10 V). The kit document allows 11.0 V from drain to source with the gate at the source, so the rule was stricter than its source.
+     - High
+     - At every time point the source is the lower channel terminal of an nfet and the higher one of a pfet. VGS and VDS are measured from it, body limits are signed as documented, and the body-to-drain voltage is held to the VDS range.
+     - Not built yet: the soa tests of the tran bench, including an off device that holds BOOT at 10 V (must pass).
+   * - 1.3
+     - The switch gate exceeds its limit under load at VC maximum. On SKY130 at VC 5.5 V and a rail of 4.5 V, with 50 mA through a pair of 2 × 2200 µm, the lower channel terminal sits 55 to 133 mV below COM, so the device on the OUT side sees 5.56 to 5.63 V against 5.5 V. A bench without load current reads a pass. On SG13G2 the same holds against 3.3 V already at VC 3.3 V.
+     - High
+     - The tran sequence carries 50 mA in each direction with BOOT at COM + VC. The driver holds Gn at most the gate limit less a margin above the lower terminal, first through a diode-connected headroom device between BOOT and the driver pfet's source. The sizing prices the lost gate drive in switch width. The soa row stays binding on both kits.
+     - Not built yet: the driver's headroom device and the tran bench's soa figure, with the soa test of a switch gate 5.6 V above its lower terminal on SKY130 (must fail).
+   * - 1.4
+     - The SG13G2 clamp was sized against the wrong ceiling and temperature. The vsg row allows 3.6 V, but the driver pfet's gate limit is 3.3 V, so four diodes of 2/0.6 µm at 10 µA (3.48 V) pass vsg and fail soa by 0.18 V. A diode of 0.5/0.6 µm at 10 µA reads 1.076 V at -40 °C and 1.156 V at 125 °C, so a clamp checked only when cold reads 3.23 V and reaches 3.47 V when hot. Under the lower ceiling, one extra diode can stay below 3.6 V, and the fault extra_clamp_diode stops failing.
+     - High
+     - The clamp ceiling is the smaller of the vsg limit and the pfet's limit, less its margin, checked at every corner and both temperatures at the largest clamp current. The sizing reports whether N+1 diodes exceed 3.6 V at -40 °C and VC maximum (three diodes of 0.5 µm at 5 µA give 2.96 V, and 3.86 V with one more). If no geometry meets both, the fault stays a listed miss and the design is not weakened.
+     - Not built yet: the clamp step of the sizing check, and the fault extra_clamp_diode.
+   * - 1.5
+     - With VDD absent the off gates float up and join the two rails. At VDD 0 V, BOOT at COM + 5.5 V, OUT0 at 4.5 V and OUT1 at 1.8 V, both gates settle at 3.32 V at fs and 125 °C, and 5.3 mA flows from OUT0 to OUT1 (82 mA at -40 °C) against the 1 µA ioff row. No bench powered VDD down.
+     - High
+     - A resistor of about 1 MΩ from each Gn to its Sn holds the switch off without VDD, leaving 3 nA in the same runs. Its current of about 5.5 µA is part of the BOOT budget.
+     - Not built yet: the driver's gate hold, and the dc bench's ioff measurement with VDD at 0 V.
+   * - 1.6
+     - The bottom R2 segment takes most of BOOT at an enable edge. On SKY130 at tt, VC 5.5 V, a rail of 4.5 V and BOOT at 10 V, the enable device pulls the bottom node to 0 V in under 1 ns while the inner nodes stay high. The bottom segment peaks at 8.8 V with two segments and 8.0 V with three, against 5.0 V.
+     - High
+     - Each R2 segment is bridged by a capacitor, so the step divides evenly. With 50 fF per segment the bottom peak falls to 2.9 V, VSG is unchanged and t90 improves from 10.6 to 7.4 ns at tt. The capacitors are sized in sizing step 3.
+     - Not built yet: the divider step of the sizing, and the tran bench's soa figure on the resistor segments.
+   * - 1.7
+     - No fixed cascode bias serves the SG13G2 stacks that hang on Gn. At VC 3.3 V and a rail of 3.3 V, Gn swings from 0 V to 6.6 V. The top pull-down nfet with its gate at 3.3 V holds 4.0 to 4.25 V from drain to source when Gn is high, and with its gate at 4.3 V it sees 4.3 V from gate to source when Gn is low. A bias referred to BOOT fails as well, because BOOT stays high while the other channel is on.
+     - High
+     - The gates of the stacked devices on Gn are switched with the channel state by a small level shifter referred to BOOT, whose current counts in iboot. The enable path keeps a bias referred to BOOT, because its bottom node need not fall to 0 V.
+     - Not built yet: the SG13G2 driver with its level shifter, judged by the tran bench's soa figure.
+   * - 1.8
+     - CI could not end within 60 minutes. Seven binding benches at 5 corners and 8 combinations, with qinj, the mismatch rows and the faults' reruns, implied about 1600 runs for the two kits. A SKY130 run spends about 8 s loading models, and a finger-level extracted mux2 of 692 devices took 67 s for 150 ns of transient. That is about 1000 core-minutes, more than two hours on 8 cores.
+     - High
+     - Two benches carry every binding row, the mismatch rows share their combinations, and qinj runs at the corners alone, which leaves 405 runs per mux configuration. Fingers are at least 20 µm wide and the extracted tran run must stay under 25 s, which gives about 35 minutes on 8 cores for mux2 on both kits. A machine with 2 cores would still need about two hours, which stays on the pending list as an open risk. Row 2.5 extends this budget to the mux4 configurations.
+     - Run ``make pairstep`` at commit e69c52b: one 100 ns transient of the extracted switch pair took 16.4 s on one thread, 7.3 s of it loading. The tran run of an extracted mux2 cannot meet the budget on finger-level extraction, so merged-finger extraction is required first (row 2.5). Not built yet: the measured CI time of the mux2 configurations.
+   * - 1.9
+     - Magic's rhigh generator defaults to ``bar 1``, so the GDS that it writes already carries bar contacts, which a later GDS step cannot remove. The kit deck then flags CntB.h1 and drc fails for mux2_sg13g2.
+     - Medium
+     - The generators pass ``bar 0`` in the Magic device call, and the KLayout step adds only the layers EXTBlock and nSD.
+     - Not built yet: the SG13G2 layout generators, judged by signoff's drc on mux2_sg13g2.
+   * - 2.1
+     - Selecting a lower rail while a capacitor still holds COM high overstresses the incoming switch gate. On SKY130 at VC 5.5 V, with OUT0 at 4.5 V, OUT1 at 1.8 V and 1 µF on COM, a select change to OUT1 raises its gate to 9.11 V while COM is still at 4.5 V. The device on the OUT side then holds 7.31 V from gate to its lower terminal against 5.5 V for 2.56 µs, and 1.22 A flows from COM into OUT1 (deck case1_select_step, SKY130 tt). On SG13G2 the same step from 3.3 V to 1.2 V at VC 3.6 V gives 4.94 V against 3.3 V for 4.3 µs (deck case1_select_step, SG13G2 mos_tt). The step in the other direction raises no gate above 4.74 V (deck case1_select_step_up, SKY130 tt). The headroom device refers Gn to BOOT and so to COM, and the tran bench holds both outputs at one rail, so neither can show the case.
+     - High
+     - Gn never exceeds the gate limit less the headroom margin above the lower of COM and OUTn, at any instant. A passive diode stack cannot do this. Six diode-connected devices of 100 µm from Gn to each terminal still let 6.25 V through and drew 61 µA from BOOT in the settled on state (deck case1_select_step_clamp, SKY130 tt). An ideal limiter at 5.0 V held the gate at 4.97 V while COM still discharged (deck case1_select_step_limit, SKY130 tt). The driver therefore carries an active gate limiter.
+     - Not built yet: the driver's gate limiter, and the rail step bench with its row rail_step_soa.
+   * - 2.2
+     - The driver pfet turns off only through R1, so every turn-off conducts from BOOT into the gate pull-down. The BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver's VSG takes 46 ns to fall below 1 V, while the pull-down has discharged Gn in 1.4 ns. The driver pushes up to 7.6 mA into the pull-down, and each turn-off takes 183 pC from BOOT, four times the 45 pC that the incoming gate takes (deck case2_driver_turnoff, SKY130 tt). No row sees this, because iboot is a settled figure and the tran bench's BOOT is an ideal source. On a 100 pF on-chip capacitor this charge would be a drop of 1.8 V.
+     - Medium
+     - A turn-off device from BOOT to Pn, driven by a level shifter referred to BOOT, conducts at disable before the pull-down does. A 4/0.5 µm pfet that conducts 2 ns ahead of the pull-down turned the driver off in 1.1 ns and took 1.9 pC from BOOT (deck case2_driver_turnoff_active, SKY130 tt).
+     - Not built yet: the driver's turn-off device, and the tran bench's figure for the row boot_charge.
+   * - 2.3
+     - Holds in part. With VDD absent, the state of the SG13G2 level shifter is not defined, and no bench judges the device limits at VDD 0 V. The overstress that the case predicted, with the off driver's drain falling to Gn, needs the pfet cascode gates near 0 V, which would break the gate limit whenever the channel is on. With VDD absent, BOOT at 6.9 V and Gn held at 1.2 V by the gate hold, the driver holds 5.13 V with its cascode gates at 0 V, but 2.83 V at 3.0 V, the lowest on-state bias that keeps 3.3 V with Gn at 6.3 V. At 3.6 V the bottom cascode holds 3.29 V, a margin of 0.01 V. The off-state bias keeps every device at 2.26 V or less (deck case3_stack_vdd_absent, SG13G2 mos_tt).
+     - Low
+     - The level shifter settles in the off-state bias whenever VDD is absent. A separate bench judges the device limits at VDD 0 V, also after VDD is lost while a channel is on.
+     - Not built yet: the unpowered state of the SG13G2 level shifter, and the unpowered bench with its row unpowered_soa.
+   * - 2.4
+     - The soa rule ignores the gate-to-drain voltage, so it passes overstressed SG13G2 gate oxide. A pfet with its gate at 6.9 V and its terminals at 4.6 V and 2.3 V has 2.3 V from gate to source and from drain to source, which pass, and 4.6 V from gate to drain. The rule admits up to 6.6 V there on these symmetrical 3.3 V devices. In an off pfet stack from BOOT at 6.9 V to Gn at 0 V whose middle gate is switched from 3.4 V to BOOT, the rule never reads more than 3.05 V, while the middle device holds 4.17 V from gate to drain 1 µs later (deck case4_gate_switch, SG13G2 mos_tt). An nfet whose gate lies below both channel terminals has the same gap.
+     - Medium
+     - On SG13G2 the 3.3 V gate limit applies to the voltage from the gate to each channel terminal. On SKY130 the gate may lie at most 11.0 V beyond either channel terminal in the off direction, the most that the documented operating range admits.
+     - Not built yet: the soa limit tables and their tests with a gate outside both channel terminals.
+   * - 2.5
+     - The CI budget counts only mux2, although the plan signs off mux4 on both kits as well. The locked mux4 tables have the same rows, corners and samples, so each kit adds another 405 runs. At the plan's run times the four configurations need about 590 core-minutes, or 82 minutes on 8 cores, and about 680 core-minutes if a mux4 run takes twice as long as a mux2 run (arithmetic in Changes to the plan, section CI budget).
+     - High
+     - The budget covers all four mux configurations and every bench. The extracted SKY130 tran run is held to 12 s for mux2 and 16 s for mux4, each including the 8 s model load, which gives about 49 minutes on 8 cores. Merged-finger extraction is required to reach it, and must be in place before the tran bench runs on an extracted mux2.
+     - Arithmetic in ``benches/review/ci_budget.tcl``. Still open and listed as bss:ci:four_configurations: the pair transient above already exceeds the 12 s target, and merged-finger extraction is not built yet.

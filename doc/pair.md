@@ -70,13 +70,8 @@ The figures below come from `signoff run signoff/mux2_sky130.toml` on 2026-12-19
 
 ## Extraction and run time
 
-The extracted pair reads 0.53 Ω more than its schematic at the worst case. An operating point of the extracted netlist at that case shows 2.6 mV of drop in the metal from each port to the straps, and a further 10 mV from the metal to the device terminals. Magic joins each 100 µm finger to its wiring at one terminal point at the middle of the finger, so the current of the whole finger reaches that point through the local interconnect of its contact column. In silicon the current enters along the whole finger. Most of the extra 0.53 Ω is therefore an effect of the extraction, but signoff judges the extracted netlist, so the sizing must carry it. It falls with the number of fingers, since each finger adds the same lumped path in parallel.
+The extracted pair reads 0.53 Ω more than its schematic at the worst case. Magic joins each 100 µm finger to its wiring at a single terminal point. In the netlist that `signoff extract` writes, each of the 22 COM terminals reaches the metal of COM through 1.8 to 91 Ω, taking its resistors in parallel. In silicon the current enters along the whole finger through its contact column, so part of the extra 0.53 Ω is an effect of the extraction. signoff judges the extracted netlist, so the sizing must carry it. More and shorter fingers should reduce it, because each finger adds its lumped path in parallel, but this has not been tried.
 
-One transient of the extracted pair (a gate step from VSS to 10 V, 100 ns, 1018 time points, one thread) was timed with `make pairstep`.
+One transient of the extracted pair (a gate step from VSS to 10 V, 100 ns, 1018 time points, one thread) was timed with `make pairstep` at commit e69c52b on 2026-12-19, with the machine otherwise idle. It took 16.4 s of wall time, of which 7.3 s went to loading the netlist and models and 8.8 s to the transient.
 
-| Run | Loading | Transient | Total |
-|---|---|---|---|
-| machine otherwise idle | 7.9 s | 9.4 s | 17.5 s |
-| `make pairstep`, 2026-12-19, one other ngspice job running | 8.5 s | 11.1 s | 19.9 s |
-
-About 60 % of the transient time is spent factoring the matrix, because Magic's resistance extraction ties every finger terminal to most nodes of its net. The tran bench of the mux2 runs about 400 ns on two pairs that share COM, so on this netlist it would take several times the 25 s that the plan's CI budget allows per run. The extracted mux2 therefore needs merged fingers before its tran bench runs in CI, either through wider fingers or through signoff's `extracted` setting. This is listed in `signoff/pending`.
+About 60 % of the transient time (5.4 s) is spent factoring the matrix, because Magic's resistance extraction ties every finger terminal to most nodes of its net. The tran bench of the mux2 runs about 400 ns on two pairs that share COM, so on this netlist it would take several times the 25 s that the plan's CI budget allows per run. The extracted mux2 therefore needs merged fingers before its tran bench runs in CI, either through wider fingers or through signoff's `extracted` setting. This is listed in `signoff/pending`.
