@@ -15,7 +15,7 @@ NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/ne
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 LIBRARY := $(wildcard lib/bss/*.tcl)
 
-.PHONY: all netlists layouts signoff test check pending pairstep ronw review clean
+.PHONY: all netlists layouts signoff test check pending pairstep ronw review lock clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -110,6 +110,12 @@ build/review/%/run.log: benches/review/%.spice
 	    *) printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(@D)/.spiceinit ;; \
 	esac
 	cd $(@D) && PDK=$(if $(findstring _sg13g2,$*),ihp-sg13g2,sky130A) ngspice -b deck.spice > run.log 2>&1
+
+# the project's copies of the locked specification; CI never runs this,
+# because signoff run compares the copies with the lock by itself
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +84,48 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - High
      - The budget covers all four mux configurations and every bench. The extracted SKY130 tran run is held to 12 s for mux2 and 16 s for mux4, each including the 8 s model load, which gives about 49 minutes on 8 cores. Merged-finger extraction is required to reach it, and must be in place before the tran bench runs on an extracted mux2.
      - Arithmetic in ``benches/review/ci_budget.tcl``. Still open and listed as bss:ci:four_configurations: the pair transient above already exceeds the 12 s target, and merged-finger extraction is not built yet.
+   * - 3.1
+     - The gate limiter of row 2.1 acted only through the driver's turn-off device, so it could stop the driver but not pull the gate down. On SKY130 in the rail step from 4.5 V to 1.8 V with 1 µF on COM, a limiter of 3 µA let the gate reach 7.21 V above OUT1 at tt with an 8 µm driver (deck limiter_slew), close to the unlimited 7.31 V. The 32 µm driver that meets t90 at ss and 125 °C (15.3 ns, deck driver_t90_slow_hot) slews the gate so fast that even an instantaneous comparator acting through the 4/0.5 µm turn-off device let it reach 5.68 V at ff and -40 °C (deck limiter_slew_fast_cold_wide_driver).
+     - High
+     - The limiter drives a shunt device of its own from Gn to the lower of COM and OUTn, is biased by a burst after each enable edge, and has its response time specified against the gate slew at ff, -40 °C and VC 5.5 V. The rail step bench runs a transistor-level limiter (Changes to the plan, section Gate limit during a rail step).
+     - Not built yet: the driver's gate limiter and the rail step bench, judged by the row rail_step_soa.
+   * - 3.2
+     - On SG13G2 the off channel fails the locked soa row at the top rail. Its gate is held at VSS and the gate hold pulls its Sn to VSS too, so while 50 mA flows from COM to the selected output at a rail of 3.3 V, the COM-side device of the off channel holds the whole of COM from drain to source and from gate to drain. A stand-in read 3.49 V at tt and 27 °C with an on pair of 3.87 Ω, and 3.60 V at ss and 125 °C (decks off_channel_50ma and off_channel_50ma_slow_hot), against 3.3 V.
+     - High
+     - On SG13G2 the off gate follows the lower of COM and OUTn less a margin, not VSS (Changes to the plan, section Off-state gate reference on SG13G2). If three recorded attempts cannot meet the soa row, it stays open with its best figure.
+     - Not built yet: the SG13G2 driver's off-state reference and the soa test of a 3.3 V rail with 50 mA and the other channel off, judged by the soa row of mux2_sg13g2.
+   * - 3.3
+     - The BOOT charge windows of row 2.2 overlapped. A window from a SEL edge to 200 ns after it also held the second SEL edge of the sequence, so a mux2 stand-in with a working turn-off device read 101 pC against the 100 pC limit, while the two edges alone took 53.0 pC and 46.5 pC (deck boot_charge_windows, SKY130 tt).
+     - Medium
+     - Each window ends at the next edge of SEL or EN, or 200 ns after its own edge, whichever comes first, and the sequence places one turn-off and one turn-on in each window.
+     - Not built yet: the BOOT charge figure of the tran bench, judged by the row boot_charge.
+   * - 3.4
+     - The pair current during a rail step has no bound. With the gate limited, the pair still carried 0.78 to 1.37 A for microseconds (decks limiter_slew), and each step dissipates about 3.6 µJ, through wiring sized for an average of 50 mA.
+     - Medium
+     - No document of the kit gives a limit for such a pulse. The peak pair current is printed by the stretch row rail_step_current until the driver decides whether the gate ramp must limit it.
+     - Not built yet: the rail step bench, which prints rail_step_current.
+   * - 3.5
+     - signoff's ``extracted`` setting checks only the match with the schematic and at least half of Magic's capacitance. A merged-finger netlist that dropped the wiring resistance between fingers would pass and read ron low by that resistance.
+     - Medium
+     - The merged netlist is written from Magic's full extraction and keeps the summed wiring resistance of each merged device. A project check compares ron, t90 and qboot_pc with the full extraction at tt at one case and fails above 5 % (Changes to the plan, section CI budget).
+     - Not built yet: merged-finger extraction and its check, listed as bss:ci:four_configurations.
+   * - 3.6
+     - The CI budget of row 2.5 costs a mux4 run as twice a mux2 run but leaves out the longer sequences that disjoint charge windows and a mux4 select pattern need, about 620 ns for mux2 and 1020 ns for mux4. Costed in proportion, CI takes about 452 core-minutes, 63 minutes on 8 cores (arithmetic in ``benches/review/ci_budget_sequences.tcl``). The SG13G2 models load in about 0.2 s against 6 to 8 s for SKY130, so the plan's SG13G2 ratio is likely pessimistic.
+     - Medium
+     - The tran sequences are fixed in nanoseconds before the budget is settled, and every run is costed from a measured time.
+     - Not built yet: the tran sequences and their measured run times, listed as bss:ci:four_configurations.
+   * - 3.7
+     - The standing currents that the changes add are not budgeted. R1 at its lower bound of 143 kΩ draws 31 µA with 4.5 V across it and the gate hold about 5 µA, which leaves about 4 µA of the 40 µA iboot row for the limiter and the level shifters, and mux4 shares the same 40 µA among four channels. A limiter that senses OUTn and COM of an off channel could also push ioff past 1 µA.
+     - Low
+     - The sizing states the standing current of the limiter and of each shifter state, the new R1 and the iboot sum for mux2 and mux4. The limiter draws no current from COM or OUTn while its channel is off or VDD is absent.
+     - Not built yet: the sizing's BOOT budget, judged by the rows iboot and ioff.
+   * - 3.8
+     - The unpowered bench stopped its transient at 1 µs and moved to operating points, on the grounds that a transient of the gate hold's time constant is too long. A 60 µs transient of a SG13G2 stand-in took 0.21 s with a step limit of 100 ns and 0.50 s with 20 ns (decks unpowered_60us and unpowered_60us_fine_step, SG13G2 mos_tt), and at -40 °C the state held at 60 µs differed from the operating point (deck unpowered_operating_point_cold). No limit was crossed in that stand-in.
+     - Low
+     - The transient runs for five time constants of the gate hold with a step limit, and the operating points only show that the level shifter settles in its off state.
+     - Not built yet: the unpowered bench, judged by the row unpowered_soa.
+   * - 3.9
+     - The soa test cases of row 2.4 had no pfet_g5v0d10v5 case and only a case far past the limit for sg13_hv_nmos. The SG13G2 process specification gives 3.3 V only as the largest VGS, so the gate-to-drain limit is the project's own extension of it.
+     - Low
+     - Every device gains a pair of cases just inside and just past its limit, and the soa table states that the SG13G2 gate-to-drain figure is derived from the documented VGS limit.
+     - Not built yet: the soa tables and their tests.

@@ -1,14 +1,16 @@
 Changes to the plan
 ===================
 
-The second review of the plan added the rules below to the plan (bieswitchsizer architecture). Each section describes the part that carries a rule and lists the rows that measure it. These rows are the project's own, and they stand on the pending list until their benches exist. Figures name the stand-in deck that printed them. The decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt. The failing cases themselves are listed in Design review, rows 2.1 to 2.5.
+The second review of the plan added the rules below to the plan (bieswitchsizer architecture), and a review of these changes amended them. Each section describes the part that carries a rule and lists the rows that measure it. These rows are the project's own, and they stand on the pending list until their benches exist. Figures name the stand-in deck that printed them. The decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt. The failing cases themselves are listed in Design review, rows 2.1 to 2.5, and the findings on these changes in rows 3.1 to 3.9. The decks of that later review ran at the corner that each names.
 
 Gate limit during a rail step
 -----------------------------
 
 The driver keeps Gn at most the switch gate limit less the headroom margin above the lower of COM and OUTn, at every instant. This includes a select change while a capacitor holds COM at a higher rail than the incoming output. BOOT then still sits VC above the old rail, so a gate that is referred to BOOT alone stands far above the new output. On SKY130 a step from 4.5 V to 1.8 V with 1 µF on COM put 7.31 V from gate to lower terminal on the incoming switch for 2.56 µs (deck case1_select_step, SKY130 tt).
 
-The headroom device between BOOT and the driver pfet's source stays, and an active gate limiter is added beside it. The limiter compares Gn with the lower of COM and OUTn at a current of a few microamperes and throttles the driver through its turn-off device as Gn approaches the limit. An ideal limiter set to 5.0 V held the gate at 4.97 V above OUT1 while COM still discharged through the pair (deck case1_select_step_limit, SKY130 tt).
+The headroom device between BOOT and the driver pfet's source stays, and an active gate limiter is added beside it. The limiter compares Gn with the lower of COM and OUTn and drives a shunt device of its own from Gn to that lower terminal, so that it removes charge from the gate directly. An ideal limiter set to 5.0 V held the gate at 4.97 V above OUT1 while COM still discharged through the pair (deck case1_select_step_limit, SKY130 tt).
+
+A limiter that acts only through the turn-off device is too slow. The gate slews at about 1.6 V/ns with a driver wide enough for t90 at the slow corner, and any overshoot then stays on the gate until the gate hold drains it. With a 32 µm driver at ff and -40 °C, even an instantaneous comparator acting through the 4/0.5 µm turn-off device let the gate reach 5.68 V above OUT1, and a bias of 3 µA let it reach 7.25 V with an 8 µm driver (decks limiter_slew_fast_cold_wide_driver and limiter_slew_fast_cold, SKY130). The comparator is therefore biased by a burst of current for a set time after each enable edge, and its response time is specified against the gate slew at ff, -40 °C and VC 5.5 V with the driver that meets t90 at the slow corner. It overrides the level shifter that drives the turn-off gate. While its channel is off or VDD is absent it draws no current from COM or OUTn, so that it adds nothing to ioff. Its standing current counts in iboot. The rail step bench runs a transistor-level limiter, never an ideal one.
 
 A passive diode stack from Gn to OUTn is not used. It would have to stay off in the settled on state at VC maximum and 125 °C and still hold the driver's full current. Six diode-connected devices of 100 µm let 6.25 V through at the driver's peak current of 2.3 mA and drew 61 µA from BOOT once settled (deck case1_select_step_clamp, SKY130 tt). A clamp from Gn to Sn cannot serve either, because Sn sits above OUTn during the step.
 
@@ -26,7 +28,19 @@ The rail step bench holds OUT0 at the kit's highest rail and OUT1 at its lowest,
      - at least 0 V
      - every corner, -40 and 125 °C, both ends of VC
 
-The step also drove 1.22 A through the pair (deck case1_select_step, SKY130 tt), whose wiring is sized for 50 mA. That current is not yet bounded by any row.
+The step also drove 1.22 A through the pair (deck case1_select_step, SKY130 tt), whose wiring is sized for an average of 50 mA. With a limited gate the pair still carried 0.78 to 1.37 A (decks limiter_slew, SKY130), and each step dissipates about 3.6 µJ in the pair and its wiring. No document of the kit gives a limit for such a pulse, so the peak pair current is printed as a stretch row until the driver issue settles whether the gate ramp itself must limit it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Combinations
+   * - rail_step_current
+     - step.ipair_peak_a
+     - at most 0.05 A (stretch)
+     - every corner, -40 and 125 °C, both ends of VC
 
 Pending rows until the bench and the limiter exist::
 
@@ -36,11 +50,11 @@ Pending rows until the bench and the limiter exist::
 Driver turn-off
 ---------------
 
-A turn-off pfet connects BOOT to Pn. A level shifter referred to BOOT drives its gate, so that it conducts from the moment the channel is disabled and holds Pn at BOOT for as long as the channel stays off. The gate pull-down starts to conduct only after the turn-off device, so the driver is already off when Gn begins to fall. The device never holds more than the clamp voltage, so it is a single device on both kits. Its size and the delay of the pull-down are chosen in sizing step 5, and the current of its level shifter counts in iboot.
+A turn-off pfet connects BOOT to Pn. A level shifter referred to BOOT drives its gate, so that it conducts from the moment the channel is disabled and holds Pn at BOOT for as long as the channel stays off. The gate pull-down starts to conduct only after the turn-off device, so the driver is already off when Gn begins to fall. The device never holds more than the clamp voltage, so it is a single device on both kits. Its size and the delay of the pull-down are chosen in sizing step 5. The standing current of its level shifter in each state counts in iboot, and the sizing states the iboot sum for mux2 and mux4, where four channels share one BOOT and the same 40 µA. R1 at its lower bound of 143 kΩ already draws 31 µA with 4.5 V across it, and the gate hold about 5 µA, so R1 is raised before anything is added.
 
 Without the turn-off device, only R1 raises Pn, and the BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver stayed on for 46 ns against the pull-down, pushed up to 7.6 mA into it, and took 183 pC from BOOT per turn-off (deck case2_driver_turnoff, SKY130 tt). With a 4/0.5 µm turn-off device that conducts 2 ns ahead of the pull-down, the driver was off within 1.1 ns and the turn-off took 1.9 pC (deck case2_driver_turnoff_active, SKY130 tt).
 
-The tran bench integrates the current of its BOOT source from each SEL edge to 200 ns after it and prints the result as qboot_pc. The incoming gate alone takes about 45 pC (deck case2_driver_turnoff, SKY130 tt). The proposed limit of 100 pC passes that charge with room for corner spread and fails a driver that conducts into its pull-down.
+The tran bench integrates the current of its BOOT source from each SEL edge to the next edge of SEL or EN, or to 200 ns after it, whichever comes first, and prints the result as qboot_pc. The sequence places its edges so that every window holds one turn-off and one turn-on. A window that held two SEL edges read 101 pC with a working turn-off device, against 53.0 pC and 46.5 pC for the two edges alone (deck boot_charge_windows, SKY130 tt). The incoming gate alone takes about 45 pC (deck case2_driver_turnoff, SKY130 tt), and 42.3 pC to 44.7 pC from the slow hot to the fast cold corner (decks gate_charge_slow_hot and gate_charge_fast_cold, SKY130). The limit of 100 pC passes that charge with room for corner spread and fails a driver that conducts into its pull-down.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +80,7 @@ The level shifter that switches the SG13G2 stack gates with the channel state se
 
 The on-state bias of the pfet cascode gates also stays inside the range in which the stack survives a loss of VDD. At BOOT 6.9 V the same deck puts that range between about 2.4 V and 3.6 V. At 3.6 V the bottom cascode held 3.29 V, so a bias of BOOT less 3.3 V leaves almost no margin.
 
-The unpowered bench starts with a channel on and VDD present, lets VDD fall to 0 V in 10 ns and runs for 1 µs. It then finds the operating points at VDD 0 V with the level shifter started from each of its states and Gn settled on the gate hold, because the gate hold's time constant of about 10 µs is too long for a transient. It prints the least soa margin over the transient and the operating points. COM is held at the kit's highest rail and the off channel's output at the rail of the combination.
+The unpowered bench starts with a channel on and VDD present, lets VDD fall to 0 V in 10 ns and runs for five time constants of the gate hold (about 50 µs) with a step limit of 100 ns. Such a transient is short on SG13G2: 60 µs of a stand-in stack took 0.21 s with a step limit of 100 ns and 0.50 s with 20 ns, and both ended in the same state (decks unpowered_60us and unpowered_60us_fine_step, SG13G2 mos_tt). At -40 °C the state held at 60 µs differed from the operating point (decks unpowered_60us and unpowered_operating_point_cold, SG13G2), so the transient, not an operating point, carries the figure. The bench then finds the operating points at VDD 0 V with the level shifter started from each of its states, only to show that it settles in its off state. It prints the least soa margin over the transient. COM is held at the kit's highest rail and the off channel's output at the rail of the combination.
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +102,11 @@ Pending rows until the level shifter and the bench exist::
 Gate-to-drain limit
 -------------------
 
-The soa tables limit the voltage from the gate to each channel terminal, not only to the terminal that acts as source. On SG13G2 that limit is the documented gate limit of 3.3 V (SG13G2 Process Specification, sections 2.4 and 2.5), because the HV devices are symmetrical and either terminal can face the full gate voltage. On SKY130 the gate of an nfet may lie at most 11.0 V below either channel terminal, and the gate of a pfet at most 11.0 V above. That is the most that the documented range of VDS from 0 to 11.0 V at VGS 0 V admits (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET and 5.0V/10.5V PMOS FET).
+The soa tables limit the voltage from the gate to each channel terminal, not only to the terminal that acts as source. On SG13G2 that limit is 3.3 V. The SG13G2 Process Specification (sections 2.4 and 2.5) gives 3.3 V only as the largest VGS at 27 °C and says nothing of symmetry, so applying it from the gate to the drain is the project's own extension of that figure. It is chosen because the HV devices are drawn symmetrical and either terminal can face the full gate voltage. On SKY130 the gate of an nfet may lie at most 11.0 V below either channel terminal, and the gate of a pfet at most 11.0 V above. That is the most that the documented range of VDS from 0 to 11.0 V at VGS 0 V admits (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET and 5.0V/10.5V PMOS FET).
 
 The rule matters while the inner nodes of a stack are held by their capacitance after one of its gates has been switched. In an off pfet stack from BOOT at 6.9 V to Gn at 0 V whose middle gate was switched from 3.4 V to BOOT, the middle device held 4.17 V from gate to drain 1 µs later, while the earlier rule read 3.05 V at most (deck case4_gate_switch, SG13G2 mos_tt).
 
-The soa tests gain these cases. Each pfet and nfet case is run a second time with its two channel terminals named the other way round.
+The soa tests gain these cases, with a pair just inside and just past the limit for every device. Each case is run a second time with its two channel terminals named the other way round.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +136,26 @@ The soa tests gain these cases. Each pfet and nfet case is run a second time wit
      - 2.3 V and 4.6 V
      - 0 V
      - fails, margin -1.3 V
+   * - sg13_hv_nmos
+     - 1.35 V
+     - 2.3 V and 4.6 V
+     - 0 V
+     - passes, 3.25 V from gate to drain
+   * - sg13_hv_nmos
+     - 1.25 V
+     - 2.3 V and 4.6 V
+     - 0 V
+     - fails, 3.35 V from gate to drain
+   * - pfet_g5v0d10v5
+     - 10.95 V
+     - 0 V and 5.6 V
+     - 5.6 V
+     - passes, 10.95 V from gate to drain
+   * - pfet_g5v0d10v5
+     - 11.05 V
+     - 0 V and 5.6 V
+     - 5.6 V
+     - fails, 11.05 V from gate to drain
    * - nfet_g5v0d10v5
      - 0 V
      - 5.0 V and 10.95 V
@@ -133,7 +167,14 @@ The soa tests gain these cases. Each pfet and nfet case is run a second time wit
      - 5.0 V
      - fails, 11.05 V from gate to drain
 
-The SKY130 cases hold the body at the lower terminal, so that the body-to-drain limit does not decide them. No new row is needed, because the locked soa row carries the rule once the tables change.
+The SKY130 nfet cases hold the body at the lower terminal and the pfet cases at the higher one, so that the body-to-drain limit does not decide them, and the pfet's 5.6 V source keeps its VGS inside 5.5 V in both cases. No new row is needed, because the locked soa row carries the rule once the tables change.
+
+Off-state gate reference on SG13G2
+----------------------------------
+
+With the plan's off-state bias, the unselected channel's gate is held at VSS and its gate hold pulls Sn there too. While the selected channel carries 50 mA from COM to its output at a rail of 3.3 V, COM sits 50 mA times Ron above 3.3 V, and the COM-side device of the off channel holds that whole voltage from drain to source and from gate to drain. A stand-in read 3.49 V at tt and 27 °C and 3.60 V at ss and 125 °C against 3.3 V (decks off_channel_50ma and off_channel_50ma_slow_hot, SG13G2). The margin is negative for any nonzero Ron, so the locked soa row cannot be met with that bias.
+
+On SG13G2 the off gate therefore follows the lower of COM and OUTn, less a margin, and not VSS, so that Sn sits near the lower terminal and each device of the off pair holds only the difference between COM and OUTn. A fixed bias cannot serve, because COM falls to 0 V in the charge phase. The gate limiter of the rail step shares the same reference. The soa tests gain the case of a rail of 3.3 V with 50 mA from COM to OUTn and the other channel off. If three recorded attempts cannot meet the soa row, it stays open with its best figure.
 
 CI budget
 ---------
@@ -186,6 +227,10 @@ The budget takes the plan's SKY130 run times, 10 s for a dc or qinj run and t fo
 The extracted SKY130 tran run is therefore held to 12 s for mux2 and 16 s for mux4, each including the model load. This leaves about 4 s of simulation for a mux2 sequence of about 400 ns. On 2 cores the same runs take more than three hours, which stays on the pending list as bss:ci:two_cores.
 
 One transient of the extracted switch pair was timed with ``make pairstep`` at commit e69c52b. A gate step from VSS to 10 V over 100 ns (1018 time points, one thread) took 16.4 s of wall time, 7.3 s of it loading the netlist and models. The pair alone thus exceeds the target of a whole mux2 run. The extraction that signoff makes by default joins every finger to a dense resistor network, and 5.4 s of the 8.8 s transient went to factoring the matrix. Merged-finger extraction, signed off through signoff's ``extracted`` setting, is therefore required before the tran bench runs on an extracted mux2. That setting accepts the project's own extracted netlist when it matches the schematic and holds at least half of Magic's capacitance. It is not built yet.
+
+The merged netlist is written from Magic's full extraction, so that each merged device keeps the summed resistance of its fingers' wiring, because signoff checks an ``extracted`` netlist only for its match with the schematic and its capacitance. A project check compares ron, t90 and qboot_pc of the merged netlist with those of the full extraction at tt at one case, and fails on a difference above 5 %.
+
+The budget above costs a mux4 run as twice a mux2 run and does not yet count the longer sequences that the disjoint BOOT charge windows and a mux4 select pattern need. Windows of their own lengthen the mux2 sequence to about 620 ns, and a mux4 sequence that makes each of its four channels the incoming one to about 1020 ns. Costed in proportion to sequence length and device count, CI then takes about 452 core-minutes, or 63 minutes on 8 cores (``benches/review/ci_budget_sequences.tcl``). The SG13G2 models load in about 0.2 s against 6 to 8 s for SKY130 (decks unpowered_60us, SG13G2, and mux2_sequence_run_time, SKY130), so the plan's ratio of 90/130 for an SG13G2 configuration is likely pessimistic. The tran sequences of mux2 and mux4 are therefore fixed in nanoseconds before the budget is settled, and every run is costed from a measured time, on the schematic at least.
 
 Pending row until merged-finger extraction exists and the budget is measured::
 
