@@ -1,5 +1,8 @@
-KIT ?= sky130
-KITS := sky130
+KITS := $(if $(KIT),$(KIT),sky130)
+UNKNOWN := $(filter-out $(basename $(notdir $(wildcard kits/*.tcl))),$(KITS))
+ifneq ($(UNKNOWN),)
+$(error unknown kit '$(UNKNOWN)'; the kits are $(basename $(notdir $(wildcard kits/*.tcl))))
+endif
 ROOT := $(CURDIR)
 SHELL := /bin/bash
 
@@ -26,7 +29,7 @@ layouts: $(LAYOUTS)
 
 # xschem turns a failed size lookup into '?', so the size file is read
 # strictly first and every written card is checked for plain numbers
-build/sky130/netlist/%.spice: xschem/sky130/%.sch xschem/sky130/xschemrc sizes/sky130.tcl $(LIBRARY)
+build/sky130/netlist/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sym) xschem/sky130/xschemrc sizes/sky130.tcl $(LIBRARY)
 	@mkdir -p $(@D)
 	$(TOOL) check-sizes sky130
 	rm -f $@

@@ -16,7 +16,7 @@ S is a port because the driver of the channel ties its gate hold resistor from G
 
 ## Hand calculation
 
-The size file `sizes/sky130.tcl` is chosen by hand until the sizing command writes it. The calculation uses the on-resistance per micrometre of width of the switch device at its worst case in the specification, which is the slow corner, 125 °C, VC 4.5 V and a rail of 4.5 V. The device source sits at the rail with its body at VSS, so the body effect is included. The deck `benches/ronw.spice` (run by `make ronw`) gives these values for a 100 µm device with 50 mV across it.
+The size file `sizes/sky130.tcl` holds the values of the calculation below until the sizing command writes it. The calculation uses the on-resistance per micrometre of width of the switch device at its worst case in the specification, which is the slow corner, 125 °C, VC 4.5 V and a rail of 4.5 V. The device source sits at the rail with its body at VSS, so the body effect is included. The deck `benches/ronw.spice` (run by `make ronw`) gives these values for a 100 µm device with 50 mV across it.
 
 | Gate to source | Ron·W |
 |---|---|
