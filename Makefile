@@ -5,6 +5,7 @@ $(error unknown kit '$(UNKNOWN)'; the kits are $(basename $(notdir $(wildcard ki
 endif
 ROOT := $(CURDIR)
 SHELL := /bin/bash
+SPICEINIT_sky130 := printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n'
 
 CELLS_sky130 := pair
 CONFIGS := $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml)
@@ -83,7 +84,7 @@ pairstep: layouts netlists
 	signoff extract signoff/mux2_sky130.toml pair
 	@mkdir -p build/sky130/pairstep
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/pairstep.spice > build/sky130/pairstep/pairstep.spice
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/sky130/pairstep/.spiceinit
+	$(SPICEINIT_sky130) > build/sky130/pairstep/.spiceinit
 	cd build/sky130/pairstep && start=$$(date +%s%N) \
 	    && ngspice -b pairstep.spice > pairstep.log 2>&1 \
 	    && milliseconds=$$(( ($$(date +%s%N) - start) / 1000000 )) \
@@ -97,10 +98,10 @@ pairstep: layouts netlists
 ronw:
 	@mkdir -p build/sky130/ronw
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/ronw.spice > build/sky130/ronw/ronw.spice
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/sky130/ronw/.spiceinit
+	$(SPICEINIT_sky130) > build/sky130/ronw/.spiceinit
 	cd build/sky130/ronw && ngspice -b ronw.spice > ronw.log 2>&1 && grep '^ronw_' ronw.log
 
-# stand-in decks of the second design review, one folder and one thread each
+# stand-in decks of the design reviews, one folder and one thread each
 REVIEW_DECKS := $(wildcard benches/review/*.spice)
 
 review: $(patsubst benches/review/%.spice,build/review/%/run.log,$(REVIEW_DECKS))
@@ -110,7 +111,7 @@ build/review/%/run.log: benches/review/%.spice
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' $< > $(@D)/deck.spice
 	case $* in \
 	    *_sg13g2) { cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $(@D)/.spiceinit ;; \
-	    *) printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(@D)/.spiceinit ;; \
+	    *) $(SPICEINIT_sky130) > $(@D)/.spiceinit ;; \
 	esac
 	cd $(@D) && PDK=$(if $(findstring _sg13g2,$*),ihp-sg13g2,sky130A) ngspice -b deck.spice > run.log 2>&1
 

@@ -43,7 +43,7 @@ Other targets:
 | `make pending` | prints `signoff/pending` |
 | `make pairstep` | times one 100 ns transient of the extracted switch pair on one thread and appends it to `runs/pairstep-times.csv` |
 | `make ronw` | prints Ron·W of the switch device for the pair's hand calculation |
-| `make review` | runs the stand-in decks of the second design review |
+| `make review` | runs the stand-in decks of the design reviews |
 | `make lock` | copies the locked specification into the project; CI never runs it |
 
 `bin/bieswitchsizer check-sizes KIT` reads a size file strictly and `bin/bieswitchsizer check-netlist FILE` fails on a netlist card that does not carry plain numbers. The commands `fit`, `size` and `report` are not built yet.

@@ -43,20 +43,20 @@ The generator `layout/sky130/pair.tcl` reads the size file and draws the pair wi
 
 Horizontal straps of stacked met2 and met3 cross the strips and alternate between COM and OUT. COM straps reach a trunk on the left edge of the cell and OUT straps a trunk on the right, so COM and OUT lie on opposite sides and the 50 mA path crosses no narrow wire. The gate contacts of each strip sit on a met1 rail below its fingers, and the S columns join a met1 rail above them. Met2 buses join the rails of the strips across the guard rings.
 
-Every wire of the 50 mA path is sized for the kit's average current density at a junction temperature of 125 °C. The kit's technology LEF gives the densities at 90 °C only, so they are carried to 125 °C by Black's equation with an activation energy of 0.9 eV and a current exponent of 2, a factor of 0.28.
+Every wire of the 50 mA path is sized for the kit's average current density at a junction temperature of 125 °C. The kit's technology LEF gives the densities at 90 °C only, so they are carried to 125 °C by Black's equation with an activation energy of 0.9 eV and a current exponent of 2, a factor of 0.28. The widths and counts below are those that `make layouts` prints for the committed sizes.
 
 | Wire | Density at 125 °C | Drawn |
 |---|---|---|
 | drain column, met1, 0.40 µm wide | 0.78 mA/µm | carries at most 0.28 mA between two straps of its net |
 | strap, met2 and met3, 2.35 µm wide | 2.69 mA/µm | 8 straps of each net, 6.25 mA each |
 | trunk, met2, met3 and met4, 10.89 µm wide | 4.59 mA/µm | 50 mA |
-| via1 at a strap crossing | 0.081 mA per cut | 7 cuts for 0.57 mA |
+| via1 at a strap crossing | 0.081 mA per cut | 7 cuts for 0.57 mA, counted in the GDS |
 
 The ports are labelled in the top cell, COM and OUT on met4 of the trunks, S and G on the met2 buses and VSS on the met1 of the guard ring.
 
 ## Results
 
-The figures below come from `signoff run signoff/mux2_sky130.toml` on 2026-12-19, at the commit that added this note.
+The figures below come from `signoff run signoff/mux2_sky130.toml` in the CI run of `.ci/run` at commit 208e690 on 2026-12-19, which gave the same values as the run at commit e69c52b. The schematic value comes from `signoff sim signoff/mux2_sky130.toml pairron --schematic --corner ss --at temp=125 --at vc=4.5 --at vrail=4.5` at e69c52b.
 
 | Figure | Value |
 |---|---|
