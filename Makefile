@@ -1,13 +1,15 @@
-KITS := $(if $(KIT),$(KIT),sky130)
-UNKNOWN := $(filter-out $(basename $(notdir $(wildcard kits/*.tcl))),$(KITS))
+ALL_KITS := $(basename $(notdir $(wildcard kits/*.tcl)))
+KITS := $(if $(KIT),$(KIT),$(ALL_KITS))
+UNKNOWN := $(filter-out $(ALL_KITS),$(KITS))
 ifneq ($(UNKNOWN),)
-$(error unknown kit '$(UNKNOWN)'; the kits are $(basename $(notdir $(wildcard kits/*.tcl))))
+$(error unknown kit '$(UNKNOWN)'; the kits are $(ALL_KITS))
 endif
 ROOT := $(CURDIR)
 SHELL := /bin/bash
 SPICEINIT_sky130 := printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n'
 
 CELLS_sky130 := pair
+CELLS_sg13g2 :=
 CONFIGS := $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -19,7 +21,7 @@ NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/ne
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 LIBRARY := $(wildcard lib/bss/*.tcl)
 
-.PHONY: all netlists layouts signoff test check pending pairstep ronw review lock clean
+.PHONY: all fits netlists layouts signoff test check pending pairstep ronw review lock clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -44,6 +46,19 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl sizes/sky130.tcl kits/sky130.tcl $(L
 	    || { cat $*.log; exit 1; }
 	@grep -h '^$*:' build/sky130/magic/$*.log
 	@test -s $@ || { cat build/sky130/magic/$*.log; echo "layout $@ was not written"; exit 1; }
+
+# fresh fits must equal the committed ones
+fits:
+	@status=0; \
+	for kit in $(KITS); do \
+	    $(TOOL) fit --kit $$kit || exit 1; \
+	    if ! diff -u fits/$$kit.tcl build/$$kit/fits.tcl > build/$$kit/fits.diff; then \
+	        echo "fits/$$kit.tcl differs from the fresh fit build/$$kit/fits.tcl:"; \
+	        head -40 build/$$kit/fits.diff; \
+	        status=1; \
+	    fi; \
+	done; \
+	exit $$status
 
 signoff: netlists layouts
 	@status=0; pids=(); \
@@ -73,6 +88,7 @@ stage = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
 	test $$status -eq 0
 
 check:
+	@$(call stage,fits)
 	@$(call stage,netlists)
 	@$(call stage,layouts)
 	@$(call stage,test)

@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,13 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Low
      - Every device gains a pair of cases just inside and just past its limit, and the soa table states that the SG13G2 gate-to-drain figure is derived from the documented VGS limit.
      - Not built yet: the soa tables and their tests.
+   * - 4.1
+     - ngspice applies no temperature coefficient to the body of sky130_fd_pr__res_xhigh_po. The fit gives 2083 Ω per square at 1.41 µm, tt, at -40, 27 and 125 °C alike (fits/sky130.tcl), while the card's coefficients (tc1 of -2.47·10⁻³ K⁻¹ and tc2 of 2.7·10⁻⁶ K⁻² from 25 °C) give about 22 % less at 125 °C. The body is written as an expression of its terminal voltages, which appears to be why. A divider sized on the simulated value draws about 28 % more from BOOT at 125 °C than the simulation shows. The rhigh fit of SG13G2 does fall with temperature, from 1478 Ω per square at 27 °C to 1175 Ω at 125 °C at 1 µm, tt.
+     - Medium
+     - The sizing carries the card's coefficient on the SKY130 divider by calculation when it meets the iboot row, until the simulation applies it.
+     - Not built yet: the sizing's BOOT budget. Listed as bss:fit:resistor_temperature.
+   * - 4.2
+     - The SG13G2 model card of sg13_hv_nmos carries its own safe-operating-area figures, VGS_MAX, VGD_MAX and VDS_MAX of 3.0 V and VSB_MAX and VDB_MAX of 1.6 V, with the check switched off (SWSOA 0). They lie below the Process Specification's 3.3 V gate limit and its 12 V junction breakdown that the plan's table takes, and the switch with its body at VSS holds up to 3.3 V from source to body.
+     - Medium
+     - The SG13G2 soa table names the Process Specification as its source and says in a comment that the card's figures are lower and why they are not taken.
+     - Not built yet: the soa tables of the tran bench.

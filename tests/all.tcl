@@ -23,7 +23,8 @@ foreach path [lsort [glob -directory $here *.test]] {
     set name [file tail $path]
     set status [catch {exec [info nameofexecutable] $path 2>@1} output]
     foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) .*FAILED$} $line -> test]} {
+        # tcltest names a failed case twice, before and after its details
+        if {[regexp {^==== (\S+) .*FAILED$} $line -> test] && $test ni $failed} {
             lappend failed $test
         }
     }

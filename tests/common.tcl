@@ -12,3 +12,8 @@ proc case_root {name} {
 proc case_file {args} {
     return [file join $::tests_dir cases {*}$args]
 }
+
+# scratch files go under build/, never into the checkout
+set scratch [file join [file dirname $tests_dir] build tests]
+file mkdir $scratch
+configure -tmpdir $scratch

@@ -31,4 +31,42 @@ test kit-derating {the met1 current at 125 C is the kit's 2.8 mA/um at 90 C time
     format %.3f [dict get [bss::kit::load sky130] current_ma_per_um,met1]
 } -result 0.784
 
+# the resistor corner of each process corner, as the locked limits give it
+proc locked_res_corners {kit} {
+    set file [open [file join $::bss::root signoff mux2_$kit.limits.toml]]
+    set text [read $file]
+    close $file
+    set corners [dict create]
+    foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list {[[spec]]} \x01] $block] \x01] 0]
+        if {![regexp {name = "(\w+)"} $block -> name]} {
+            error "a corner of mux2_$kit.limits.toml has no name"
+        }
+        set res typ
+        regexp {res = "(\w+)"} $block -> res
+        dict set corners $name $res
+    }
+    return $corners
+}
+
+test kit-res-corners {each kit table pairs its corners with the resistor corners of the locked limits} -body {
+    lmap kit {sky130 sg13g2} {
+        set table [bss::kit::load $kit]
+        set mine [dict create]
+        foreach corner [dict get $table corners] {
+            dict set mine $corner [dict get $table res,$corner]
+        }
+        expr {$mine eq [locked_res_corners $kit] ? "same" : "$mine against [locked_res_corners $kit]"}
+    }
+} -result {same same}
+
+test kit-sg13g2-devices {the sg13g2 table names the HV devices and rhigh} -body {
+    set table [bss::kit::load sg13g2]
+    list [dict get $table nfet] [dict get $table pfet] [dict get $table resistor] [dict get $table signoff_kit]
+} -result {sg13_hv_nmos sg13_hv_pmos rhigh ihp-sg13g2}
+
+test kit-known {both kits are known} -body {
+    bss::kit::known
+} -result {sg13g2 sky130}
+
 cleanupTests

@@ -4,7 +4,7 @@ namespace eval bss {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {kit sizes layout netlist} {
+foreach part {kit sizes layout netlist pool fit} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
