@@ -8,8 +8,10 @@ ROOT := $(CURDIR)
 SHELL := /bin/bash
 SPICEINIT_sky130 := printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n'
 
-CELLS_sky130 := pair
+CELLS_sky130 := pair mux2
 CELLS_sg13g2 :=
+LAYOUT_CELLS_sky130 := pair
+LAYOUT_CELLS_sg13g2 :=
 CONFIGS := $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -18,7 +20,7 @@ XSCHEM := xschem -n -s -q -x --tcl 'set lvs_netlist 1; set top_subckt 1'
 TOOL := bin/bieswitchsizer
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/netlist/$(cell).spice))
-LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
+LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(LAYOUT_CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 LIBRARY := $(wildcard lib/bss/*.tcl)
 
 .PHONY: all fits netlists layouts signoff test check pending pairstep ronw review lock clean
@@ -32,7 +34,7 @@ layouts: $(LAYOUTS)
 
 # xschem turns a failed size lookup into '?', so the size file is read
 # strictly first and every written card is checked for plain numbers
-build/sky130/netlist/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sym) xschem/sky130/xschemrc sizes/sky130.tcl $(LIBRARY)
+build/sky130/netlist/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sch xschem/sky130/*.sym) xschem/sky130/xschemrc sizes/sky130.tcl $(LIBRARY)
 	@mkdir -p $(@D)
 	$(TOOL) check-sizes sky130
 	rm -f $@

@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, and row 4.3 while the dc bench of the SKY130 mux2 was built.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The switch gate exceeds its limit under load at VC maximum. On SKY130 at VC 5.5 V and a rail of 4.5 V, with 50 mA through a pair of 2 × 2200 µm, the lower channel terminal sits 55 to 133 mV below COM, so the device on the OUT side sees 5.56 to 5.63 V against 5.5 V. A bench without load current reads a pass. On SG13G2 the same holds against 3.3 V already at VC 3.3 V.
      - High
      - The tran sequence carries 50 mA in each direction with BOOT at COM + VC. The driver holds Gn at most the gate limit less a margin above the lower terminal, first through a diode-connected headroom device between BOOT and the driver pfet's source. The sizing prices the lost gate drive in switch width. The soa row stays binding on both kits.
-     - Not built yet: the driver's headroom device and the tran bench's soa figure, with the soa test of a switch gate 5.6 V above its lower terminal on SKY130 (must fail).
+     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). Not built yet: the tran bench's soa figure, with the soa test of a switch gate 5.6 V above its lower terminal on SKY130 (must fail).
    * - 1.4
      - The SG13G2 clamp was sized against the wrong ceiling and temperature. The vsg row allows 3.6 V, but the driver pfet's gate limit is 3.3 V, so four diodes of 2/0.6 µm at 10 µA (3.48 V) pass vsg and fail soa by 0.18 V. A diode of 0.5/0.6 µm at 10 µA reads 1.076 V at -40 °C and 1.156 V at 125 °C, so a clamp checked only when cold reads 3.23 V and reaches 3.47 V when hot. Under the lower ceiling, one extra diode can stay below 3.6 V, and the fault extra_clamp_diode stops failing.
      - High
@@ -38,7 +38,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - With VDD absent the off gates float up and join the two rails. At VDD 0 V, BOOT at COM + 5.5 V, OUT0 at 4.5 V and OUT1 at 1.8 V, both gates settle at 3.32 V at fs and 125 °C, and 5.3 mA flows from OUT0 to OUT1 (82 mA at -40 °C) against the 1 µA ioff row. No bench powered VDD down.
      - High
      - A resistor of about 1 MΩ from each Gn to its Sn holds the switch off without VDD, leaving 3 nA in the same runs. Its current of about 5.5 µA is part of the BOOT budget.
-     - Not built yet: the driver's gate hold, and the dc bench's ioff measurement with VDD at 0 V.
+     - On SKY130, the driver's gate hold and the dc bench's ioff cases with VDD at 0 V, judged by the ioff row on the mux2 schematic (SKY130 channel and mux2). The hold leaves more than the stand-in's 3 nA there: up to about 0.94 µA into an output at sf, 125 °C with 4.5 V across the pair. Not built yet on SG13G2.
    * - 1.6
      - The bottom R2 segment takes most of BOOT at an enable edge. On SKY130 at tt, VC 5.5 V, a rail of 4.5 V and BOOT at 10 V, the enable device pulls the bottom node to 0 V in under 1 ns while the inner nodes stay high. The bottom segment peaks at 8.8 V with two segments and 8.0 V with three, against 5.0 V.
      - High
@@ -139,3 +139,8 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Medium
      - The SG13G2 soa table names the Process Specification as its source and says in a comment that the card's figures are lower and why they are not taken.
      - Not built yet: the soa tables of the tran bench.
+   * - 4.3
+     - Operating points of the SKY130 mux2 are not trustworthy. The body of res_xhigh_po has a negative resistance far outside its range, and on an off channel's divider, which carries only leakage, ngspice settled on states with divider nodes hundreds of volts away. A first dc bench built on operating points gave 378 Ω for a channel at ss, 125 °C where the transient gives 3.06 Ω, and with the option rshunt it gave 555 µA of off current in one mismatch sample. The plain Newton step of an operating point also overflowed in the resistor's body expression and printed an error, which fails a signoff run.
+     - High
+     - The dc bench settles every case in one transient that starts with uic from every node at 0 V, with every source rising from 0 V in the first microsecond, and reads each figure at 50 µs. The bench uses no operating point.
+     - Signoff's ron, ioff and iboot rows and their mismatch rows on the mux2 schematic, 120 runs with no error, and tests/dc.test against the hand calculation.

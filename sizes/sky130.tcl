@@ -1,4 +1,37 @@
-# set from the switch pair note, section Hand calculation, until bieswitchsizer size writes this file
+# chosen by hand from the committed fits in the note SKY130 channel and mux2, section Hand calculation, until bieswitchsizer size writes this file
 set size(w_switch_um) 2200
 set size(l_switch_um) 0.5
 set size(fingers_switch) 22
+
+set size(w_driver_um) 60
+set size(l_driver_um) 0.5
+set size(fingers_driver) 3
+set size(w_headroom_um) 100
+set size(l_headroom_um) 1
+set size(fingers_headroom) 5
+
+set size(n_clamp) 4
+set size(w_clamp_um) 5
+set size(l_clamp_um) 1
+
+set size(w_resistor_um) 0.35
+set size(r1_ohm) 1000000
+set size(r2_ohm) 300000
+set size(r_hold_ohm) 1000000
+set size(l_r1_segment_um) 67.805
+set size(l_r2_segment_um) 20.36
+set size(l_hold_segment_um) 67.805
+set size(w_bridge_um) 10
+set size(l_bridge_um) 10
+
+set size(w_enable_um) 5
+set size(l_enable_um) 0.5
+set size(w_pulldown_um) 20
+set size(l_pulldown_um) 0.5
+
+set size(w_logic_n_um) 1
+set size(w_logic_p_um) 2
+set size(l_logic_um) 0.5
+set size(w_detector_n_um) 4
+set size(w_detector_p_um) 1
+set size(w_sense_um) 1

@@ -1,0 +1,196 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {headroom device, high-side pfet, divider R1 and R2 with bridging capacitors,
+clamp stack in deep n-well, enable path, gate pull-down and gate hold} -40 -220 0 0 0.3 0.3 {}
+T {headroom} -30 80 0 0 0.2 0.2 {}
+T {driver pfet} 170 80 0 0 0.2 0.2 {}
+T {R1} 430 80 0 0 0.2 0.2 {}
+T {clamp, each body on its own source} 600 80 0 0 0.2 0.2 {}
+T {R2 and its bridges} 1400 80 0 0 0.2 0.2 {}
+T {enable} 1880 80 0 0 0.2 0.2 {}
+T {pull-down} 2080 80 0 0 0.2 0.2 {}
+T {gate hold} 2300 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MH
+L="tcleval([bss_size l_headroom_um])"
+W="tcleval([bss_size w_headroom_um])"
+nf="tcleval([bss_size fingers_headroom])"
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=BOOT}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=BOOT}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=H}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=H}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MP
+L="tcleval([bss_size l_driver_um])"
+W="tcleval([bss_size w_driver_um])"
+nf="tcleval([bss_size fingers_driver])"
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=H}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=P}
+C {lab_pin.sym} 220 30 0 1 {name=l7 lab=G}
+C {lab_pin.sym} 220 0 0 1 {name=l8 lab=BOOT}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R1A
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_r1_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=BOOT}
+C {lab_pin.sym} 400 30 0 1 {name=l10 lab=R1M}
+C {lab_pin.sym} 380 0 0 0 {name=l11 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 500 0 0 0 {name=R1B
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_r1_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 500 -30 0 1 {name=l12 lab=R1M}
+C {lab_pin.sym} 500 30 0 1 {name=l13 lab=P}
+C {lab_pin.sym} 480 0 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MC1
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=BOOT}
+C {lab_pin.sym} 580 0 0 0 {name=l16 lab=BOOT}
+C {lab_pin.sym} 620 30 0 1 {name=l17 lab=K1}
+C {lab_pin.sym} 620 0 0 1 {name=l18 lab=K1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MC2
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=K1}
+C {lab_pin.sym} 780 0 0 0 {name=l20 lab=K1}
+C {lab_pin.sym} 820 30 0 1 {name=l21 lab=K2}
+C {lab_pin.sym} 820 0 0 1 {name=l22 lab=K2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MC3
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=K2}
+C {lab_pin.sym} 980 0 0 0 {name=l24 lab=K2}
+C {lab_pin.sym} 1020 30 0 1 {name=l25 lab=K3}
+C {lab_pin.sym} 1020 0 0 1 {name=l26 lab=K3}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MC4
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 1 {name=l27 lab=K3}
+C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=K3}
+C {lab_pin.sym} 1220 30 0 1 {name=l29 lab=P}
+C {lab_pin.sym} 1220 0 0 1 {name=l30 lab=P}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 0 0 0 {name=R2A
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_r2_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1400 -30 0 1 {name=l31 lab=P}
+C {lab_pin.sym} 1400 30 0 1 {name=l32 lab=R2M}
+C {lab_pin.sym} 1380 0 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 0 0 0 {name=R2B
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_r2_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1500 -30 0 1 {name=l34 lab=R2M}
+C {lab_pin.sym} 1500 30 0 1 {name=l35 lab=ED}
+C {lab_pin.sym} 1480 0 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2A
+model=cap_mim_m3_1
+W="tcleval([bss_size w_bridge_um])"
+L="tcleval([bss_size l_bridge_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -30 0 1 {name=l37 lab=P}
+C {lab_pin.sym} 1600 30 0 1 {name=l38 lab=R2M}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C2B
+model=cap_mim_m3_1
+W="tcleval([bss_size w_bridge_um])"
+L="tcleval([bss_size l_bridge_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -30 0 1 {name=l39 lab=R2M}
+C {lab_pin.sym} 1700 30 0 1 {name=l40 lab=ED}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 0 0 0 {name=ME
+L="tcleval([bss_size l_enable_um])"
+W="tcleval([bss_size w_enable_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -30 0 1 {name=l41 lab=ED}
+C {lab_pin.sym} 1880 0 0 0 {name=l42 lab=EN}
+C {lab_pin.sym} 1920 30 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1920 0 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=MD
+L="tcleval([bss_size l_pulldown_um])"
+W="tcleval([bss_size w_pulldown_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -30 0 1 {name=l45 lab=G}
+C {lab_pin.sym} 2080 0 0 0 {name=l46 lab=ENB}
+C {lab_pin.sym} 2120 30 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2300 0 0 0 {name=RHA
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_hold_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 2300 -30 0 1 {name=l49 lab=G}
+C {lab_pin.sym} 2300 30 0 1 {name=l50 lab=GM}
+C {lab_pin.sym} 2280 0 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 0 0 0 {name=RHB
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_hold_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 2400 -30 0 1 {name=l52 lab=GM}
+C {lab_pin.sym} 2400 30 0 1 {name=l53 lab=S}
+C {lab_pin.sym} 2380 0 0 0 {name=l54 lab=VSS}
+C {iopin.sym} -200 -140 0 0 {name=p1 lab=BOOT}
+C {iopin.sym} -200 -110 0 0 {name=p2 lab=G}
+C {iopin.sym} -200 -80 0 0 {name=p3 lab=S}
+C {ipin.sym} -200 -50 0 0 {name=p4 lab=EN}
+C {ipin.sym} -200 -20 0 0 {name=p5 lab=ENB}
+C {iopin.sym} -200 10 0 0 {name=p6 lab=VSS}

@@ -1,0 +1,97 @@
+# SKY130 channel and mux2
+
+The SKY130 mux2 is drawn in xschem as four cells over the switch pair: `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The turn-off device, the gate limiter and the unpowered state of the second review are not in these schematics yet.
+
+## Ports
+
+| Cell | Ports, in order |
+|---|---|
+| pair | COM OUT S G VSS |
+| driver | BOOT G S EN ENB VSS |
+| channel | COM OUT BOOT EN ENB G VSS |
+| nonoverlap | EN SEL G0 G1 EN0 ENB0 EN1 ENB1 VDD VSS |
+| mux2 | COM OUT0 OUT1 BOOT EN SEL VDD VSS |
+
+## Driver
+
+The driver of one channel holds these devices.
+
+| Device | Connection | Size |
+|---|---|---|
+| MH, headroom | nfet, drain and gate on BOOT, source and body on H, in deep n-well | W 100, L 1, 5 fingers |
+| MP, high-side pfet | source H, gate P, drain G, body BOOT | W 60, L 0.5, 3 fingers |
+| R1A, R1B | res_xhigh_po from BOOT to P in two segments | W 0.35, L 67.805 each, 1 MΩ in all |
+| MC1 to MC4, clamp | diode-connected nfets from BOOT to P, each body on its own source, in deep n-well | W 5, L 1 each |
+| R2A, R2B | res_xhigh_po from P to ED in two segments | W 0.35, L 20.36 each, 300 kΩ in all |
+| C2A, C2B | cap_mim_m3_1 across each R2 segment | 10 × 10 µm each |
+| ME, enable | nfet from ED to VSS, gate EN | W 5, L 0.5 |
+| MD, pull-down | nfet from G to VSS, gate ENB | W 20, L 0.5 |
+| RHA, RHB, gate hold | res_xhigh_po from G to S in two segments | W 0.35, L 67.805 each, 1 MΩ in all |
+
+Widths and lengths are in µm. Resistances are at the typical corner, from the fits.
+
+When EN is high, ME pulls ED to VSS, and the current through R2 sets BOOT less P. The clamp stack limits BOOT less P to about four diode drops, so R1 and the clamp share the current that R2 draws. MP then charges G from H, which sits one diode drop of MH below BOOT, so the gate settles about one drop below COM + VC. When EN is low, R1 pulls P to BOOT, MP turns off and MD discharges G to VSS. Without VDD, MD is off too, and the gate hold ties G to S, so the pair stays off while BOOT is present.
+
+No res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 is measured by the tran bench, which is not built yet.
+
+## Non-overlap stage
+
+The non-overlap stage runs on VDD and is drawn from the kit's 5 V devices. EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0 discharged", each from a three-input NAND whose output is the channel's ENB and an inverter that gives its EN. A disable is therefore immediate, and an enable waits until the other channel's gate has fallen. Each gate is sensed through an nfet whose gate sits at VDD, which passes at most VDD less a threshold to a detector inverter, so the 10 V of an on gate never reaches a VDD-domain gate. The detector's nfet is four times wider than its pfet, which puts its threshold low, near 1 V.
+
+## Hand calculation
+
+Every figure below comes from the committed fits (Device fits) through `bss::fit`, at the case that sets each size.
+
+### Switch width
+
+The worst on-resistance case is ss, 125 °C, VC 4.5 V and the rail at 4.5 V. The gate hold carries (VC less the headroom drop) over 1.15 MΩ (two segments at the high resistor corner), which is 3.40 µA, or 0.17 µA for each of the 20 units of 5 µm in MH. The fitted diode gives a drop of 0.586 V at that current, so VGS is 3.914 V. Ron·W at that VGS with the source at 4.5 V is 3421 Ω·µm, and the pair of two devices of 2200 µm gives 2 × 3421 / 2200 = 3.11 Ω. The switch pair's layout adds about 0.53 Ω at this case (the switch pair note, section Results), which leaves 0.36 Ω of the 4 Ω limit. The width of 2200 µm is therefore kept.
+
+At ff, 125 °C and VC 5.5 V the headroom drop is at its least, 0.553 V at 0.25 µA per unit, and the gate settles 4.95 V above COM. With 50 mA the lower channel terminal lies up to about 0.1 V below COM, so the gate stays about 0.45 V inside the 5.5 V gate limit.
+
+### Clamp
+
+The clamp ceiling is the smaller of the vsg row's 5.0 V and the pfet's 5.5 V limit, less a margin. Four fitted diodes of W 5 and L 1 give at most 4.83 V at 25 µA (fs, -40 °C) and at least 3.90 V at 25 µA (sf, 125 °C), so N is 4. Five diodes give about 5.9 V at -40 °C, above the vsg row, which the extra_clamp_diode fault needs.
+
+### Divider and gate hold
+
+With one channel on, BOOT supplies R2, whose current is (BOOT less the clamp) over R2, and the gate hold. The clamp carries R2's current less R1's share, iterated on the diode fit. At the highest BOOT of 10 V:
+
+| Case | Clamp voltage | R2 current | Hold current | BOOT current |
+|---|---|---|---|---|
+| ff, -40 °C (low resistors) | 4.19 V | 22.8 µA | 5.5 µA | 28.3 µA |
+| tt, 27 °C | 4.11 V | 19.6 µA | 4.8 µA | 24.4 µA |
+| ss, 125 °C (high resistors) | 3.94 V | 17.6 µA | 4.3 µA | 21.8 µA |
+
+The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst, which leaves room for the standing currents of the turn-off device and the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 4.1).
+
+R1 sets BOOT less P before the clamp conducts. At the first enable of a converter, COM is at 0 V and BOOT equals VC, so with 1 MΩ over 300 kΩ the divider gives 4.5 × 1 / 1.3 = 3.46 V at VC 4.5 V, which drives MP.
+
+## Benches
+
+### dc
+
+`benches/dc.spice` places one copy of mux2 for each case, each with fixed sources, and settles them together in one transient of 50 µs. Every source rises from 0 V in the first microsecond, so the transient starts from a state with every node at 0 V, and the 50 mA follows from 2 to 3 µs. Every figure is read at 50 µs, which is more than five time constants of the gate hold when VDD is absent. Operating points are not used, because the body of res_xhigh_po has a negative resistance far outside its range, and on an off channel's divider, which carries only leakage, the solver settled on states with nodes hundreds of volts away in some corners.
+
+| Figure | Cases |
+|---|---|
+| ron_ohm | each channel, 50 mA from COM to OUTn and back, OUTn and the other output at the rail |
+| iboot_ua | each channel on, COM and both outputs at the rail |
+| ioff_ua | COM at 0 V or the highest rail, the off output at the lowest or the highest rail: the current into OUT1 with channel 0 on and OUT0 at COM, the same for OUT0, the current into COM with both channels off, and the currents into OUT0, OUT1 and COM with VDD at 0 V |
+
+With both channels off in the same state, each draws the same current from COM, so the current into COM due to one channel is printed as half of what the COM source delivers. The rail extremes come from `benches/rails_sky130.spice`, which the configuration includes. One run of the bench takes about 9 s on one thread.
+
+### qinj
+
+`benches/qinj.spice` holds COM at the rail with BOOT at VC above it, charges a 1 nF load on OUT0 through channel 0, lets EN fall at 200 ns and prints the charge C·ΔV between 190 ns and 1.2 µs in magnitude. It runs at each corner's own supplies.
+
+### Checks
+
+tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail and compares each kind of figure with the hand calculation.
+
+| Figure | Bench | Hand | Allowed |
+|---|---|---|---|
+| ron_ohm, channel 0, COM to OUT0 | 3.059 Ω | 3.110 Ω | 10 % |
+| iboot_ua, channel 0 on | 18.59 µA | 18.42 µA | 15 % |
+| ioff_ua, VDD at 0 V, COM at 0 V, OUT0 at 4.5 V | 0.101 µA | at most 0.181 µA | 0.4 to 1 times |
+
+The off-current bound is one device of 2200 µm holding 4.5 V at VGS 0 V, from the fitted leakage. The device on the output side holds the rail with its gate tied to the shared source through the gate hold, but that source sits above VSS, and the body effect cuts the current to 0.56 times the bound.
