@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, and row 4.3 while the dc bench of the SKY130 mux2 was built.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 4.3 while the dc bench of the SKY130 mux2 was built, and rows 4.4 and 4.5 by the first runs of its tran bench.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The SKY130 safe-operating-area rule failed every off device. At VC 4.5 V, a rail of 1.8 V and BOOT at 6.3 V with channel 0 on, the off pfet, the pull-down and the off enable device each held 6.3 V from gate to drain against the 5.5 V gate limit, a margin of -0.8 V (-4.5 V at BOOT 10 V). The kit document allows 11.0 V from drain to source with the gate at the source, so the rule was stricter than its source.
      - High
      - At every time point the source is the lower channel terminal of an nfet and the higher one of a pfet. VGS and VDS are measured from it, body limits are signed as documented, and the body-to-drain voltage is held to the VDS range.
-     - Not built yet: the soa tests of the tran bench, including an off device that holds BOOT at 10 V (must pass).
+     - tests/soa.test, case soa-off-device-holds-10v (passes) and the cases just past each limit, and the soa row of mux2_sky130 through the tran bench.
    * - 1.3
      - The switch gate exceeds its limit under load at VC maximum. On SKY130 at VC 5.5 V and a rail of 4.5 V, with 50 mA through a pair of 2 × 2200 µm, the lower channel terminal sits 55 to 133 mV below COM, so the device on the OUT side sees 5.56 to 5.63 V against 5.5 V. A bench without load current reads a pass. On SG13G2 the same holds against 3.3 V already at VC 3.3 V.
      - High
      - The tran sequence carries 50 mA in each direction with BOOT at COM + VC. The driver holds Gn at most the gate limit less a margin above the lower terminal, first through a diode-connected headroom device between BOOT and the driver pfet's source. The sizing prices the lost gate drive in switch width. The soa row stays binding on both kits.
-     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). Not built yet: the tran bench's soa figure, with the soa test of a switch gate 5.6 V above its lower terminal on SKY130 (must fail).
+     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). The tran bench carries 50 mA each way and prints soa_margin_v, and tests/soa.test holds the case soa-switch-gate-5p6, a switch gate 5.6 V above its lower terminal (fails). The soa row on the SKY130 schematic is missed for another reason (row 4.4).
    * - 1.4
      - The SG13G2 clamp was sized against the wrong ceiling and temperature. The vsg row allows 3.6 V, but the driver pfet's gate limit is 3.3 V, so four diodes of 2/0.6 µm at 10 µA (3.48 V) pass vsg and fail soa by 0.18 V. A diode of 0.5/0.6 µm at 10 µA reads 1.076 V at -40 °C and 1.156 V at 125 °C, so a clamp checked only when cold reads 3.23 V and reaches 3.47 V when hot. Under the lower ceiling, one extra diode can stay below 3.6 V, and the fault extra_clamp_diode stops failing.
      - High
@@ -78,7 +78,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The soa rule ignores the gate-to-drain voltage, so it passes overstressed SG13G2 gate oxide. A pfet with its gate at 6.9 V and its terminals at 4.6 V and 2.3 V has 2.3 V from gate to source and from drain to source, which pass, and 4.6 V from gate to drain. The rule admits up to 6.6 V there on these symmetrical 3.3 V devices. In an off pfet stack from BOOT at 6.9 V to Gn at 0 V whose middle gate is switched from 3.4 V to BOOT, the rule never reads more than 3.05 V, while the middle device holds 4.17 V from gate to drain 1 µs later (deck case4_gate_switch, SG13G2 mos_tt). An nfet whose gate lies below both channel terminals has the same gap.
      - Medium
      - On SG13G2 the 3.3 V gate limit applies to the voltage from the gate to each channel terminal. On SKY130 the gate may lie at most 11.0 V beyond either channel terminal in the off direction, the most that the documented operating range admits.
-     - Not built yet: the soa limit tables and their tests with a gate outside both channel terminals.
+     - kits/sky130/soa.tcl and kits/sg13g2/soa.tcl limit the gate to both channel terminals (vgd), and tests/soa.test holds cases just past the SKY130 vgd limit on both device kinds.
    * - 2.5
      - The CI budget counts only mux2, although the plan signs off mux4 on both kits as well. The locked mux4 tables have the same rows, corners and samples, so each kit adds another 405 runs. At the plan's run times the four configurations need about 590 core-minutes, or 82 minutes on 8 cores, and about 680 core-minutes if a mux4 run takes twice as long as a mux2 run (arithmetic in Changes to the plan, section CI budget).
      - High
@@ -144,3 +144,13 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - High
      - The dc bench settles every case in one transient that starts with uic from every node at 0 V, with every source rising from 0 V in the first microsecond, and reads each figure at 50 µs. The bench uses no operating point.
      - Signoff's ron, ioff and iboot rows and their mismatch rows on the mux2 schematic, 120 runs with no error, and tests/dc.test against the hand calculation.
+   * - 4.4
+     - When a SKY130 channel turns off, its enable drain ED floats near VSS, and the fall of BOOT with COM at the next charge phase pulls it below VSS through the bridging capacitors of R2. The tran bench finds the enable nfet's body 0.42 to 0.75 V above its source at every corner and combination, worst -0.749 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail.
+     - High
+     - The driver's turn-off device pulls Pn, and with it ED through the bridging capacitors, up to BOOT at each turn-off, before BOOT falls. Its effect on this margin is judged by the soa row once it is drawn.
+     - Not built yet: the driver's turn-off device. The soa row of mux2_sky130 stands in the pending list with this figure.
+   * - 4.5
+     - At each enable the bridging capacitors of R2 pull Pn below the clamp level until the clamp catches it, so BOOT less Pn overshoots the vsg row. The tran bench gives 5.950 V at ss, -40 °C, VC 5.5 V and a 4.5 V rail, and 29 of the 80 corner values exceed 5.0 V.
+     - High
+     - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current.
+     - Not built yet: the clamp and divider steps of the sizing. The vsg and t90 rows stand in the pending list with their figures.

@@ -4,7 +4,7 @@ namespace eval bss {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {kit sizes layout netlist pool fit} {
+foreach part {kit sizes layout netlist pool fit spice soa tran} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -1,0 +1,141 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set soa [bss::soa::load sky130]
+
+# a ramp from FROM to TO volts between START and STOP seconds, on a 1 ns grid
+proc ramp {times from to start stop} {
+    lmap time $times {
+        expr {$time <= $start ? $from : ($time >= $stop ? $to : $from + ($to - $from) * ($time - $start) / ($stop - $start))}
+    }
+}
+
+set grid {}
+for {set step 0} {$step <= 400} {incr step} {
+    lappend grid [expr {$step * 1e-9}]
+}
+
+# crossings
+
+test tran-crossing-rise {a rising ramp crosses half way at its middle} -body {
+    format %.3f [expr {[bss::tran::crossing $grid [ramp $grid 0 2 100e-9 200e-9] 1.0 rise 0 400e-9] * 1e9}]
+} -result 150.000
+
+test tran-crossing-fall {a falling ramp is found only as a fall} -body {
+    set values [ramp $grid 2 0 100e-9 200e-9]
+    list [format %.3f [expr {[bss::tran::crossing $grid $values 0.5 fall 0 400e-9] * 1e9}]] \
+        [catch {bss::tran::crossing $grid $values 0.5 rise 0 400e-9}]
+} -result {175.000 1}
+
+test tran-crossing-window {a crossing just before the window is not found} -body {
+    bss::tran::crossing $grid [ramp $grid 0 2 100e-9 200e-9] 1.0 rise 151e-9 400e-9
+} -returnCodes error -result {no rising crossing of 1.0 between 151.0 and 400.0 ns}
+
+test tran-crossing-sense {a sense other than rise or fall fails} -body {
+    bss::tran::crossing $grid $grid 1 up 0 1
+} -returnCodes error -result {sense is rise or fall, not 'up'}
+
+# t90 and bbm on waveforms whose answer is known
+
+test tran-t90-ramp {a gate ramping from 0 to 10 V over 100 ns from an edge at 50 ns reaches 90 % 90 ns after it} -body {
+    set control [ramp $grid 0 3.3 49.5e-9 50.5e-9]
+    set gate [ramp $grid 0 10 50e-9 150e-9]
+    format %.2f [bss::tran::t90 $grid $control $gate 3.3 rise 50e-9 390e-9]
+} -result 90.00
+
+test tran-t90-no-swing {a gate that barely moves fails} -body {
+    set control [ramp $grid 0 3.3 49.5e-9 50.5e-9]
+    bss::tran::t90 $grid $control [ramp $grid 0 0.4 50e-9 150e-9] 3.3 rise 50e-9 390e-9
+} -returnCodes error -match glob -result {the gate rises by only 0.400 V after the edge at *}
+
+test tran-bbm-break {an outgoing current through 10 % at 109 ns and an incoming one through 10 % at 121 ns give 12 ns} -body {
+    set outgoing [ramp $grid 0.04 0 100e-9 110e-9]
+    set incoming [ramp $grid 0 0.04 120e-9 130e-9]
+    format %.2f [bss::tran::bbm $grid $outgoing $incoming 100e-9 390e-9]
+} -result 12.00
+
+test tran-bbm-overlap {an incoming current that starts before the outgoing one stops gives a negative value} -body {
+    set outgoing [ramp $grid 0.04 0 100e-9 140e-9]
+    set incoming [ramp $grid 0 0.04 100e-9 110e-9]
+    format %.2f [bss::tran::bbm $grid $outgoing $incoming 100e-9 390e-9]
+} -result -35.00
+
+test tran-bbm-negative-currents {currents that flow out of the outputs are timed the same way} -body {
+    set outgoing [ramp $grid -0.04 0 100e-9 110e-9]
+    set incoming [ramp $grid 0 -0.04 120e-9 130e-9]
+    format %.2f [bss::tran::bbm $grid $outgoing $incoming 100e-9 390e-9]
+} -result 12.00
+
+test tran-bbm-no-current {a channel without current cannot be timed} -body {
+    bss::tran::bbm $grid [ramp $grid 0 0 0 1e-9] [ramp $grid 0 0.04 120e-9 130e-9] 100e-9 390e-9
+} -returnCodes error -match glob -result {the outgoing channel carries only 0 mA, too little to time}
+
+# roles
+
+set devices [list \
+    [dict create path xdut.xa.m1 model sky130_fd_pr__nfet_g5v0d10v5 nodes {com xdut.xa.g xdut.xa.s 0} params {}] \
+    [dict create path xdut.xa.m2 model sky130_fd_pr__nfet_g5v0d10v5 nodes {out0 xdut.xa.g xdut.xa.s 0} params {}] \
+    [dict create path xdut.xa.mp model sky130_fd_pr__pfet_g5v0d10v5 nodes {xdut.xa.g xdut.xa.p xdut.xa.h boot} params {}] \
+    [dict create path xdut.xb.m2 model sky130_fd_pr__nfet_g5v0d10v5 nodes {out1 xdut.xb.g xdut.xb.s 0} params {}] \
+    [dict create path xdut.xb.mp model sky130_fd_pr__pfet_g5v0d10v5 nodes {xdut.xb.g xdut.xb.p xdut.xb.h boot} params {}]]
+
+test tran-roles {the gate and the driver gate of each channel are found by topology} -body {
+    set roles [bss::tran::roles $devices $soa {out0 out1}]
+    list [dict get $roles out0 gate] [dict get $roles out0 pn] [dict get $roles out1 gate] [dict get $roles out1 pn]
+} -result {xdut.xa.g xdut.xa.p xdut.xb.g xdut.xb.p}
+
+test tran-roles-no-switch {an output without a switch fails} -body {
+    bss::tran::roles [lrange $devices 0 2] $soa {out0 out1}
+} -returnCodes error -result {expected one switch gate on out1, found 0 ()}
+
+# the least margin over devices and time, in both orders
+
+proc columns {values} {
+    return [list apply {{values name} {
+        if {![dict exists $values $name]} {
+            error "no $name"
+        }
+        return [dict get $values $name]
+    }} $values]
+}
+
+set pair [list \
+    [dict create path xdut.m1 model sky130_fd_pr__nfet_g5v0d10v5 nodes {a b c 0} params {}] \
+    [dict create path xdut.m2 model sky130_fd_pr__nfet_g5v0d10v5 nodes {d e f 0} params {}]]
+set times {0 1e-9 2e-9}
+
+test tran-soa-worst-first {the worse device is found when it comes first} -body {
+    set values [dict create v(a) {1 1 1} v(b) {5.7 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {5.6 2 2} v(f) {0 0 0}]
+    lassign [bss::tran::soa_margin $times $pair $soa [columns $values] 0] margin device model kind at
+    list [format %.3f $margin] $device $kind $at
+} -result {-0.200 xdut.m1 VGS 0}
+
+test tran-soa-worst-last {the worse device is found when it comes last, at its own time} -body {
+    set values [dict create v(a) {1 1 1} v(b) {5.6 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {2 2 5.7} v(f) {0 0 0}]
+    lassign [bss::tran::soa_margin $times $pair $soa [columns $values] 0] margin device model kind at
+    list [format %.3f $margin] $device $kind $at
+} -result {-0.200 xdut.m2 VGS 2e-9}
+
+test tran-soa-from {a gate 9 V above its source before the start is not judged, so the body at its source sets the least margin} -body {
+    set values [dict create v(a) {1 1 1} v(b) {9 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {2 2 2} v(f) {0 0 0}]
+    lrange [bss::tran::soa_margin $times $pair $soa [columns $values] 1e-9] 0 3
+} -result {0.0 xdut.m1 sky130_fd_pr__nfet_g5v0d10v5 VBS}
+
+# data files
+
+test tran-columns-garbled {a data row with a word that is not a number fails} -setup {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9 x\n" garbled.dat]
+} -body {
+    bss::tran::read_columns $path 1
+} -cleanup {
+    removeFile garbled.dat
+} -returnCodes error -result {garbled.dat:3: 'x' is not a number}
+
+test tran-columns-short {a data row with a value too few fails} -setup {
+    set path [makeFile " time v(a) v(b)\n 0 1\n" short.dat]
+} -body {
+    bss::tran::read_columns $path 2
+} -cleanup {
+    removeFile short.dat
+} -returnCodes error -result {short.dat:2: 2 values where 3 were expected}
+
+cleanupTests

@@ -1,0 +1,199 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The tran bench run as signoff runs it, on the mux2 schematic at tt, 27 C,
+# VC 4.5 V and a 4.5 V rail, and on netlists that must make it fail.
+
+set schematic [file join $::bss::root build sky130 netlist mux2.spice]
+set kit [bss::kit::load sky130]
+
+# a header like the one signoff writes, and a run folder
+proc prepare {name} {
+    set folder [file join [temporaryDirectory] tran_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $folder header.spice] w]
+    puts $file "* tt, 27 C"
+    puts $file [join [bss::fit::models $::kit tt] \n]
+    puts $file ".temp 27\n.param vdd=3.3 vc=4.5 vrail=4.5"
+    close $file
+    set file [open [file join $folder .spiceinit] w]
+    puts -nonewline $file [bss::fit::spiceinit $::kit]
+    close $file
+    return $folder
+}
+
+# Runs the bench on NETLIST with KIT and returns {status output folder}.
+proc bench {name netlist {kit sky130}} {
+    set folder [prepare $name]
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 3.3 SPICE_USERINIT_DIR $folder]
+    try {
+        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches tran.tcl] $kit 2>@1} output]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    return [list $status $output $folder]
+}
+
+proc figures {output name} {
+    lmap {all value} [regexp -all -inline -line "^$name = (\\S+)\$" $output] {set value}
+}
+
+if {![file readable $schematic]} {
+    error "the mux2 netlist $schematic is missing; run make netlists first"
+}
+lassign [bench normal $schematic] status output folder
+
+test tran-run-figures {the bench prints two vsg, three t90, two bbm and one soa figure} -body {
+    list $status [llength [figures $output vsg_v]] [llength [figures $output t90_ns]] \
+        [llength [figures $output bbm_ns]] [llength [figures $output soa_margin_v]]
+} -result {0 2 3 2 1}
+
+# The hand estimate charges the two switch gates of channel 0 to 90 % of
+# their swing with the driver pfet held at its saturation current. Pn sits the
+# clamp voltage below BOOT, and the pfet's source one headroom drop below it,
+# the drop taken as a square-law diode through two fitted points. The pfet
+# leaves saturation as the gate nears its source, and Pn takes time to fall,
+# so the estimate is a lower bound and the bench lies within twice it.
+test tran-run-t90-hand {t90 of EN rising lies between 1 and 2 times the constant-current estimate} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+    set sizes [bss::sizes::read sky130]
+    set boot 9.0
+    set segment [expr {[dict get $sizes w_resistor_um]}]
+    set r1 [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_r1_segment_um]]}]
+    set r2 [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_r2_segment_um]]}]
+    set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_hold_segment_um]]}]
+
+    # clamp voltage at the current that R2 draws beyond R1's share
+    set clamp 4.0
+    for {set step 0} {$step < 20} {incr step} {
+        set current [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
+        set clamp [expr {[dict get $sizes n_clamp] * [bss::fit::diode_v $fits tt 27 $current]}]
+    }
+
+    # headroom drop per unit of 5 um, square law through 25 and 100 uA
+    set v25 [bss::fit::diode_v $fits tt 27 25e-6]
+    set v100 [bss::fit::diode_v $fits tt 27 100e-6]
+    set slope [expr {(sqrt(100e-6) - sqrt(25e-6)) / ($v100 - $v25)}]
+    set threshold [expr {$v25 - sqrt(25e-6) / $slope}]
+    set units [expr {[dict get $sizes w_headroom_um] / [dict get $fits diode_w_um]}]
+
+    # pfet current where its source-to-gate voltage and the drop agree
+    set current 1e-3
+    for {set step 0} {$step < 60} {incr step} {
+        set drop [expr {$threshold + sqrt($current / $units) / $slope}]
+        set vsg [expr {$clamp - $drop}]
+        set next [expr {[dict get $sizes w_driver_um] * [bss::fit::driver_ua_per_um $fits tt 27 $vsg] * 1e-6}]
+        set current [expr {0.5 * ($current + $next)}]
+    }
+
+    # charge of both switch gates to 90 % of the settled gate
+    set settled [expr {$boot - [bss::fit::diode_v $fits tt 27 [expr {4.0 / $hold / $units}]]}]
+    set charge [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 [expr {0.9 * $settled}] 4.5] * 1e-12}]
+    set estimate [expr {$charge / $current * 1e9}]
+
+    set ratio [expr {[lindex [figures $output t90_ns] 0] / $estimate}]
+    expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to $estimate ns"}
+} -result within
+
+# The worst device's terminals printed by ngspice itself at the worst
+# instant, and the margin of the reported pair worked out from them.
+test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal voltages that ngspice prints} -body {
+    regexp -line {^case: least margin at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at
+    set margin [lindex [figures $output soa_margin_v] 0]
+    set file [open [file join $folder tran.spice]]
+    set deck [read $file]
+    close $file
+
+    # the terminals' nets, from the flat view of the netlist
+    set text [read [set handle [open $schematic]]]
+    close $handle
+    set subckts [bss::spice::subckts [bss::spice::cards $text $schematic] $schematic]
+    set portmap [dict create com com out0 out0 out1 out1 boot boot en en sel sel vdd vdd vss 0]
+    set devices [bss::spice::flatten $subckts mux2 xdut $portmap [dict keys [bss::soa::load sky130]]]
+    set nodes [dict get [lindex [lsearch -inline -index 1 -exact [lmap entry $devices {list $entry [dict get $entry path]}] $device] 0] nodes]
+
+    set prints {}
+    foreach terminal {d g s b} node $nodes {
+        if {$node eq "0"} {
+            set volts($terminal) 0.0
+        } else {
+            lappend prints "meas tran print_$terminal find v($node) at=${at}n"
+        }
+    }
+    set deck [string map [list "wrdata" "[join $prints \n]\n* wrdata"] $deck]
+    set probe [open [file join $folder probe.spice] w]
+    puts -nonewline $probe $deck
+    close $probe
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b probe.spice 2>@1} log
+    cd $here
+    foreach terminal {d g s b} {
+        if {![info exists volts($terminal)] && ![regexp -line "^print_$terminal\\s+=\\s+(\\S+)" $log -> volts($terminal)]} {
+            error "ngspice printed no voltage for $terminal"
+        }
+    }
+
+    # the nfet's source is its lower channel terminal
+    set source [expr {min($volts(d), $volts(s))}]
+    set drain [expr {max($volts(d), $volts(s))}]
+    set limits [dict get [bss::soa::load sky130] $model]
+    switch -- $pair {
+        VBS {
+            set hand [expr {min([dict get $limits vbs_max] - ($volts(b) - $source), ($volts(b) - $source) - [dict get $limits vbs_min])}]
+        }
+        VGS {
+            set hand [expr {[dict get $limits vgs] - abs($volts(g) - $source)}]
+        }
+        default {
+            error "no hand formula here for $pair"
+        }
+    }
+    expr {abs($hand - $margin) <= 0.005 ? "agree" : "hand $hand against $margin"}
+} -result agree
+
+# A deliberate test change on a copy of the netlist: the NAND gates of the
+# non-overlap stage take VDD where they took the other channel's detector, so
+# each enable follows SEL at once and the channels overlap.
+test tran-run-overlap {with both enables overlapping on purpose, bbm is negative in both directions} -body {
+    set file [open $schematic]
+    set text [read $file]
+    close $file
+    set copy [file join [temporaryDirectory] mux2_overlap.spice]
+    set changed [regsub -all -line {^(XM[PN]C0 \S+) D1 } $text {\1 VDD } text]
+    incr changed [regsub -all -line {^(XM[PN]C1 \S+) D0 } $text {\1 VDD } text]
+    set file [open $copy w]
+    puts -nonewline $file $text
+    close $file
+    lassign [bench overlap $copy] status output
+    file delete $copy
+    list $changed $status [lmap value [figures $output bbm_ns] {expr {$value < 0}}]
+} -result {4 0 {1 1}}
+
+test tran-run-unknown-model {a device that the table does not know stops the bench} -body {
+    lassign [bench unknown [case_file spice mux2_unknown_model.spice]] status output
+    list $status [string match "*'sky130_fd_pr__diode_pw2nd_05v5', which is neither*" $output]
+} -result {1 1}
+
+test tran-run-garbled {a card that cannot be read stops the bench} -body {
+    lassign [bench garbled [case_file spice mux2_garbled.spice]] status output
+    list $status [string match "*cannot read the parameter 'w='*" $output]
+} -result {1 1}
+
+test tran-run-nokit {the made-up kit nokit stops the bench} -body {
+    lassign [bench nokit $schematic nokit] status output
+    list $status [string match "*unknown kit 'nokit'*" $output]
+} -result {1 1}
+
+test tran-run-failed-measure {gates that never rise leave t90 unmeasured, which stops the bench} -body {
+    lassign [bench stuck [case_file spice mux2_stuck_gates.spice]] status output
+    list $status [string match "*could not be measured*gate rises by only*" $output]
+} -result {1 1}
+
+foreach name {normal overlap unknown garbled nokit stuck} {
+    file delete -force [file join [temporaryDirectory] tran_$name]
+}
+cleanupTests

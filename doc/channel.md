@@ -84,6 +84,45 @@ With both channels off in the same state, each draws the same current from COM, 
 
 `benches/qinj.spice` holds COM at the rail with BOOT at VC above it, charges a 1 nF load on OUT0 through channel 0, lets EN fall at 200 ns and prints the charge C·ΔV between 190 ns and 1.2 µs in magnitude. It runs at each corner's own supplies.
 
+### tran
+
+`benches/tran.tcl KIT` is a signoff command bench. It reads the netlist that signoff gives it in SIGNOFF_NETLIST, schematic or extracted, flattens it and finds every device of the kit's safe-operating-area table (`kits/KIT/soa.tcl`). A card it cannot read, a device that the table does not know, an ideal element, a missing table or a measurement that cannot be made stops it with a message and a non-zero status. The channels are found by topology, whatever the names: a switch is an nfet with a channel terminal on OUTn, its gate is Gn, the driver pfet is the pfet with a channel terminal on Gn, and its gate is Pn.
+
+It writes one deck that includes SIGNOFF_HEADER and the netlist, runs it in ngspice on one thread with the gear method, and measures the waveforms itself. BOOT sits VC above COM through an ideal source, COM is loaded by 100 Ω to VSS, and OUT0 and OUT1 are held at the rail. Every source rises from 0 V in the first microsecond, and the transient starts with uic from every node at 0 V.
+
+| Time | Event |
+|---|---|
+| 0 to 1 µs | VDD, the rail and BOOT rise from 0 V |
+| 2.0 µs | EN rises, channel 0 turns on |
+| 2.2 to 2.4 µs | 50 mA from COM to OUT0, then from OUT0 to COM, on top of the load current |
+| 2.5 µs | SEL rises, channel 0 turns off and channel 1 on |
+| 2.7 to 2.9 µs | 50 mA each way through channel 1 |
+| 3.0 µs | SEL falls, channel 1 turns off and channel 0 on |
+| 3.3 µs | EN falls, and the load pulls COM to 0 V, with BOOT at VC, as in the converter's charge phase |
+| 3.6 µs | end |
+
+| Figure | Measurement |
+|---|---|
+| vsg_v | the peak of BOOT less Pn of each driver from 1.5 µs on |
+| t90_ns | from EN or SEL crossing VDD/2 to the incoming Gn crossing 90 % of its swing, for EN rising and both SEL edges; the swing runs from 5 ns before the edge to 10 ns before the next one |
+| bbm_ns | from the outgoing channel's current through 10 % of its value before the edge to the incoming channel's current through 10 % of its value before the next edge, for both SEL edges; an overlap gives a negative value |
+| soa_margin_v | the least margin of any device to its limits from 1.5 µs on, after the supplies have settled |
+
+The gear method is used because with the trapezoidal rule two mismatch samples rang at the step of the forced current and the time step shrank until the run crawled. A run of the bench takes 2.3 to 3.8 s of ngspice on one thread (160 runs of the signoff run below), plus about 1.5 s of Tcl.
+
+### Safe-operating-area rule
+
+At every time point the source of an nfet is the lower of its channel terminals and the source of a pfet the higher one. The table limits, each in magnitude, the gate to that source (vgs), the gate to the other channel terminal (vgd) and the channel (vds), and it limits the body against the source with its sign (vbs_min and vbs_max), so that an nfet body above its source fails. A res_xhigh_po segment is limited in its voltage and in its current per µm of width, which the bench reads from the head resistor inside the kit's subcircuit. The current margin is given as a voltage: how much more the segment may hold before its current reaches the limit.
+
+| Device | vgs | vgd | vds | Body | Other |
+|---|---|---|---|---|---|
+| nfet_g5v0d10v5 | 5.5 V | 11.0 V | 11.0 V | -5.5 to 0 V | |
+| pfet_g5v0d10v5 | 5.5 V | 11.0 V | 11.0 V | 0 to 5.5 V | |
+| res_xhigh_po | | | | | 5.0 V, 500 µA per µm |
+| cap_mim_m3_1 | | | | | 5.0 V, the project's choice |
+
+The SKY130 figures come from the SkyWater SKY130 PDK documentation, Device Details (5.0V/10.5V NMOS FET, 5.0V/10.5V PMOS FET and P- poly precision resistors). No document on this machine gives a limit for the MiM capacitor, so the table takes the 5.0 V of the segments it bridges. The SG13G2 table takes the Process Specification's gate limit of 3.3 V (sections 2.4 and 2.5) for L of 0.6 µm and more on nfets and 0.5 µm and more on pfets, the voltage class of 3.3 V for the channel and the junction breakdown of 12 V for the body, and limits rhigh to 0.6 mA per µm (section 2.9).
+
 ### Checks
 
 tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail and compares each kind of figure with the hand calculation.
@@ -95,3 +134,34 @@ tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail and co
 | ioff_ua, VDD at 0 V, COM at 0 V, OUT0 at 4.5 V | 0.101 µA | at most 0.181 µA | 0.4 to 1 times |
 
 The off-current bound is one device of 2200 µm holding 4.5 V at VGS 0 V, from the fitted leakage. The device on the output side holds the rail with its gate tied to the shared source through the gate hold, but that source sits above VSS, and the body effect cuts the current to 0.56 times the bound.
+
+tests/tran_run.test runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail.
+
+| Check | Result |
+|---|---|
+| t90 of EN rising against a constant-current estimate, in which the driver pfet holds its saturation current while Pn sits the clamp voltage below BOOT and its source one headroom drop below BOOT | 12.9 ns against 7.6 ns; the estimate is a lower bound, and the bench must lie within 1 to 2 times it |
+| the soa margin of the worst device against its terminal voltages as ngspice prints them at the worst instant | agree within 5 mV |
+| a copy of the netlist whose non-overlap stage no longer waits for the other gate | bbm negative on both SEL edges |
+
+## Results
+
+The signoff run of mux2_sky130 on the tree of the commit that added the tran bench (`signoff run signoff/mux2_sky130.toml`, 3 min 41 s on 8 cores) holds every row to the schematic.
+
+| Row | Worst figure | Case | Limit | Status |
+|---|---|---|---|---|
+| ron | 3.198 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V | 4 Ω | met |
+| ioff | 0.946 µA | sf, 125 °C, VC 5.5 V, VDD at 0 V, COM at 0 V, output at 4.5 V | 1 µA | met |
+| iboot | 30.58 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V | 40 µA | met |
+| vsg | 5.950 V | ss, -40 °C, VC 5.5 V, rail 4.5 V | 5.0 V | missed |
+| t90 | 30.19 ns | ss, 125 °C, VC 4.5 V, rail 1.8 V, SEL rising | 20 ns | missed |
+| bbm | 2.627 ns | ff, 125 °C, VC 5.5 V, rail 1.8 V | at least 1 ns | met |
+| soa | -0.749 V | fs, 125 °C, VC 4.5 V, rail 4.5 V, body of the enable nfet | at least 0 V | missed |
+| ron_mc | 2.994 Ω | tt, 125 °C, sample 13 | 4 Ω | met |
+| ioff_mc | 0.208 µA | tt, 125 °C, sample 11 | 1 µA | met |
+| iboot_mc | 26.31 µA | tt, 125 °C, sample 12 | 40 µA | met |
+| vsg_mc | 5.732 V | tt, -40 °C, sample 7 | 5.0 V | missed |
+| t90_mc | 28.71 ns | tt, 125 °C, sample 7 | 20 ns | missed |
+| bbm_mc | 4.653 ns | tt, -40 °C, sample 32 | at least 1 ns | met |
+| qinj (stretch) | 11.92 pC | ff | 5 pC | missed |
+
+The missed rows stand in the pending list. The t90 of a SEL edge includes the wait for the outgoing gate, which turns off only through R1 until the driver's turn-off device is drawn, and the soa and vsg misses are rows 4.4 and 4.5 of the design review.
