@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 and 4.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 4.3 while the dc bench of the SKY130 mux2 was built, and rows 4.4 and 4.5 by the first runs of its tran bench.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, and rows 5.4 and 5.5 by the first runs of its tran bench.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The switch gate exceeds its limit under load at VC maximum. On SKY130 at VC 5.5 V and a rail of 4.5 V, with 50 mA through a pair of 2 × 2200 µm, the lower channel terminal sits 55 to 133 mV below COM, so the device on the OUT side sees 5.56 to 5.63 V against 5.5 V. A bench without load current reads a pass. On SG13G2 the same holds against 3.3 V already at VC 3.3 V.
      - High
      - The tran sequence carries 50 mA in each direction with BOOT at COM + VC. The driver holds Gn at most the gate limit less a margin above the lower terminal, first through a diode-connected headroom device between BOOT and the driver pfet's source. The sizing prices the lost gate drive in switch width. The soa row stays binding on both kits.
-     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). The tran bench carries 50 mA each way and prints soa_margin_v, and tests/soa.test holds the case soa-switch-gate-5p6, a switch gate 5.6 V above its lower terminal (fails). The soa row on the SKY130 schematic is missed for another reason (row 4.4).
+     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). The tran bench carries 50 mA each way and prints soa_margin_v, and tests/soa.test holds the case soa-switch-gate-5p6, a switch gate 5.6 V above its lower terminal (fails). The soa row on the SKY130 schematic is missed for another reason (row 5.4).
    * - 1.4
      - The SG13G2 clamp was sized against the wrong ceiling and temperature. The vsg row allows 3.6 V, but the driver pfet's gate limit is 3.3 V, so four diodes of 2/0.6 µm at 10 µA (3.48 V) pass vsg and fail soa by 0.18 V. A diode of 0.5/0.6 µm at 10 µA reads 1.076 V at -40 °C and 1.156 V at 125 °C, so a clamp checked only when cold reads 3.23 V and reaches 3.47 V when hot. Under the lower ceiling, one extra diode can stay below 3.6 V, and the fault extra_clamp_diode stops failing.
      - High
@@ -63,17 +63,17 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Selecting a lower rail while a capacitor still holds COM high overstresses the incoming switch gate. On SKY130 at VC 5.5 V, with OUT0 at 4.5 V, OUT1 at 1.8 V and 1 µF on COM, a select change to OUT1 raises its gate to 9.11 V while COM is still at 4.5 V. The device on the OUT side then holds 7.31 V from gate to its lower terminal against 5.5 V for 2.56 µs, and 1.22 A flows from COM into OUT1 (deck case1_select_step, SKY130 tt). On SG13G2 the same step from 3.3 V to 1.2 V at VC 3.6 V gives 4.94 V against 3.3 V for 4.3 µs (deck case1_select_step, SG13G2 mos_tt). The step in the other direction raises no gate above 4.74 V (deck case1_select_step_up, SKY130 tt). The headroom device refers Gn to BOOT and so to COM, and the tran bench holds both outputs at one rail, so neither can show the case.
      - High
      - Gn never exceeds the gate limit less the headroom margin above the lower of COM and OUTn, at any instant. A passive diode stack cannot do this. Six diode-connected devices of 100 µm from Gn to each terminal still let 6.25 V through and drew 61 µA from BOOT in the settled on state (deck case1_select_step_clamp, SKY130 tt). An ideal limiter at 5.0 V held the gate at 4.97 V while COM still discharged (deck case1_select_step_limit, SKY130 tt). The driver therefore carries an active gate limiter.
-     - Not built yet: the driver's gate limiter, and the rail step bench with its row rail_step_soa.
+     - The rail step bench (benches/step.tcl) and its row rail_step_soa run on the SKY130 mux2 schematic. Without a limiter the row is missed at every corner, worst -2.080 V at sf, 125 °C and VC 5.5 V, where the incoming gate stands 7.58 V above OUT1; at tt, 27 °C and VC 5.5 V it stands 7.37 V above (tests/tran_run.test), beside the stand-in's 7.31 V. Not built yet: the driver's gate limiter.
    * - 2.2
      - The driver pfet turns off only through R1, so every turn-off conducts from BOOT into the gate pull-down. The BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver's VSG takes 46 ns to fall below 1 V, while the pull-down has discharged Gn in 1.4 ns. The driver pushes up to 7.6 mA into the pull-down, and each turn-off takes 183 pC from BOOT, four times the 45 pC that the incoming gate takes (deck case2_driver_turnoff, SKY130 tt). No row sees this, because iboot is a settled figure and the tran bench's BOOT is an ideal source. On a 100 pF on-chip capacitor this charge would be a drop of 1.8 V.
      - Medium
      - A turn-off device from BOOT to Pn, driven by a level shifter referred to BOOT, conducts at disable before the pull-down does. A 4/0.5 µm pfet that conducts 2 ns ahead of the pull-down turned the driver off in 1.1 ns and took 1.9 pC from BOOT (deck case2_driver_turnoff_active, SKY130 tt).
-     - Not built yet: the driver's turn-off device, and the tran bench's figure for the row boot_charge.
+     - The tran bench prints qboot_pc, and the row boot_charge runs on the SKY130 mux2 schematic. Without the turn-off device it is missed, worst 147.2 pC at fs, -40 °C, VC 5.5 V and a 4.5 V rail. Not built yet: the driver's turn-off device.
    * - 2.3
      - Holds in part. With VDD absent, the state of the SG13G2 level shifter is not defined, and no bench judges the device limits at VDD 0 V. The overstress that the case predicted, with the off driver's drain falling to Gn, needs the pfet cascode gates near 0 V, which would break the gate limit whenever the channel is on. With VDD absent, BOOT at 6.9 V and Gn held at 1.2 V by the gate hold, the driver holds 5.13 V with its cascode gates at 0 V, but 2.83 V at 3.0 V, the lowest on-state bias that keeps 3.3 V with Gn at 6.3 V. At 3.6 V the bottom cascode holds 3.29 V, a margin of 0.01 V. The off-state bias keeps every device at 2.26 V or less (deck case3_stack_vdd_absent, SG13G2 mos_tt).
      - Low
      - The level shifter settles in the off-state bias whenever VDD is absent. A separate bench judges the device limits at VDD 0 V, also after VDD is lost while a channel is on.
-     - Not built yet: the unpowered state of the SG13G2 level shifter, and the unpowered bench with its row unpowered_soa.
+     - The unpowered bench (benches/unpowered.tcl) and its row unpowered_soa run on the SKY130 mux2 schematic. Not built yet: the unpowered state of the SG13G2 level shifter.
    * - 2.4
      - The soa rule ignores the gate-to-drain voltage, so it passes overstressed SG13G2 gate oxide. A pfet with its gate at 6.9 V and its terminals at 4.6 V and 2.3 V has 2.3 V from gate to source and from drain to source, which pass, and 4.6 V from gate to drain. The rule admits up to 6.6 V there on these symmetrical 3.3 V devices. In an off pfet stack from BOOT at 6.9 V to Gn at 0 V whose middle gate is switched from 3.4 V to BOOT, the rule never reads more than 3.05 V, while the middle device holds 4.17 V from gate to drain 1 µs later (deck case4_gate_switch, SG13G2 mos_tt). An nfet whose gate lies below both channel terminals has the same gap.
      - Medium
@@ -98,7 +98,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The BOOT charge windows of row 2.2 overlapped. A window from a SEL edge to 200 ns after it also held the second SEL edge of the sequence, so a mux2 stand-in with a working turn-off device read 101 pC against the 100 pC limit, while the two edges alone took 53.0 pC and 46.5 pC (deck boot_charge_windows, SKY130 tt).
      - Medium
      - Each window ends at the next edge of SEL or EN, or 200 ns after its own edge, whichever comes first, and the sequence places one turn-off and one turn-on in each window.
-     - Not built yet: the BOOT charge figure of the tran bench, judged by the row boot_charge.
+     - The tran bench prints qboot_pc for the window of each SEL edge, which ends 200 ns after it or at the next edge (tests/tran.test, cases tran-windows and tran-windows-two-edges), judged by the row boot_charge on the SKY130 mux2 schematic.
    * - 3.4
      - The pair current during a rail step has no bound. With the gate limited, the pair still carried 0.78 to 1.37 A for microseconds (decks limiter_slew), and each step dissipates about 3.6 µJ, through wiring sized for an average of 50 mA.
      - Medium
@@ -123,33 +123,53 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The unpowered bench stopped its transient at 1 µs and moved to operating points, on the grounds that a transient of the gate hold's time constant is too long. A 60 µs transient of a SG13G2 stand-in took 0.21 s with a step limit of 100 ns and 0.50 s with 20 ns (decks unpowered_60us and unpowered_60us_fine_step, SG13G2 mos_tt), and at -40 °C the state held at 60 µs differed from the operating point (deck unpowered_operating_point_cold). No limit was crossed in that stand-in.
      - Low
      - The transient runs for five time constants of the gate hold with a step limit, and the operating points only show that the level shifter settles in its off state.
-     - Not built yet: the unpowered bench, judged by the row unpowered_soa.
+     - benches/unpowered.tcl runs 50 µs after VDD falls, five time constants of the gate hold at the high resistor corner (1.15 MΩ against about 7.5 pF of switch gates), with a step limit of 20 ns, judged by the row unpowered_soa on the SKY130 mux2 schematic.
    * - 3.9
      - The soa test cases of row 2.4 had no pfet_g5v0d10v5 case and only a case far past the limit for sg13_hv_nmos. The SG13G2 process specification gives 3.3 V only as the largest VGS, so the gate-to-drain limit is the project's own extension of it.
      - Low
      - Every device gains a pair of cases just inside and just past its limit, and the soa table states that the SG13G2 gate-to-drain figure is derived from the documented VGS limit.
      - Not built yet: the soa tables and their tests.
    * - 4.1
+     - The settled gate drives the limiter's shunt and breaks iboot. The headroom device carries only the gate hold's few µA once the channel settles, so its drop is least at ff and 125 °C. On SKY130 at ff, 125 °C, VC 5.5 V and a 4.5 V rail, a 200 µm headroom device left the gate at 5.19 V, and a shunt set at 5.0 V drew 72 µA from BOOT (41.5 µA at tt). On SG13G2 at ff, 125 °C, VC 3.6 V, a 3.3 V rail and 50 mA, the gate settled 3.21 V above OUT0 against a shunt at 3.0 V, and the BOOT current rose from 3.2 µA to 48 µA.
+     - High
+     - The limiter's set point lies above the highest settled gate (ff, 125 °C, VC maximum, 50 mA) by at least its offset and below the gate limit, and the headroom device is sized so that this window exists. The dc bench's iboot includes the shunt's current, and a settled regulation on SG13G2 acts on Pn, never by shunting the gate.
+     - Not built yet: the gate limiter of the SKY130 driver. On SKY130 the headroom device of 100 µm leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V by hand (SKY130 channel and mux2, section Hand calculation), and the dc bench's iboot row is met on the schematic without a limiter.
+   * - 4.2
+     - A bias at a fixed drop below BOOT cannot serve the SG13G2 enable stack. With its channel off, R2 pulls the top of the stack to BOOT, so the lowest cascode gate must sit at least 3.1 V below a BOOT of 6.9 V. At the first enable of a converter, with COM at 0 V and BOOT at VC, that gate lies below VSS at VC 3.0 V, and the enable path cannot pull Pn down. A gate biased from VDD fails unpowered_soa.
+     - High
+     - The cascode gates take a bias referred to VSS and powered from BOOT, each limited to BOOT, shared by the channels and counted once in iboot.
+     - Not built yet: the SG13G2 driver, judged by the t90 and unpowered_soa rows of mux2_sg13g2.
+   * - 4.3
+     - On SG13G2 the non-overlap stage cannot tell that the outgoing gate is discharged. The off gate rests 3.0 V or more above VSS at a 3.3 V rail, and any level that proves the break lies above 3.0 V, which equals VDD at ss and sf. A detector in the VDD domain never fires, and t90 and bbm fail at every select edge above rails of about 2 V.
+     - High
+     - Each SG13G2 channel compares its Gn with its lower channel terminal plus a threshold, biased from disable until it reports, and a level shifter counted in iboot passes the result to VDD. On SKY130, where the off gate rests at VSS, the VDD-domain detector serves.
+     - On SKY130, the non-overlap stage's detector (SKY130 channel and mux2, section Non-overlap stage), judged by the bbm row, met on the schematic. Not built yet on SG13G2.
+   * - 4.4
+     - The rail step bench stopped long before the limiter releases. With 1 µF on COM an ideal limiter at 5.0 V engaged 12 ns after the edge and released 5.98 µs after it, while at a fixed 300 ns cut-off COM still stood at 4.27 V and the limiter still acted. A limiter that lets go when its burst ends would pass.
+     - Medium
+     - Each step lasts until COM has settled within 1 % of the new rail and the limiter has released, and the 1 µF case stays.
+     - benches/step.tcl runs each step for 30 µs and fails unless COM has come within 1 % of the new rail by its end (tests/tran.test, cases tran-settled-inside and tran-settled-outside). Whether the limiter has released is not checked yet, because the limiter is not built.
+   * - 5.1
      - ngspice applies no temperature coefficient to the body of sky130_fd_pr__res_xhigh_po. The fit gives 2083 Ω per square at 1.41 µm, tt, at -40, 27 and 125 °C alike (fits/sky130.tcl), while the card's coefficients (tc1 of -2.47·10⁻³ K⁻¹ and tc2 of 2.7·10⁻⁶ K⁻² from 25 °C) give about 22 % less at 125 °C. The body is written as an expression of its terminal voltages, which appears to be why. A divider sized on the simulated value draws about 28 % more from BOOT at 125 °C than the simulation shows. The rhigh fit of SG13G2 does fall with temperature, from 1478 Ω per square at 27 °C to 1175 Ω at 125 °C at 1 µm, tt.
      - Medium
      - The sizing carries the card's coefficient on the SKY130 divider by calculation when it meets the iboot row, until the simulation applies it.
      - Not built yet: the sizing's BOOT budget. Listed as bss:fit:resistor_temperature.
-   * - 4.2
+   * - 5.2
      - The SG13G2 model card of sg13_hv_nmos carries its own safe-operating-area figures, VGS_MAX, VGD_MAX and VDS_MAX of 3.0 V and VSB_MAX and VDB_MAX of 1.6 V, with the check switched off (SWSOA 0). They lie below the Process Specification's 3.3 V gate limit and its 12 V junction breakdown that the plan's table takes, and the switch with its body at VSS holds up to 3.3 V from source to body.
      - Medium
      - The SG13G2 soa table names the Process Specification as its source and says in a comment that the card's figures are lower and why they are not taken.
      - Not built yet: the soa tables of the tran bench.
-   * - 4.3
+   * - 5.3
      - Operating points of the SKY130 mux2 are not trustworthy. The body of res_xhigh_po has a negative resistance far outside its range, and on an off channel's divider, which carries only leakage, ngspice settled on states with divider nodes hundreds of volts away. A first dc bench built on operating points gave 378 Ω for a channel at ss, 125 °C where the transient gives 3.06 Ω, and with the option rshunt it gave 555 µA of off current in one mismatch sample. The plain Newton step of an operating point also overflowed in the resistor's body expression and printed an error, which fails a signoff run.
      - High
      - The dc bench settles every case in one transient that starts with uic from every node at 0 V, with every source rising from 0 V in the first microsecond, and reads each figure at 50 µs. The bench uses no operating point.
      - Signoff's ron, ioff and iboot rows and their mismatch rows on the mux2 schematic, 120 runs with no error, and tests/dc.test against the hand calculation.
-   * - 4.4
+   * - 5.4
      - When a SKY130 channel turns off, its enable drain ED floats near VSS, and the fall of BOOT with COM at the next charge phase pulls it below VSS through the bridging capacitors of R2. The tran bench finds the enable nfet's body 0.42 to 0.75 V above its source at every corner and combination, worst -0.749 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail.
      - High
      - The driver's turn-off device pulls Pn, and with it ED through the bridging capacitors, up to BOOT at each turn-off, before BOOT falls. Its effect on this margin is judged by the soa row once it is drawn.
      - Not built yet: the driver's turn-off device. The soa row of mux2_sky130 stands in the pending list with this figure.
-   * - 4.5
+   * - 5.5
      - At each enable the bridging capacitors of R2 pull Pn below the clamp level until the clamp catches it, so BOOT less Pn overshoots the vsg row. The tran bench gives 5.950 V at ss, -40 °C, VC 5.5 V and a 4.5 V rail, and 29 of the 80 corner values exceed 5.0 V.
      - High
      - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current.

@@ -138,4 +138,79 @@ test tran-columns-short {a data row with a value too few fails} -setup {
     removeFile short.dat
 } -returnCodes error -result {short.dat:2: 2 values where 3 were expected}
 
+# charge windows
+
+test tran-windows {each select edge has a window that ends 200 ns after it or at the next edge} -body {
+    lmap window [bss::tran::windows {{2.0e-6 en} {2.5e-6 sel} {3.0e-6 sel} {3.1e-6 en}} 200e-9] {
+        lmap time $window {format %.4g [expr {$time * 1e9}]}
+    }
+} -result {{2500 2700} {3000 3100}}
+
+test tran-windows-two-edges {a window that would hold the next select edge ends at it} -body {
+    lmap window [bss::tran::windows {{100e-9 sel} {0 sel}} 200e-9] {
+        lmap time $window {format %.4g [expr {$time * 1e9}]}
+    }
+} -result {{0 100} {100 300}}
+
+test tran-windows-kind {an edge of another input fails} -body {
+    bss::tran::windows {{0 sel} {1e-7 vdd}} 200e-9
+} -returnCodes error -result {an edge is of SEL or EN, not 'vdd'}
+
+test tran-charge {1 mA for 100 ns is 100 pC} -body {
+    format %.3f [bss::tran::charge $grid [lrepeat [llength $grid] 1e-3] 100e-9 200e-9]
+} -result 100.000
+
+test tran-charge-ramp {a current rising from 0 to 2 mA over 100 ns carries 100 pC} -body {
+    format %.3f [bss::tran::charge $grid [ramp $grid 0 2e-3 100e-9 200e-9] 100e-9 200e-9]
+} -result 100.000
+
+test tran-charge-outside {a window past the end of the run fails} -body {
+    bss::tran::charge $grid [lrepeat [llength $grid] 1e-3] 300e-9 500e-9
+} -returnCodes error -match glob -result {the window from 300.0 ns to 500.0 ns lies outside the run}
+
+test tran-charge-empty {an empty window fails} -body {
+    bss::tran::charge $grid [lrepeat [llength $grid] 1e-3] 200e-9 200e-9
+} -returnCodes error -match glob -result {the window from 200.0 ns to 200.0 ns is empty}
+
+test tran-columns-missing {a vector that the run did not write fails} -setup {
+    set path [makeFile " time i(vout0)\n 0 1\n 1e-9 2\n" columns.dat]
+} -body {
+    {*}[bss::tran::columns $path {i(vout0)}] i(vboot)
+} -cleanup {
+    removeFile columns.dat
+} -returnCodes error -result {the run wrote no i(vboot)}
+
+# peaks and settling
+
+test tran-peak-first {the peak magnitude is found when it comes first} -body {
+    bss::tran::peak {0 1 2 3} {5 -1 2 1} 0 3
+} -result {5 0}
+
+test tran-peak-last {the peak magnitude of a negative current is found when it comes last} -body {
+    bss::tran::peak {0 1 2 3} {1 -1 2 -6} 0 3
+} -result {6 3}
+
+test tran-settled-inside {COM 0.9 % from the rail at the end of a step passes} -body {
+    bss::tran::check_settled {0 1} {4.5 1.8162} {1.8 1.8} 1 0.01 step
+} -result {}
+
+test tran-settled-outside {COM 1.1 % from the rail at the end of a step fails} -body {
+    bss::tran::check_settled {0 1} {4.5 1.8198} {1.8 1.8} 1 0.01 step
+} -returnCodes error -result {after 'step' COM stands at 1.8198 V, not within 1.0 % of 1.8000 V}
+
+# the least margin in each of two select changes, in both orders
+
+test tran-soa-windows {each window gives its own least margin, the worse one first or last} -body {
+    set values [dict create v(a) {1 1 1 1} v(b) {5.7 2 2 5.6} v(c) {0 0 0 0} v(d) {1 1 1 1} v(e) {2 2 2 2} v(f) {0 0 0 0}]
+    set first [bss::tran::soa_windows {0 1e-9 2e-9 3e-9} $pair $soa [columns $values] {{0 1e-9} {2e-9 3e-9}}]
+    dict set values v(b) {5.6 2 2 5.7}
+    set last [bss::tran::soa_windows {0 1e-9 2e-9 3e-9} $pair $soa [columns $values] {{0 1e-9} {2e-9 3e-9}}]
+    lmap found [concat $first $last] {format %.3f [lindex $found 0]}
+} -result {-0.200 -0.100 -0.100 -0.200}
+
+test tran-soa-windows-short {a window of fewer than two time points fails} -body {
+    set values [dict create v(a) {1 1} v(b) {1 1} v(c) {0 0} v(d) {1 1} v(e) {1 1} v(f) {0 0}]
+    bss::tran::soa_windows {0 1e-9} $pair $soa [columns $values] {{0.5e-9 0.6e-9}}
+} -returnCodes error -match glob -result {the window from * holds fewer than two time points}
+
 cleanupTests

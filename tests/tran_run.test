@@ -7,14 +7,15 @@ set schematic [file join $::bss::root build sky130 netlist mux2.spice]
 set kit [bss::kit::load sky130]
 
 # a header like the one signoff writes, and a run folder
-proc prepare {name} {
+proc prepare {name {vc 4.5}} {
     set folder [file join [temporaryDirectory] tran_$name]
     file delete -force $folder
     file mkdir $folder
     set file [open [file join $folder header.spice] w]
     puts $file "* tt, 27 C"
     puts $file [join [bss::fit::models $::kit tt] \n]
-    puts $file ".temp 27\n.param vdd=3.3 vc=4.5 vrail=4.5"
+    puts $file ".temp 27\n.param vdd=3.3 vc=$vc vrail=4.5"
+    puts $file ".include [file join $::bss::root benches rails_sky130.spice]"
     close $file
     set file [open [file join $folder .spiceinit] w]
     puts -nonewline $file [bss::fit::spiceinit $::kit]
@@ -22,14 +23,14 @@ proc prepare {name} {
     return $folder
 }
 
-# Runs the bench on NETLIST with KIT and returns {status output folder}.
-proc bench {name netlist {kit sky130}} {
-    set folder [prepare $name]
+# Runs a bench on NETLIST with KIT and returns {status output folder}.
+proc bench {name netlist {kit sky130} {script tran.tcl} {vc 4.5}} {
+    set folder [prepare $name $vc]
     set saved [array get ::env]
     array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_DIR $folder SIGNOFF_VDD 3.3 SPICE_USERINIT_DIR $folder]
     try {
-        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches tran.tcl] $kit 2>@1} output]
+        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches $script] $kit 2>@1} output]
     } finally {
         array unset ::env SIGNOFF_*
         array set ::env $saved
@@ -46,10 +47,29 @@ if {![file readable $schematic]} {
 }
 lassign [bench normal $schematic] status output folder
 
-test tran-run-figures {the bench prints two vsg, three t90, two bbm and one soa figure} -body {
+test tran-run-figures {the bench prints two vsg, three t90, two bbm, two qboot and one soa figure} -body {
     list $status [llength [figures $output vsg_v]] [llength [figures $output t90_ns]] \
-        [llength [figures $output bbm_ns]] [llength [figures $output soa_margin_v]]
-} -result {0 2 3 2 1}
+        [llength [figures $output bbm_ns]] [llength [figures $output qboot_pc]] [llength [figures $output soa_margin_v]]
+} -result {0 2 3 2 2 1}
+
+# The hand value is the charge of the incoming switch gates from 0 V to
+# their settled level, from the fits, and the charge of Pn, the driver pfet's
+# gate area times the oxide capacitance (toxe 11.6 nm, the note Hand values of
+# the device fits) times the clamp voltage. The outgoing driver also conducts
+# into its pull-down while R1 turns it off, which only adds, so the bench lies
+# between 1 and 2 times the hand value.
+test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 1 and 2 times the gate and Pn charges} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+    set sizes [bss::sizes::read sky130]
+    set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 [dict get $sizes w_resistor_um] [dict get $sizes l_hold_segment_um]]}]
+    set units [expr {[dict get $sizes w_headroom_um] / [dict get $fits diode_w_um]}]
+    set settled [expr {9.0 - [bss::fit::diode_v $fits tt 27 [expr {4.0 / $hold / $units}]]}]
+    set gate [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 $settled 4.5]}]
+    set oxide [expr {3.9 * 8.854e-12 / 11.6e-9 * 1e-12}]
+    set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * 4.0 * 1e12}]
+    set ratio [expr {[lindex [figures $output qboot_pc] 0] / ($gate + $pn)}]
+    expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to [expr {$gate + $pn}] pC"}
+} -result within
 
 # The hand estimate charges the two switch gates of channel 0 to 90 % of
 # their swing with the driver pfet held at its saturation current. Pn sits the
@@ -173,6 +193,27 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
     list $changed $status [lmap value [figures $output bbm_ns] {expr {$value < 0}}]
 } -result {4 0 {1 1}}
 
+lassign [bench step $schematic sky130 step.tcl 5.5] step_status step_output
+
+test step-run-figures {the step bench prints a soa margin and a peak pair current for each select change} -body {
+    list $step_status [llength [figures $step_output soa_margin_v]] [llength [figures $step_output ipair_peak_a]]
+} -result {0 2 2}
+
+# The rail difference of 2.7 V over the incoming pair's resistance at the
+# highest fitted gate drive (VGS 5.5 V, source at the lowest rail). COM falls
+# while the gate is still rising, so the bench lies between 0.5 and 1 times it.
+test step-run-current-hand {the peak pair current of the falling step lies between 0.5 and 1 times the rail difference over the pair's resistance} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+    set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]
+    set ratio [expr {[lindex [figures $step_output ipair_peak_a] 0] / (2.7 / $resistance)}]
+    expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
+} -result within
+
+test unpowered-run-figures {the unpowered bench prints one soa margin} -body {
+    lassign [bench unpowered $schematic sky130 unpowered.tcl 5.5] status output
+    list $status [llength [figures $output soa_margin_v]]
+} -result {0 1}
+
 test tran-run-unknown-model {a device that the table does not know stops the bench} -body {
     lassign [bench unknown [case_file spice mux2_unknown_model.spice]] status output
     list $status [string match "*'sky130_fd_pr__diode_pw2nd_05v5', which is neither*" $output]
@@ -193,7 +234,7 @@ test tran-run-failed-measure {gates that never rise leave t90 unmeasured, which 
     list $status [string match "*could not be measured*gate rises by only*" $output]
 } -result {1 1}
 
-foreach name {normal overlap unknown garbled nokit stuck} {
+foreach name {normal overlap unknown garbled nokit stuck step unpowered} {
     file delete -force [file join [temporaryDirectory] tran_$name]
 }
 cleanupTests

@@ -1,7 +1,7 @@
 namespace eval bss::tran {
     # The switching sequence, in seconds. Every source rises from 0 V in the
     # first microsecond, so the transient starts with uic from every node at
-    # 0 V and needs no operating point (Design review, row 4.3).
+    # 0 V and needs no operating point (Design review, row 5.3).
     variable times {
         ramp 1e-6
         soa_from 1.5e-6
@@ -112,31 +112,10 @@ proc bss::tran::deck {header netlist top ports devices soa roles data} {
     lappend lines "icom 0 com [pwl $points]"
 
     # every terminal of every device, and the currents that the table limits
-    set vectors {v(com) v(boot) v(en) v(sel) i(vout0) i(vout1)}
-    foreach device $devices {
-        foreach node [dict get $device nodes] {
-            if {$node ne "0"} {
-                lappend vectors v($node)
-            }
-        }
-        set entry [dict get $soa [dict get $device model]]
-        if {[dict exists $entry current_ua_per_um]} {
-            if {[dict get $entry current_probe] eq ""} {
-                error "the table limits the current of [dict get $device model] but names no probe for it"
-            }
-            lappend vectors [format [dict get $entry current_probe] [dict get $device path]]
-        }
-    }
-    set vectors [lsort -unique $vectors]
-
-    # With the trapezoidal rule some mismatch samples rang at the step of
-    # the forced current and the time step shrank until the run crawled.
-    lappend lines "" ".option method=gear"
-    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "save [join $vectors]"
-    lappend lines "tran 0.1n [time stop] 0 1n uic"
-    lappend lines "wrdata $data [join $vectors]"
-    lappend lines ".endc" ".end"
+    set circuit [dict create soa $soa devices $devices]
+    set vectors [concat {v(com) v(boot) v(en) v(sel) i(vout0) i(vout1) i(vboot)} [soa_vectors $circuit]]
+    lassign [control $vectors [time stop] 1n $data] tail vectors
+    lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
 
@@ -302,4 +281,320 @@ proc bss::tran::soa_margin {times devices soa column from} {
         }
     }
     return $least
+}
+
+# The devices and channels of a mux2 netlist for a bench: a dict with soa,
+# nets (the deck's nets for the ports, in order), devices and roles.
+proc bss::tran::circuit {kit netlist {top mux2}} {
+    set soa [bss::soa::load $kit]
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    set subckts [bss::spice::subckts [bss::spice::cards $text $netlist] $netlist]
+    if {![dict exists $subckts $top]} {
+        error "the netlist defines no subcircuit $top"
+    }
+    set ports [dict get $subckts $top ports]
+    set expected {com out0 out1 boot en sel vdd vss}
+    if {$ports ne $expected} {
+        error "$top has the ports [join $ports], not [join $expected]"
+    }
+    set nets [lreplace $ports end end 0]
+    set portmap [dict create]
+    foreach port $ports net $nets {
+        dict set portmap $port $net
+    }
+    set devices [flatten_checked $subckts $top $portmap $soa]
+    set roles [roles $devices $soa {out0 out1}]
+    return [dict create soa $soa nets $nets devices $devices roles $roles top $top]
+}
+
+proc bss::tran::flatten_checked {subckts top portmap soa} {
+    set devices [bss::spice::flatten $subckts $top xdut $portmap [dict keys $soa]]
+    foreach device $devices {
+        bss::soa::check_length [dict get $soa [dict get $device model]] [dict get $device params] [dict get $device path]
+    }
+    return $devices
+}
+
+# Every vector that the safe-operating-area check needs.
+proc bss::tran::soa_vectors {circuit} {
+    set vectors {}
+    set soa [dict get $circuit soa]
+    foreach device [dict get $circuit devices] {
+        foreach node [dict get $device nodes] {
+            if {$node ne "0"} {
+                lappend vectors v($node)
+            }
+        }
+        set entry [dict get $soa [dict get $device model]]
+        if {[dict exists $entry current_ua_per_um]} {
+            if {[dict get $entry current_probe] eq ""} {
+                error "the table limits the current of [dict get $device model] but names no probe for it"
+            }
+            lappend vectors [format [dict get $entry current_probe] [dict get $device path]]
+        }
+    }
+    return $vectors
+}
+
+# The control section that runs a transient and writes VECTORS to DATA.
+proc bss::tran::control {vectors stop maximum data {first 0.1n}} {
+    set vectors [lsort -unique $vectors]
+
+    # With the trapezoidal rule some mismatch samples rang at the step of
+    # the forced current and the time step shrank until the run crawled.
+    set lines [list "" ".option method=gear" "" ".control" "set wr_singlescale" "set wr_vecnames"]
+    lappend lines "save [join $vectors]"
+    lappend lines "tran $first $stop 0 $maximum uic"
+    lappend lines "wrdata $data [join $vectors]"
+    lappend lines ".endc" ".end"
+    return [list $lines $vectors]
+}
+
+# Runs DECK in FOLDER as NAME.spice on one thread and returns the seconds it
+# took. A non-zero exit or an error line in the log is an error.
+proc bss::tran::simulate {folder name deck} {
+    set path [file join $folder $name.spice]
+    set file [open $path w]
+    puts -nonewline $file $deck
+    close $file
+    set log [file join $folder $name.log]
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.spice > $log 2>@1} message]
+    cd $here
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set errors [bss::fit::log_errors $text]
+    if {$status != 0 || [llength $errors] > 0} {
+        error "ngspice failed: [expr {[llength $errors] ? [lindex $errors 0] : $message}] (see $log)"
+    }
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+# A lookup of the data's vectors by name, as a command prefix.
+proc bss::tran::columns {path vectors} {
+    set columns [read_columns $path [llength $vectors]]
+    set table [dict create time [lindex $columns 0]]
+    set index 1
+    foreach vector $vectors {
+        dict set table $vector [lindex $columns $index]
+        incr index
+    }
+    return [list apply {{table name} {
+        if {![dict exists $table $name]} {
+            error "the run wrote no $name"
+        }
+        return [dict get $table $name]
+    }} $table]
+}
+
+# The charge in pC that flows over a window, from a current in amperes, by
+# the trapezoid rule.
+proc bss::tran::charge {times current from until} {
+    if {$until <= $from} {
+        error "the window from [expr {$from * 1e9}] ns to [expr {$until * 1e9}] ns is empty"
+    }
+    if {$from < [lindex $times 0] || $until > [lindex $times end]} {
+        error "the window from [expr {$from * 1e9}] ns to [expr {$until * 1e9}] ns lies outside the run"
+    }
+    set total 0.0
+    set previous_time $from
+    set previous_value [value_at $times $current $from]
+    foreach time $times value $current {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $until} {
+            break
+        }
+        set total [expr {$total + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [value_at $times $current $until]
+    set total [expr {$total + 0.5 * ($last + $previous_value) * ($until - $previous_time)}]
+    return [expr {$total * 1e12}]
+}
+
+# The charge window of each select edge: from the edge to the next edge of
+# SEL or EN, or to LENGTH after it, whichever comes first. EDGES is a list of
+# {time kind}, with kind sel or en.
+proc bss::tran::windows {edges length} {
+    set edges [lsort -real -index 0 $edges]
+    set windows {}
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $edges $index] time kind
+        if {$kind ni {sel en}} {
+            error "an edge is of SEL or EN, not '$kind'"
+        }
+        if {$kind ne "sel"} {
+            continue
+        }
+        set end [expr {$time + $length}]
+        if {$index + 1 < $count} {
+            set end [expr {min($end, [lindex $edges [expr {$index + 1}] 0])}]
+        }
+        lappend windows [list $time $end]
+    }
+    return $windows
+}
+
+namespace eval bss::tran {
+    # The rail step: OUT0 at the highest rail, OUT1 at the lowest, 1 uF on
+    # COM. Each select change lasts until COM has settled within 1 % of the
+    # new rail, which the bench checks at the end of the step.
+    variable step_times {
+        ramp 1e-6
+        en_on 2e-6
+        sel_up 25e-6
+        sel_down 55e-6
+        stop 85e-6
+        edge 1e-9
+        maximum 20e-9
+    }
+    variable step_farad 1e-6
+    variable step_settle 0.01
+
+    # VDD falls while channel 0 is on, then the run lasts 50 us, five time
+    # constants of the gate hold at the high resistor corner (1.15 Mohm
+    # against about 7.5 pF of switch gates), with a step limit.
+    variable unpowered_times {
+        ramp 1e-6
+        en_on 2e-6
+        vdd_off 3e-6
+        vdd_fall 100e-9
+        stop 53e-6
+        edge 1e-9
+        maximum 20e-9
+    }
+}
+
+proc bss::tran::step_time {name} {
+    variable step_times
+    return [dict get $step_times $name]
+}
+
+proc bss::tran::unpowered_time {name} {
+    variable unpowered_times
+    return [dict get $unpowered_times $name]
+}
+
+proc bss::tran::step_deck {header netlist circuit data} {
+    variable step_farad
+    dict with circuit {}
+    set ramp [step_time ramp]
+    set edge [step_time edge]
+    set lines [list "* rail step bench of $top" ".include $header" ".include $netlist" ""]
+    lappend lines "xdut [join $nets] $top"
+    lappend lines "vboot boot com [pwl [list 0 0 $ramp {{vc}}]]"
+    lappend lines "ccom com 0 $step_farad"
+    lappend lines "vout0 out0 0 [pwl [list 0 0 $ramp {{rail_high}}]]"
+    lappend lines "vout1 out1 0 [pwl [list 0 0 $ramp {{rail_low}}]]"
+    lappend lines "vvdd vdd 0 [pwl [list 0 0 $ramp {{vdd}}]]"
+    set on [step_time en_on]
+    lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $edge}] {{vdd}}]]"
+    set up [step_time sel_up]
+    set down [step_time sel_down]
+    lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $edge}] {{vdd}} $down {{vdd}} [expr {$down + $edge}] 0]]"
+    set vectors [concat {v(com) v(out0) v(out1) i(vout0) i(vout1)} [soa_vectors $circuit]]
+    # A first step of 0.1 ns stalled at 4 ps on a body diode of the logic,
+    # so these long runs start with 1 ns.
+    lassign [control $vectors [step_time stop] [step_time maximum] $data 1n] tail vectors
+    lappend lines {*}$tail
+    return [list "[join $lines \n]\n" $vectors]
+}
+
+proc bss::tran::unpowered_deck {header netlist circuit data} {
+    variable load_ohm
+    dict with circuit {}
+    set ramp [unpowered_time ramp]
+    set edge [unpowered_time edge]
+    set lines [list "* unpowered bench of $top" ".include $header" ".include $netlist" ""]
+    lappend lines "xdut [join $nets] $top"
+    lappend lines "vboot boot com [pwl [list 0 0 $ramp {{vc}}]]"
+    lappend lines "rload com 0 $load_ohm"
+    lappend lines "vout0 out0 0 [pwl [list 0 0 $ramp {{vrail}}]]"
+    lappend lines "vout1 out1 0 [pwl [list 0 0 $ramp {{vrail}}]]"
+
+    # EN is VDD logic, so it falls with VDD
+    set off [unpowered_time vdd_off]
+    set fall [expr {$off + [unpowered_time vdd_fall]}]
+    lappend lines "vvdd vdd 0 [pwl [list 0 0 $ramp {{vdd}} $off {{vdd}} $fall 0]]"
+    set on [unpowered_time en_on]
+    lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $edge}] {{vdd}} $off {{vdd}} $fall 0]]"
+    lappend lines "vsel sel 0 0"
+    set vectors [concat {v(com) v(vdd)} [soa_vectors $circuit]]
+    lassign [control $vectors [unpowered_time stop] [unpowered_time maximum] $data 1n] tail vectors
+    lappend lines {*}$tail
+    return [list "[join $lines \n]\n" $vectors]
+}
+
+# The least margin within each of WINDOWS, a list of {from until}: a list of
+# {margin device model pair time}, one for each window.
+proc bss::tran::soa_windows {times devices soa column windows} {
+    set found {}
+    foreach window $windows {
+        lassign $window from until
+        set first 0
+        while {$first < [llength $times] && [lindex $times $first] < $from} {
+            incr first
+        }
+        set last $first
+        while {$last < [llength $times] && [lindex $times $last] <= $until} {
+            incr last
+        }
+        if {$last - $first < 2} {
+            error "the window from [expr {$from * 1e9}] ns to [expr {$until * 1e9}] ns holds fewer than two time points"
+        }
+        set part [lrange $times 0 [expr {$last - 1}]]
+        lappend found [soa_margin $part $devices $soa $column $from]
+    }
+    return $found
+}
+
+# the largest magnitude of VALUES between FROM and UNTIL, as {value time}
+proc bss::tran::peak {times values from until} {
+    set peak ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $until} {
+            continue
+        }
+        if {$peak eq "" || abs($value) > [lindex $peak 0]} {
+            set peak [list [expr {abs($value)}] $time]
+        }
+    }
+    if {$peak eq ""} {
+        error "no time point between [expr {$from * 1e9}] and [expr {$until * 1e9}] ns"
+    }
+    return $peak
+}
+
+# What signoff hands a command bench: kit, netlist, header, folder and VDD.
+proc bss::tran::inputs {argv usage} {
+    if {[llength $argv] != 1} {
+        error "usage: $usage"
+    }
+    set inputs [dict create kit [lindex $argv 0]]
+    foreach {key name} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER folder SIGNOFF_DIR vdd SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; signoff sets it for a command bench"
+        }
+        dict set inputs $key $::env($name)
+    }
+    return $inputs
+}
+
+# Refuses a step whose COM has not come within FRACTION of the new rail by
+# its end, because the step would then be judged before it is over.
+proc bss::tran::check_settled {times com rail until fraction text} {
+    set settled [value_at $times $com $until]
+    set target [value_at $times $rail $until]
+    if {abs($settled - $target) > $fraction * abs($target)} {
+        error "after '$text' COM stands at [format %.4f $settled] V, not within [expr {$fraction * 100}] % of [format %.4f $target] V"
+    }
 }

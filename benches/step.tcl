@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+# The rail step bench of mux2, a signoff command bench:
+# tclsh benches/step.tcl KIT
+#
+# OUT0 sits at the kit's highest rail and OUT1 at its lowest, with 1 uF on
+# COM and BOOT VC above COM. SEL changes to OUT1 and back, and each step lasts
+# until COM has settled within 1 % of the new rail. The bench prints, for
+# each step, soa_margin_v and ipair_peak_a, the peak current through the
+# incoming pair.
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require bss
+
+proc fail {message} {
+    puts stderr "step bench: $message"
+    exit 1
+}
+
+if {[catch {
+    set inputs [bss::tran::inputs $argv "tclsh benches/step.tcl KIT"]
+    dict with inputs {}
+    set circuit [bss::tran::circuit $kit $netlist]
+    lassign [bss::tran::step_deck $header $netlist $circuit step.dat] deck vectors
+    set seconds [bss::tran::simulate $folder step $deck]
+} message]} {
+    fail $message
+}
+
+if {[catch {
+    set column [bss::tran::columns [file join $folder step.dat] $vectors]
+    set times [{*}$column time]
+    set com [{*}$column v(com)]
+    set roles [dict get $circuit roles]
+    set up [bss::tran::step_time sel_up]
+    set down [bss::tran::step_time sel_down]
+    set stop [bss::tran::step_time stop]
+    set lines {}
+    foreach {text edge until incoming} [list "SEL rising, COM from OUT0 to OUT1" $up $down out1 \
+            "SEL falling, COM from OUT1 back to OUT0" $down $stop out0] {
+
+        # COM must have settled on the new rail by the end of the step
+        bss::tran::check_settled $times $com [{*}$column v($incoming)] $until $bss::tran::step_settle $text
+
+        # the incoming switch gate against its lower channel terminal
+        set gate [{*}$column v([dict get $roles $incoming gate])]
+        set peak ""
+        foreach time $times g $gate c $com o [{*}$column v($incoming)] {
+            if {$time < $edge || $time > $until} {
+                continue
+            }
+            set value [expr {$g - min($c, $o)}]
+            if {$peak eq "" || $value > [lindex $peak 0]} {
+                set peak [list $value $time]
+            }
+        }
+
+        lassign [lindex [bss::tran::soa_windows $times [dict get $circuit devices] [dict get $circuit soa] $column [list [list $edge $until]]] 0] margin device model pair at
+        lappend lines "case: $text, least margin at $device ($model), $pair, at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge; the incoming gate stands at most [format %.3f [lindex $peak 0]] V above its lower channel terminal"
+        lappend lines "soa_margin_v = [format %.6g $margin]"
+
+        lassign [bss::tran::peak $times [{*}$column i(v$incoming)] $edge $until] current at
+        lappend lines "case: $text, peak current through the incoming pair at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge"
+        lappend lines "ipair_peak_a = [format %.6g $current]"
+    }
+} message]} {
+    fail "the run at $folder could not be measured: $message"
+}
+
+puts "case: one ngspice run of both steps, [format %.1f $seconds] s on one thread"
+puts [join $lines \n]

@@ -1,6 +1,6 @@
 # SKY130 channel and mux2
 
-The SKY130 mux2 is drawn in xschem as four cells over the switch pair: `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The turn-off device, the gate limiter and the unpowered state of the second review are not in these schematics yet.
+The SKY130 mux2 is drawn in xschem as four cells over the switch pair: `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The turn-off device and the gate limiter of the second review are not in these schematics yet, and the benches that judge them (qboot_pc of the tran bench, the step bench and the unpowered bench) run on the schematics as they are.
 
 ## Ports
 
@@ -62,7 +62,7 @@ With one channel on, BOOT supplies R2, whose current is (BOOT less the clamp) ov
 | tt, 27 °C | 4.11 V | 19.6 µA | 4.8 µA | 24.4 µA |
 | ss, 125 °C (high resistors) | 3.94 V | 17.6 µA | 4.3 µA | 21.8 µA |
 
-The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst, which leaves room for the standing currents of the turn-off device and the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 4.1).
+The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst, which leaves room for the standing currents of the turn-off device and the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 5.1).
 
 R1 sets BOOT less P before the clamp conducts. At the first enable of a converter, COM is at 0 V and BOOT equals VC, so with 1 MΩ over 300 kΩ the divider gives 4.5 × 1 / 1.3 = 3.46 V at VC 4.5 V, which drives MP.
 
@@ -106,9 +106,20 @@ It writes one deck that includes SIGNOFF_HEADER and the netlist, runs it in ngsp
 | vsg_v | the peak of BOOT less Pn of each driver from 1.5 µs on |
 | t90_ns | from EN or SEL crossing VDD/2 to the incoming Gn crossing 90 % of its swing, for EN rising and both SEL edges; the swing runs from 5 ns before the edge to 10 ns before the next one |
 | bbm_ns | from the outgoing channel's current through 10 % of its value before the edge to the incoming channel's current through 10 % of its value before the next edge, for both SEL edges; an overlap gives a negative value |
+| qboot_pc | the charge drawn from BOOT from each SEL edge to the next edge of SEL or EN, or to 200 ns after it, whichever comes first; each window holds one turn-off and one turn-on |
 | soa_margin_v | the least margin of any device to its limits from 1.5 µs on, after the supplies have settled |
 
 The gear method is used because with the trapezoidal rule two mismatch samples rang at the step of the forced current and the time step shrank until the run crawled. A run of the bench takes 2.3 to 3.8 s of ngspice on one thread (160 runs of the signoff run below), plus about 1.5 s of Tcl.
+
+### step
+
+`benches/step.tcl KIT` holds OUT0 at the kit's highest rail and OUT1 at its lowest, with 1 µF on COM and BOOT VC above COM. EN rises at 2 µs, SEL rises at 25 µs and falls at 55 µs, and the run ends at 85 µs. Each step lasts 30 µs, and the bench fails unless COM has come within 1 % of the new rail by the end of it, so a step is never judged before it is over. For each step it prints soa_margin_v, the least margin of any device within the step, and ipair_peak_a, the peak current through the incoming pair, with a case line that also gives the highest voltage of the incoming gate above its lower channel terminal. A run takes 2.5 to 3.3 s of ngspice on one thread (20 runs of the signoff run below).
+
+### unpowered
+
+`benches/unpowered.tcl KIT` turns channel 0 on with COM loaded by 100 Ω and both outputs at the rail, then lets VDD and EN fall in 100 ns at 3 µs. The run lasts 50 µs after the fall, five time constants of the gate hold at the high resistor corner (1.15 MΩ against about 7.5 pF of switch gates), with a step limit of 20 ns, and prints soa_margin_v from the fall of VDD on.
+
+Both benches share the netlist reader, the safe-operating-area check and the run of ngspice with the tran bench. They start their transient with a first step of 1 ns, because a first step of 0.1 ns stalled at 4 ps on a body diode of the logic.
 
 ### Safe-operating-area rule
 
@@ -142,10 +153,12 @@ tests/tran_run.test runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail
 | t90 of EN rising against a constant-current estimate, in which the driver pfet holds its saturation current while Pn sits the clamp voltage below BOOT and its source one headroom drop below BOOT | 12.9 ns against 7.6 ns; the estimate is a lower bound, and the bench must lie within 1 to 2 times it |
 | the soa margin of the worst device against its terminal voltages as ngspice prints them at the worst instant | agree within 5 mV |
 | a copy of the netlist whose non-overlap stage no longer waits for the other gate | bbm negative on both SEL edges |
+| qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn; the outgoing driver also conducts into its pull-down, which only adds | 70.8 pC against 41.2 pC; the bench must lie within 1 to 2 times the hand value |
+| ipair_peak_a of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against 2.7 V over the pair's resistance at VGS 5.5 V (fits) | 1.235 A against 1.598 A; the bench must lie within 0.5 to 1 times it, because COM falls while the gate rises |
 
 ## Results
 
-The signoff run of mux2_sky130 on the tree of the commit that added the tran bench (`signoff run signoff/mux2_sky130.toml`, 3 min 41 s on 8 cores) holds every row to the schematic.
+The signoff run of mux2_sky130 on the tree of the commit that added the step and unpowered benches (`signoff run signoff/mux2_sky130.toml`, 3 min 57 s on 8 cores) holds every row to the schematic.
 
 | Row | Worst figure | Case | Limit | Status |
 |---|---|---|---|---|
@@ -163,5 +176,9 @@ The signoff run of mux2_sky130 on the tree of the commit that added the tran ben
 | t90_mc | 28.71 ns | tt, 125 °C, sample 7 | 20 ns | missed |
 | bbm_mc | 4.653 ns | tt, -40 °C, sample 32 | at least 1 ns | met |
 | qinj (stretch) | 11.92 pC | ff | 5 pC | missed |
+| boot_charge | 147.2 pC | fs, -40 °C, VC 5.5 V, rail 4.5 V | 100 pC | missed |
+| rail_step_soa | -2.080 V | sf, 125 °C, VC 5.5 V, incoming switch gate 7.58 V above OUT1 | at least 0 V | missed |
+| rail_step_current (stretch) | 1.504 A | sf, -40 °C, VC 5.5 V | 0.05 A | missed |
+| unpowered_soa | -0.539 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of a non-overlap pfet | at least 0 V | missed |
 
-The missed rows stand in the pending list. The t90 of a SEL edge includes the wait for the outgoing gate, which turns off only through R1 until the driver's turn-off device is drawn, and the soa and vsg misses are rows 4.4 and 4.5 of the design review.
+The missed rows stand in the pending list. The t90 of a SEL edge includes the wait for the outgoing gate, which turns off only through R1 until the driver's turn-off device is drawn, and the same slow turn-off makes the BOOT charge. The soa and vsg misses are rows 5.4 and 5.5 of the design review. The rail step is missed for want of the gate limiter, and when VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.

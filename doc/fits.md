@@ -54,7 +54,7 @@ The head resistance is the intercept per end of a straight line through the two 
 
 The off-current sweep has no source or drain area, so the junction leakage of the models is not in it.
 
-ngspice applies no temperature coefficient to the body of res_xhigh_po, whose resistance the card writes as an expression of its terminal voltages. The SKY130 sheet resistance is therefore the same at -40, 27 and 125 °C (2083 Ω per square at 1.41 µm, tt), although the card's coefficients give about 22 % less at 125 °C. The sign-off runs use the same simulator and see the same values, so the sizing must carry the card's coefficient by calculation (Design review, row 4.1). The SG13G2 rhigh fit falls with temperature as its card says.
+ngspice applies no temperature coefficient to the body of res_xhigh_po, whose resistance the card writes as an expression of its terminal voltages. The SKY130 sheet resistance is therefore the same at -40, 27 and 125 °C (2083 Ω per square at 1.41 µm, tt), although the card's coefficients give about 22 % less at 125 °C. The sign-off runs use the same simulator and see the same values, so the sizing must carry the card's coefficient by calculation (Design review, row 5.1). The SG13G2 rhigh fit falls with temperature as its card says.
 
 ## Results
 
