@@ -14,23 +14,9 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; signoff sets it for a command bench"
-    }
-    return $::env($name)
-}
-
-if {[llength $argv] != 1} {
-    fail "usage: tclsh benches/tran.tcl KIT"
-}
-set kit [lindex $argv 0]
-set netlist [environment SIGNOFF_NETLIST]
-set header [environment SIGNOFF_HEADER]
-set folder [environment SIGNOFF_DIR]
-set vdd [environment SIGNOFF_VDD]
-
 if {[catch {
+    set inputs [bss::tran::inputs $argv "tclsh benches/tran.tcl KIT"]
+    dict with inputs {}
     set circuit [bss::tran::circuit $kit $netlist]
     dict with circuit {}
     lassign [bss::tran::deck $header $netlist $top $nets $devices $soa $roles tran.dat] deck vectors

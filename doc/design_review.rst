@@ -28,7 +28,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The switch gate exceeds its limit under load at VC maximum. On SKY130 at VC 5.5 V and a rail of 4.5 V, with 50 mA through a pair of 2 × 2200 µm, the lower channel terminal sits 55 to 133 mV below COM, so the device on the OUT side sees 5.56 to 5.63 V against 5.5 V. A bench without load current reads a pass. On SG13G2 the same holds against 3.3 V already at VC 3.3 V.
      - High
      - The tran sequence carries 50 mA in each direction with BOOT at COM + VC. The driver holds Gn at most the gate limit less a margin above the lower terminal, first through a diode-connected headroom device between BOOT and the driver pfet's source. The sizing prices the lost gate drive in switch width. The soa row stays binding on both kits.
-     - The SKY130 driver's headroom device is drawn, and by hand it leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). The tran bench carries 50 mA each way and prints soa_margin_v, and tests/soa.test holds the case soa-switch-gate-5p6, a switch gate 5.6 V above its lower terminal (fails). The soa row on the SKY130 schematic is missed for another reason (row 5.4).
+     - The SKY130 driver's headroom device is drawn, and the hand calculation leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V (SKY130 channel and mux2, section Hand calculation). The tran bench carries 50 mA each way and prints soa_margin_v, and tests/soa.test holds the case soa-switch-gate-5p6, a switch gate 5.6 V above its lower terminal (fails). The soa row on the SKY130 schematic is missed for another reason (row 5.4).
    * - 1.4
      - The SG13G2 clamp was sized against the wrong ceiling and temperature. The vsg row allows 3.6 V, but the driver pfet's gate limit is 3.3 V, so four diodes of 2/0.6 µm at 10 µA (3.48 V) pass vsg and fail soa by 0.18 V. A diode of 0.5/0.6 µm at 10 µA reads 1.076 V at -40 °C and 1.156 V at 125 °C, so a clamp checked only when cold reads 3.23 V and reaches 3.47 V when hot. Under the lower ceiling, one extra diode can stay below 3.6 V, and the fault extra_clamp_diode stops failing.
      - High
@@ -133,7 +133,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The settled gate drives the limiter's shunt and breaks iboot. The headroom device carries only the gate hold's few µA once the channel settles, so its drop is least at ff and 125 °C. On SKY130 at ff, 125 °C, VC 5.5 V and a 4.5 V rail, a 200 µm headroom device left the gate at 5.19 V, and a shunt set at 5.0 V drew 72 µA from BOOT (41.5 µA at tt). On SG13G2 at ff, 125 °C, VC 3.6 V, a 3.3 V rail and 50 mA, the gate settled 3.21 V above OUT0 against a shunt at 3.0 V, and the BOOT current rose from 3.2 µA to 48 µA.
      - High
      - The limiter's set point lies above the highest settled gate (ff, 125 °C, VC maximum, 50 mA) by at least its offset and below the gate limit, and the headroom device is sized so that this window exists. The dc bench's iboot includes the shunt's current, and a settled regulation on SG13G2 acts on Pn, never by shunting the gate.
-     - Not built yet: the gate limiter of the SKY130 driver. On SKY130 the headroom device of 100 µm leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V by hand (SKY130 channel and mux2, section Hand calculation), and the dc bench's iboot row is met on the schematic without a limiter.
+     - Not built yet: the gate limiter of the SKY130 driver. On SKY130 the headroom device of 100 µm leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V in the hand calculation (SKY130 channel and mux2, section Hand calculation), and the dc bench's iboot row is met on the schematic without a limiter.
    * - 4.2
      - A bias at a fixed drop below BOOT cannot serve the SG13G2 enable stack. With its channel off, R2 pulls the top of the stack to BOOT, so the lowest cascode gate must sit at least 3.1 V below a BOOT of 6.9 V. At the first enable of a converter, with COM at 0 V and BOOT at VC, that gate lies below VSS at VC 3.0 V, and the enable path cannot pull Pn down. A gate biased from VDD fails unpowered_soa.
      - High

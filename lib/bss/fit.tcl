@@ -662,24 +662,7 @@ proc bss::fit::load {path {kit ""}} {
     if {![file readable $path]} {
         error "fits file $path is missing"
     }
-    set reader [interp create -safe]
-    try {
-        foreach command [$reader eval {info commands}] {
-            if {$command ni {set array rename}} {
-                $reader eval [list rename $command {}]
-            }
-        }
-        $reader eval {rename rename {}}
-        set file [open $path]
-        set text [read $file]
-        close $file
-        if {[catch {$reader eval $text} message]} {
-            error "fits file $path is garbled: $message"
-        }
-        set fits [$reader eval {array get fit}]
-    } finally {
-        interp delete $reader
-    }
+    set fits [bss::read_table $path fit {set array} "fits file"]
     if {![dict exists $fits kit] || ![dict exists $fits corners]} {
         error "fits file $path names no kit or corners"
     }

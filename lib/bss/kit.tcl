@@ -18,19 +18,14 @@ proc bss::kit::check_name {name {root ""}} {
     }
 }
 
-# The table is read in a safe interpreter that offers only set, expr and array,
-# so a stray command in it is an error rather than a side effect.
-proc bss::kit::load {name {root ""}} {
-    if {$root eq ""} {
-        set root $::bss::root
-    }
-    check_name $name $root
-    set path [file join $root kits $name.tcl]
-
+# A table file is read in a safe interpreter that offers only the commands
+# in ALLOWED, so a stray command in it is an error rather than a side effect.
+# Returns the array NAME that the file sets, as a dict.
+proc bss::read_table {path name allowed what} {
     set reader [interp create -safe]
     try {
         foreach command [$reader eval {info commands}] {
-            if {$command ni {set expr array rename}} {
+            if {$command ni [concat $allowed rename]} {
                 $reader eval [list rename $command {}]
             }
         }
@@ -39,12 +34,21 @@ proc bss::kit::load {name {root ""}} {
         set text [read $file]
         close $file
         if {[catch {$reader eval $text} message]} {
-            error "kit table $path is garbled: $message"
+            error "$what $path is garbled: $message"
         }
-        set table [$reader eval {array get kit}]
+        return [$reader eval [list array get $name]]
     } finally {
         interp delete $reader
     }
+}
+
+proc bss::kit::load {name {root ""}} {
+    if {$root eq ""} {
+        set root $::bss::root
+    }
+    check_name $name $root
+    set path [file join $root kits $name.tcl]
+    set table [bss::read_table $path kit {set expr array} "kit table"]
 
     foreach key {name grid_um nfet} {
         if {![dict exists $table $key]} {

@@ -14,8 +14,6 @@ proc bss::soa::path {kit {root ""}} {
     return [file join $root kits $kit soa.tcl]
 }
 
-# The table is read in a safe interpreter that offers only set, so a stray
-# command in it is an error rather than a side effect.
 proc bss::soa::load {kit {root ""}} {
     variable kinds
     bss::kit::check_name $kit $root
@@ -23,24 +21,7 @@ proc bss::soa::load {kit {root ""}} {
     if {![file readable $path]} {
         error "safe-operating-area table $path is missing"
     }
-    set reader [interp create -safe]
-    try {
-        foreach command [$reader eval {info commands}] {
-            if {$command ni {set array rename}} {
-                $reader eval [list rename $command {}]
-            }
-        }
-        $reader eval {rename rename {}}
-        set file [open $path]
-        set text [read $file]
-        close $file
-        if {[catch {$reader eval $text} message]} {
-            error "safe-operating-area table $path is garbled: $message"
-        }
-        set table [$reader eval {array get soa}]
-    } finally {
-        interp delete $reader
-    }
+    set table [bss::read_table $path soa {set array} "safe-operating-area table"]
     if {[dict size $table] == 0} {
         error "safe-operating-area table $path names no device"
     }

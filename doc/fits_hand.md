@@ -1,6 +1,6 @@
 # Hand values of the device fits
 
-The command `bieswitchsizer fit` derives device figures from ngspice sweeps of unit devices. This page works out the same figures by hand, so that every fit can be checked against a number that does not come from a simulator. A fit agrees with its hand value when the two lie within 25 %.
+The command `bieswitchsizer fit` derives device figures from ngspice sweeps of unit devices. This page works out the same figures as written calculations, so that every fit can be checked against a number that does not come from a simulator. A fit agrees with its hand value when the two lie within 25 %.
 
 Each hand value rests on the kit's documented figures where this machine holds them, and on the model card of the named corner otherwise. For SG13G2 the document is the SG13G2 Process Specification Rev. 1.2. SKY130 has no process document here, so its values rest on the model card alone. SKY130 card files lie under `$PDK_ROOT/sky130A/libs.tech/combined/continuous`, and SG13G2 card files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`. The PSP 103 expressions used for SG13G2 are those of the kit's Verilog-A source in `PSP103_module.include` and `PSP103_macrodefs.include`.
 
