@@ -160,7 +160,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The SG13G2 soa table names the Process Specification as its source and says in a comment that the card's figures are lower and why they are not taken.
      - Not built yet: the soa tables of the tran bench.
    * - 5.3
-     - Operating points of the SKY130 mux2 are not trustworthy. The body of res_xhigh_po has a negative resistance far outside its range, and on an off channel's divider, which carries only leakage, ngspice settled on states with divider nodes hundreds of volts away. A first dc bench built on operating points gave 378 Ω for a channel at ss, 125 °C where the transient gives 3.06 Ω, and with the option rshunt it gave 555 µA of off current in one mismatch sample. The plain Newton step of an operating point also overflowed in the resistor's body expression and printed an error, which fails a signoff run.
+     - Operating points of the SKY130 mux2 are not trustworthy. The body of res_xhigh_po has a negative resistance far outside its range, and on an off channel's divider, which carries only leakage, ngspice settled on states with divider nodes hundreds of volts away. Runs of an earlier, uncommitted version of the dc bench that was built on operating points gave 378 Ω for a channel at ss, 125 °C where the transient gives 3.06 Ω, and with the option rshunt 555 µA of off current in one mismatch sample; those decks were not kept. The plain Newton step of an operating point also overflowed in the resistor's body expression and printed an error, which fails a signoff run.
      - High
      - The dc bench settles every case in one transient that starts with uic from every node at 0 V, with every source rising from 0 V in the first microsecond, and reads each figure at 50 µs. The bench uses no operating point.
      - Signoff's ron, ioff and iboot rows and their mismatch rows on the mux2 schematic, 120 runs with no error, and tests/dc.test against the hand calculation.

@@ -32,11 +32,11 @@ Widths and lengths are in µm. Resistances are at the typical corner, from the f
 
 When EN is high, ME pulls ED to VSS, and the current through R2 sets BOOT less P. The clamp stack limits BOOT less P to about four diode drops, so R1 and the clamp share the current that R2 draws. MP then charges G from H, which sits one diode drop of MH below BOOT, so the gate settles about one drop below COM + VC. When EN is low, R1 pulls P to BOOT, MP turns off and MD discharges G to VSS. Without VDD, MD is off too, and the gate hold ties G to S, so the pair stays off while BOOT is present.
 
-No res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 is measured by the tran bench, which is not built yet.
+By the hand calculation no res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The tran bench checks every segment, but it prints only the least margin of the whole circuit, which lies elsewhere (section Results). The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 is measured by the tran bench, which is not built yet.
 
 ## Non-overlap stage
 
-The non-overlap stage runs on VDD and is drawn from the kit's 5 V devices. EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0 discharged", each from a three-input NAND whose output is the channel's ENB and an inverter that gives its EN. A disable is therefore immediate, and an enable waits until the other channel's gate has fallen. Each gate is sensed through an nfet whose gate sits at VDD, which passes at most VDD less a threshold to a detector inverter, so the 10 V of an on gate never reaches a VDD-domain gate. The detector's nfet is four times wider than its pfet, which puts its threshold low, near 1 V.
+The non-overlap stage runs on VDD and is drawn from the kit's 5 V devices. EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0 discharged", each from a three-input NAND whose output is the channel's ENB and an inverter that gives its EN. A disable is therefore immediate, and an enable waits until the other channel's gate has fallen. Each gate is sensed through an nfet whose gate sits at VDD, which passes at most VDD less a threshold to a detector inverter, so the 10 V of an on gate never reaches a VDD-domain gate. The detector's nfet is four times wider than its pfet, which puts its threshold below VDD/2. The threshold was not simulated on its own.
 
 ## Hand calculation
 
