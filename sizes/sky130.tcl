@@ -1,4 +1,4 @@
-# chosen by hand from the committed fits in the note SKY130 channel and mux2, section Hand calculation, until bieswitchsizer size writes this file
+# chosen from the committed fits in the hand calculation of the note SKY130 channel and mux2, section Hand calculation, until bieswitchsizer size writes this file
 set size(w_switch_um) 2200
 set size(l_switch_um) 0.5
 set size(fingers_switch) 22

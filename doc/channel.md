@@ -32,7 +32,7 @@ Widths and lengths are in µm. Resistances are at the typical corner, from the f
 
 When EN is high, ME pulls ED to VSS, and the current through R2 sets BOOT less P. The clamp stack limits BOOT less P to about four diode drops, so R1 and the clamp share the current that R2 draws. MP then charges G from H, which sits one diode drop of MH below BOOT, so the gate settles about one drop below COM + VC. When EN is low, R1 pulls P to BOOT, MP turns off and MD discharges G to VSS. Without VDD, MD is off too, and the gate hold ties G to S, so the pair stays off while BOOT is present.
 
-By the hand calculation no res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The tran bench checks every segment, but it prints only the least margin of the whole circuit, which lies elsewhere (section Results). The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 is measured by the tran bench, which is not built yet.
+By the hand calculation no res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The tran bench checks every segment, but it prints only the least margin of the whole circuit, which lies elsewhere (section Results). The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 and vsg is measured by the tran bench (section Results).
 
 ## Non-overlap stage
 
