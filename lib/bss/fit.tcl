@@ -14,12 +14,6 @@ namespace eval bss::fit {
 
     # off current below 1 fA per um is written as 0
     variable leakage_floor_na 1e-6
-
-    variable sweep_names {
-        ron_vgs_v ron_source_v charge_gate_v charge_source_v driver_vsg_v
-        diode_current_a diode_source_v leakage_drain_v resistor_width_um
-        resistor_length_um temp_c
-    }
 }
 
 # Four digits, so that runs on different machines agree. A value smaller
