@@ -11,23 +11,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require bss
 
-proc fail {message} {
-    puts stderr "step bench: $message"
-    exit 1
-}
-
-if {[catch {
-    set inputs [bss::tran::inputs $argv "tclsh benches/step.tcl KIT"]
-    dict with inputs {}
-    set circuit [bss::tran::circuit $kit $netlist]
-    lassign [bss::tran::step_deck $header $netlist $circuit step.dat] deck vectors
-    set seconds [bss::tran::simulate $folder step $deck]
-} message]} {
-    fail $message
-}
-
-if {[catch {
-    set column [bss::tran::columns [file join $folder step.dat] $vectors]
+proc measure {circuit inputs column} {
     set times [{*}$column time]
     set com [{*}$column v(com)]
     set roles [dict get $circuit roles]
@@ -62,9 +46,7 @@ if {[catch {
         lappend lines "case: $text, peak current through the incoming pair at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge"
         lappend lines "ipair_peak_a = [format %.6g $current]"
     }
-} message]} {
-    fail "the run at $folder could not be measured: $message"
+    return $lines
 }
 
-puts "case: one ngspice run of both steps, [format %.1f $seconds] s on one thread"
-puts [join $lines \n]
+bss::tran::bench step $argv bss::tran::step_deck measure

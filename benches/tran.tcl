@@ -9,24 +9,9 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require bss
 
-proc fail {message} {
-    puts stderr "tran bench: $message"
-    exit 1
-}
-
-if {[catch {
-    set inputs [bss::tran::inputs $argv "tclsh benches/tran.tcl KIT"]
-    dict with inputs {}
-    set circuit [bss::tran::circuit $kit $netlist]
+proc measure {circuit inputs column} {
     dict with circuit {}
-    lassign [bss::tran::deck $header $netlist $top $nets $devices $soa $roles tran.dat] deck vectors
-    set seconds [bss::tran::simulate $folder tran $deck]
-} message]} {
-    fail $message
-}
-
-if {[catch {
-    set column [bss::tran::columns [file join $folder tran.dat] $vectors]
+    set vdd [dict get $inputs vdd]
     set times [{*}$column time]
     set lines {}
     set en_on [bss::tran::time en_on]
@@ -86,9 +71,7 @@ if {[catch {
     lassign [bss::tran::soa_margin $times $devices $soa $column $from] margin device model pair at
     lappend lines "case: least margin at $device ($model), $pair, at [format %.1f [expr {$at * 1e9}]] ns"
     lappend lines "soa_margin_v = [format %.6g $margin]"
-} message]} {
-    fail "the run at $folder could not be measured: $message"
+    return $lines
 }
 
-puts "case: one ngspice run of the sequence, [format %.1f $seconds] s on one thread"
-puts [join $lines \n]
+bss::tran::bench tran $argv bss::tran::tran_deck measure

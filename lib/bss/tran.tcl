@@ -598,3 +598,34 @@ proc bss::tran::check_settled {times com rail until fraction text} {
         error "after '$text' COM stands at [format %.4f $settled] V, not within [expr {$fraction * 100}] % of [format %.4f $target] V"
     }
 }
+
+# The frame of a command bench: read what signoff hands it, build the deck
+# with DECK (called with header, netlist, circuit and the data file's name,
+# returning {deck vectors}), run it, and print the lines that MEASURE returns
+# (called with the circuit, the inputs and a lookup of the data). A failure
+# prints its cause and exits with status 1.
+proc bss::tran::bench {name argv deck measure} {
+    if {[catch {
+        set inputs [inputs $argv "tclsh benches/$name.tcl KIT"]
+        set circuit [circuit [dict get $inputs kit] [dict get $inputs netlist]]
+        lassign [{*}$deck [dict get $inputs header] [dict get $inputs netlist] $circuit $name.dat] text vectors
+        set seconds [simulate [dict get $inputs folder] $name $text]
+    } message]} {
+        puts stderr "$name bench: $message"
+        exit 1
+    }
+    if {[catch {
+        set column [columns [file join [dict get $inputs folder] $name.dat] $vectors]
+        set lines [{*}$measure $circuit $inputs $column]
+    } message]} {
+        puts stderr "$name bench: the run at [dict get $inputs folder] could not be measured: $message"
+        exit 1
+    }
+    puts "case: one ngspice run, [format %.1f $seconds] s on one thread"
+    puts [join $lines \n]
+}
+
+proc bss::tran::tran_deck {header netlist circuit data} {
+    dict with circuit {}
+    return [deck $header $netlist $top $nets $devices $soa $roles $data]
+}
