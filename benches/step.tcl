@@ -5,7 +5,8 @@
 # OUT0 sits at the kit's highest rail and OUT1 at its lowest, with 1 uF on
 # COM and BOOT VC above COM. SEL changes to OUT1 and back, and each step lasts
 # until COM has settled within 1 % of the new rail. The bench prints, for
-# each step, soa_margin_v and ipair_peak_a, the peak current through the
+# each step, soa_margin_v, gate_v, the peak of the incoming switch gate over
+# its lower channel terminal, and ipair_peak_a, the peak current through the
 # incoming pair.
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
@@ -27,20 +28,13 @@ proc measure {circuit inputs column} {
 
         # the incoming switch gate against its lower channel terminal
         set gate [{*}$column v([dict get $roles $incoming gate])]
-        set peak ""
-        foreach time $times g $gate c $com o [{*}$column v($incoming)] {
-            if {$time < $edge || $time > $until} {
-                continue
-            }
-            set value [expr {$g - min($c, $o)}]
-            if {$peak eq "" || $value > [lindex $peak 0]} {
-                set peak [list $value $time]
-            }
-        }
+        set peak [bss::tran::gate_peak $times $gate $com [{*}$column v($incoming)] $edge $until]
 
         lassign [lindex [bss::tran::soa_windows $times [dict get $circuit devices] [dict get $circuit soa] $column [list [list $edge $until]]] 0] margin device model pair at
         lappend lines "case: $text, least margin at $device ($model), $pair, at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge; the incoming gate stands at most [format %.3f [lindex $peak 0]] V above its lower channel terminal"
         lappend lines "soa_margin_v = [format %.6g $margin]"
+        lappend lines "case: $text, the incoming gate against its lower channel terminal, peak at [format %.1f [expr {([lindex $peak 1] - $edge) * 1e9}]] ns after the edge"
+        lappend lines "gate_v = [format %.6g [lindex $peak 0]]"
 
         lassign [bss::tran::peak $times [{*}$column i(v$incoming)] $edge $until] current at
         lappend lines "case: $text, peak current through the incoming pair at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge"

@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, and rows 5.4 and 5.5 by the first runs of its tran bench.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, and rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,58 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - High
      - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current.
      - Not built yet: the clamp and divider steps of the sizing. The vsg and t90 rows stand in the pending list with their figures.
+   * - 5.6
+     - The safe-operating-area rule allows no forward bias of a body junction, not even for a few nanoseconds, and transients reach it in every run. When a channel turns off, its gate falls past the lower channel terminal and pulls the pair's shared source below VSS until the body junction catches it, and inner nodes of the non-overlap stage's stacked nfets are pushed below VSS when their gates fall. In a listing of every device's least margin over one tran run of the first attempt at tt, 27 °C, VC 5.0 V and a 3.3 V rail, the pair's devices read -0.42 V and the non-overlap stage's stacked nfets -0.44 V on their bodies, beside -0.07 to -0.14 V on the outputs of the logic, which overshoot their rail by the charge that a fast input couples through the gate (listing by a script outside the project, not kept).
+     - High
+     - None yet. The rule takes the body range that the table cites from the SkyWater SKY130 PDK documentation, Device Details, and it is kept as it stands, so the rows soa, rail_step_soa and unpowered_soa stay missed with their figures even once the enable device of row 5.4 is protected. Whether the document limits a transient junction bias, and how the pair's shared source could be held at its turn-off, is open.
+     - The soa, rail_step_soa and unpowered_soa rows of mux2_sky130, which stand in the pending list.
+   * - 5.7
+     - With the step bench's step limit of 20 ns, ngspice stepped over an edge inside the gate limiter and settled on a state with Pn 5 V above BOOT, which no circuit of passive junctions can hold. At ff, -40 °C and VC 5.5 V the run then ended the first step with COM at 2.24 V instead of 1.8 V.
+     - High
+     - On the attempt's branch the step bench ran with a step limit of 5 ns. At that case the same deck with its step limit set to 10 ns and to 5 ns gave the same run, with Pn at most 17 mV above BOOT and COM at 1.80 V at the end of the step (runs of the deck by hand edit, not kept). With 5 ns, the attempt's full signoff run still left seven of twenty steps unsettled, and three of them settled once the node conductance of row 5.8 was left out. The step limit on main stays 20 ns, which the mux2 without a limiter needs.
+     - Open for the next attempt: the step limit and the method that a driver with a limiter needs.
+   * - 5.8
+     - With the gear method alone, two tran runs of the mux2 with its gate limiter stopped on a time step too small, at ss, 125 °C, VC 5.5 V and a 1.8 V rail at 24 ps, and at fs, -40 °C, VC 4.5 V and a 1.8 V rail at the EN edge. The same decks ran through with the trapezoidal rule, or with gear and a conductance of 1 pS from every node to ground.
+     - Medium
+     - A run that stops on a time step too small is run again with the trapezoidal rule and then with gear and a node conductance of 1 pS, which adds 10 pA at the highest BOOT, and its case line names the method that gave its figures. On the attempt's schematic the three methods together still failed one deck at fs, -40 °C, VC 4.5 V and a 1.8 V rail.
+     - tests/tran.test, cases tran-simulate-fallback, tran-simulate-all-stall and tran-simulate-other-error, with stand-ins for ngspice. Open for the next attempt: a deck that no method runs through.
+   * - 6.1
+     - The first draft armed the off channel whenever its output sat on a lower rail than COM, so its trip comparator drew its burst while the other channel was settled, more than the whole iboot row, and no bench with equal rails could see it.
+     - High
+     - In the attempt, ARM is a NOR of the arm detector with the channel's inverted enable, so an off channel never arms and never draws its burst. The burst mirror is short, so that the burst starts within nanoseconds of the enable.
+     - Not merged: the attempt on the branch limiter-attempt-1.
+   * - 6.2
+     - The arm offset has little margin over the settled drop at 50 mA, 0.2 V at the ron limit, and an on channel that armed itself would stay limited and fail ron, since its gate already stands above the trip level.
+     - High
+     - In the attempt, the enable logic holds a window that is set while the channel is off and cleared once ARM is low while the channel is on, and the limiter acts only inside it. A channel that has once been unarmed cannot arm again before its next enable. The row limiter_arm_mc holds the arm offset over 40 mismatch samples.
+     - Not merged: the attempt on the branch limiter-attempt-1, where the rows limiter_arm and limiter_arm_mc and the ron rows judge it.
+   * - 6.3
+     - At the lowest trip level the pair may not carry the current that flows into COM, and then ARM never falls and the channel stays limited. A small step between high rails raises the switch threshold further. The step bench runs only the step between the extreme rails, with no current forced into COM.
+     - High
+     - Open. The step bench is to gain a step with 50 mA forced into COM across the SEL edge and a small step between high rails, each lasting until ARM is low and the gate has settled.
+     - Not built yet: the two step cases.
+   * - 6.4
+     - A step just under the arm offset does not arm, and the incoming gate then stands VC less the headroom drop plus the step above the new output, 5.45 V at VC 5.5 V, ff and 125 °C with an offset of 0.5 V. On SG13G2 the same arithmetic leaves an arm window of at most 0.2 to 0.29 V, which may be empty.
+     - High
+     - In the attempt's limiter bench the largest offset on SKY130 was 0.433 V, at ss, -40 °C and a 4.5 V rail. The armed limiter is not carried over to SG13G2 as drawn, and that kit's driver settles its own limiter.
+     - Not built yet: a step of the measured offset less 10 mV at ff, 125 °C and VC 5.5 V. mux2_sg13g2:spec:rail_step_soa stays pending.
+   * - 6.5
+     - On SG13G2 the kick device, the hold sink, the comparator tails and the level-shift sink each hold the full BOOT across one device, the parts are biased from VDD, and three clamp diodes may exceed the 3.3 V gate limit of the turn-off pfet at -40 °C.
+     - Medium
+     - The SG13G2 drawing uses the plan's three-device stacks and the cascode bias referred to VSS and powered from BOOT, and its clamp count comes from the diode fit at -40 °C.
+     - Not built yet: the SG13G2 driver.
+   * - 6.6
+     - The BOOT budget of the new parts was not stated, and it does not close for mux4.
+     - Medium
+     - The attempt's hand calculation states it per part and corner for mux2 and mux4: 36.3 µA for mux2 and 44.4 µA for mux4 at ff, -40 °C and BOOT 10 V. The sizing must lower R2's current before mux4 meets the row.
+     - Not merged: the attempt on the branch limiter-attempt-1. Not built yet: the sizing's BOOT budget, listed under bss:size.
+   * - 6.7
+     - After the limiter has withheld the drive, the latch may return to its on state slowly, through the 4 MΩ release resistor, once the kick of the bridging capacitors is spent, and no row judges that time. The kick also draws from BOOT through the clamp at each disable and throughout a withhold.
+     - Medium
+     - In the attempt, the kick's charge at each disable is inside qboot_pc, which boot_charge judges. The delayed enable times only the kick and the limit window, never the gate pull-down or the non-overlap stage. The time from the fall of ARM to the settled gate is not measured yet.
+     - Not merged: the attempt on the branch limiter-attempt-1. Not built yet: a step-bench figure from the fall of ARM to the settled gate.
+   * - 6.8
+     - Without VDD the hold sink stops, the release resistor lifts Q to BOOT, and the turn-off pfet lets go, so Pn is held only through R1.
+     - Low
+     - This is the state that the plan's driver had without a turn-off device, and R1 holds Pn at BOOT, so the ioff cases with VDD absent are unchanged. The plan's rule that a level shifter settles in its off state without VDD is written for the SG13G2 stack level shifter.
+     - Not merged: the attempt on the branch limiter-attempt-1.

@@ -157,10 +157,13 @@ test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal vol
         }
     }
 
-    # the nfet's source is its lower channel terminal
-    set source [expr {min($volts(d), $volts(s))}]
-    set drain [expr {max($volts(d), $volts(s))}]
+    # the source of an nfet is its lower channel terminal, of a pfet its higher
     set limits [dict get [bss::soa::load sky130] $model]
+    if {[dict get $limits kind] eq "pfet"} {
+        set source [expr {max($volts(d), $volts(s))}]
+    } else {
+        set source [expr {min($volts(d), $volts(s))}]
+    }
     switch -- $pair {
         VBS {
             set hand [expr {min([dict get $limits vbs_max] - ($volts(b) - $source), ($volts(b) - $source) - [dict get $limits vbs_min])}]
@@ -193,11 +196,36 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
     list $changed $status [lmap value [figures $output bbm_ns] {expr {$value < 0}}]
 } -result {4 0 {1 1}}
 
-lassign [bench step $schematic sky130 step.tcl 5.5] step_status step_output
+lassign [bench step $schematic sky130 step.tcl 5.5] step_status step_output step_folder
 
-test step-run-figures {the step bench prints a soa margin and a peak pair current for each select change} -body {
-    list $step_status [llength [figures $step_output soa_margin_v]] [llength [figures $step_output ipair_peak_a]]
-} -result {0 2 2}
+test step-run-figures {the step bench prints a soa margin, a gate peak and a peak pair current for each select change} -body {
+    list $step_status [llength [figures $step_output soa_margin_v]] [llength [figures $step_output gate_v]] [llength [figures $step_output ipair_peak_a]]
+} -result {0 2 2 2}
+
+# A second measurement of the rising step's gate peak by ngspice's own
+# measure on the same deck. COM falls to OUT1 in this step and never below
+# it, so OUT1 is the lower terminal throughout.
+test step-run-gate-print {the gate peak of the rising step agrees within 5 mV with ngspice's own measure} -body {
+    set file [open [file join $step_folder step.spice]]
+    set deck [read $file]
+    close $file
+    set from [bss::tran::step_time sel_up]
+    set until [bss::tran::step_time sel_down]
+    set measure "let gate_over_out1 = v(xdut.g1) - v(out1)\nmeas tran gate_peak max gate_over_out1 from=$from to=$until"
+    set deck [string map [list "wrdata" "$measure\n* wrdata"] $deck]
+    set probe [open [file join $step_folder probe.spice] w]
+    puts -nonewline $probe $deck
+    close $probe
+    set here [pwd]
+    cd $step_folder
+    catch {exec ngspice -b probe.spice 2>@1} log
+    cd $here
+    if {![regexp -line {^gate_peak\s+=\s+(\S+)} $log -> printed]} {
+        error "ngspice printed no gate peak"
+    }
+    set bench [lindex [figures $step_output gate_v] 0]
+    expr {abs($bench - $printed) <= 0.005 ? "agree" : "bench $bench against $printed"}
+} -result agree
 
 # The rail difference of 2.7 V over the incoming pair's resistance at the
 # highest fitted gate drive (VGS 5.5 V, source at the lowest rail). COM falls
@@ -206,6 +234,18 @@ test step-run-current-hand {the peak pair current of the falling step lies betwe
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]
     set ratio [expr {[lindex [figures $step_output ipair_peak_a] 0] / (2.7 / $resistance)}]
+    expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
+} -result within
+
+# The same hand value for the rising step, in which COM returns from the
+# lowest rail to OUT0 and the incoming channel is not armed, so its gate is not
+# held back. Its gate settles one headroom drop below the fitted drive, and
+# COM rises while the gate is still rising, so the bench lies between 0.5 and 1
+# times the hand value here too.
+test step-run-current-hand-rising {the peak pair current of the rising step lies between 0.5 and 1 times the rail difference over the pair's resistance} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+    set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]
+    set ratio [expr {[lindex [figures $step_output ipair_peak_a] 1] / (2.7 / $resistance)}]
     expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
 } -result within
 
