@@ -31,7 +31,7 @@ proc measure {circuit inputs column} {
         set peak [bss::tran::gate_peak $times $gate $com [{*}$column v($incoming)] $edge $until]
 
         lassign [lindex [bss::tran::soa_windows $times [dict get $circuit devices] [dict get $circuit soa] $column [list [list $edge $until]]] 0] margin device model pair at
-        lappend lines "case: $text, least margin at $device ($model), $pair, at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge; the incoming gate stands at most [format %.3f [lindex $peak 0]] V above its lower channel terminal"
+        lappend lines "case: $text, least margin at $device ($model), $pair, at [format %.1f [expr {($at - $edge) * 1e9}]] ns after the edge"
         lappend lines "soa_margin_v = [format %.6g $margin]"
         lappend lines "case: $text, the incoming gate against its lower channel terminal, peak at [format %.1f [expr {([lindex $peak 1] - $edge) * 1e9}]] ns after the edge"
         lappend lines "gate_v = [format %.6g [lindex $peak 0]]"

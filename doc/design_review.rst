@@ -175,20 +175,20 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current.
      - Not built yet: the clamp and divider steps of the sizing. The vsg and t90 rows stand in the pending list with their figures.
    * - 5.6
-     - The safe-operating-area rule allows no forward bias of a body junction, not even for a few nanoseconds, and transients reach it in every run. When a channel turns off, its gate falls past the lower channel terminal and pulls the pair's shared source below VSS until the body junction catches it, and inner nodes of the non-overlap stage's stacked nfets are pushed below VSS when their gates fall. In a listing of every device's least margin over one tran run of the first attempt at tt, 27 °C, VC 5.0 V and a 3.3 V rail, the pair's devices read -0.42 V and the non-overlap stage's stacked nfets -0.44 V on their bodies, beside -0.07 to -0.14 V on the outputs of the logic, which overshoot their rail by the charge that a fast input couples through the gate (listing by a script outside the project, not kept).
+     - The safe-operating-area rule allows no forward bias of a body junction, not even for a few nanoseconds, and transients reach it in every run. When a channel turns off, its gate falls past the lower channel terminal and pulls the pair's shared source below VSS until the body junction catches it, and inner nodes of the non-overlap stage's stacked nfets are pushed below VSS when their gates fall. In a listing of every device's least margin over one tran run of an early draft of the turn-off latch at tt, 27 °C, VC 5.0 V and a 3.3 V rail, the pair's devices read -0.42 V and the non-overlap stage's stacked nfets -0.44 V on their bodies, beside -0.07 to -0.14 V on the outputs of the logic, which overshoot their rail by the charge that a fast input couples through the gate (listing by a script outside the project, not kept).
      - High
      - None yet. The rule takes the body range that the table cites from the SkyWater SKY130 PDK documentation, Device Details, and it is kept as it stands, so the rows soa, rail_step_soa and unpowered_soa stay missed with their figures even once the enable device of row 5.4 is protected. Whether the document limits a transient junction bias, and how the pair's shared source could be held at its turn-off, is open.
      - The soa, rail_step_soa and unpowered_soa rows of mux2_sky130, which stand in the pending list.
    * - 5.7
      - With the step bench's step limit of 20 ns, ngspice stepped over an edge inside the gate limiter and settled on a state with Pn 5 V above BOOT, which no circuit of passive junctions can hold. At ff, -40 °C and VC 5.5 V the run then ended the first step with COM at 2.24 V instead of 1.8 V.
      - High
-     - On the attempt's branch the step bench ran with a step limit of 5 ns. At that case the same deck with its step limit set to 10 ns and to 5 ns gave the same run, with Pn at most 17 mV above BOOT and COM at 1.80 V at the end of the step (runs of the deck by hand edit, not kept). With 5 ns, the attempt's full signoff run still left seven of twenty steps unsettled, and three of them settled once the node conductance of row 5.8 was left out. The step limit on main stays 20 ns, which the mux2 without a limiter needs.
+     - On the attempt's branch the step bench ran with a step limit of 5 ns. At that case the same deck with its step limit set to 10 ns and to 5 ns gave the same run, with Pn at most 17 mV above BOOT and COM at 1.80 V at the end of the step (runs of that deck with its step limit edited, not kept). With 5 ns and the node conductance of row 5.8, the attempt's full signoff run still left seven of twenty steps unsettled, and the three of them that were run again without the conductance settled. The step limit on main stays 20 ns, with which every step of the mux2 without a limiter settles in the signoff runs of main.
      - Open for the next attempt: the step limit and the method that a driver with a limiter needs.
    * - 5.8
      - With the gear method alone, two tran runs of the mux2 with its gate limiter stopped on a time step too small, at ss, 125 °C, VC 5.5 V and a 1.8 V rail at 24 ps, and at fs, -40 °C, VC 4.5 V and a 1.8 V rail at the EN edge. The same decks ran through with the trapezoidal rule, or with gear and a conductance of 1 pS from every node to ground.
      - Medium
-     - A run that stops on a time step too small is run again with the trapezoidal rule and then with gear and a node conductance of 1 pS, which adds 10 pA at the highest BOOT, and its case line names the method that gave its figures. On the attempt's schematic the three methods together still failed one deck at fs, -40 °C, VC 4.5 V and a 1.8 V rail.
-     - tests/tran.test, cases tran-simulate-fallback, tran-simulate-all-stall and tran-simulate-other-error, with stand-ins for ngspice. Open for the next attempt: a deck that no method runs through.
+     - None on main, whose tran runs all run through with gear. The attempt then ran every command bench with the conductance, which let the step bench settle on nonphysical states (row 5.7), and thirty tran runs at -40 °C still stopped at the end of the EN edge. A fallback over the three methods, tried after that run, still failed one deck at fs, -40 °C, VC 4.5 V and a 1.8 V rail.
+     - Open for the next attempt: a method that runs every deck of a driver with a limiter through.
    * - 6.1
      - The first draft armed the off channel whenever its output sat on a lower rail than COM, so its trip comparator drew its burst while the other channel was settled, more than the whole iboot row, and no bench with equal rails could see it.
      - High
@@ -197,8 +197,8 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 6.2
      - The arm offset has little margin over the settled drop at 50 mA, 0.2 V at the ron limit, and an on channel that armed itself would stay limited and fail ron, since its gate already stands above the trip level.
      - High
-     - In the attempt, the enable logic holds a window that is set while the channel is off and cleared once ARM is low while the channel is on, and the limiter acts only inside it. A channel that has once been unarmed cannot arm again before its next enable. The row limiter_arm_mc holds the arm offset over 40 mismatch samples.
-     - Not merged: the attempt on the branch limiter-attempt-1, where the rows limiter_arm and limiter_arm_mc and the ron rows judge it.
+     - In the attempt, the enable logic holds a window that is set while the channel is off and cleared once ARM is low while the channel is on, and the limiter acts only inside it. A channel that has once been unarmed cannot arm again before its next enable. The attempt's configuration gained a row limiter_arm_mc of 40 mismatch samples, which was never run.
+     - Not merged: the attempt on the branch limiter-attempt-1, where the ron rows judge it. The attempt's limiter rows errored in its signoff run, because the limiter deck placed the limiter cell and not the mux2.
    * - 6.3
      - At the lowest trip level the pair may not carry the current that flows into COM, and then ARM never falls and the channel stays limited. A small step between high rails raises the switch threshold further. The step bench runs only the step between the extreme rails, with no current forced into COM.
      - High
@@ -207,7 +207,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 6.4
      - A step just under the arm offset does not arm, and the incoming gate then stands VC less the headroom drop plus the step above the new output, 5.45 V at VC 5.5 V, ff and 125 °C with an offset of 0.5 V. On SG13G2 the same arithmetic leaves an arm window of at most 0.2 to 0.29 V, which may be empty.
      - High
-     - In the attempt's limiter bench the largest offset on SKY130 was 0.433 V, at ss, -40 °C and a 4.5 V rail. The armed limiter is not carried over to SG13G2 as drawn, and that kit's driver settles its own limiter.
+     - Operating-point sweeps of the attempt's limiter deck at eight corner and temperature pairs and both rails (runs of a copy of the deck, not kept) gave a largest offset of 0.433 V, at ss, -40 °C and a 4.5 V rail. The armed limiter is not carried over to SG13G2 as drawn, and that kit's driver settles its own limiter.
      - Not built yet: a step of the measured offset less 10 mV at ff, 125 °C and VC 5.5 V. mux2_sg13g2:spec:rail_step_soa stays pending.
    * - 6.5
      - On SG13G2 the kick device, the hold sink, the comparator tails and the level-shift sink each hold the full BOOT across one device, the parts are biased from VDD, and three clamp diodes may exceed the 3.3 V gate limit of the turn-off pfet at -40 °C.

@@ -198,48 +198,6 @@ test tran-settled-outside {COM 1.1 % from the rail at the end of a step fails} -
     bss::tran::check_settled {0 1} {4.5 1.8198} {1.8 1.8} 1 0.01 step
 } -returnCodes error -result {after 'step' COM stands at 1.8198 V, not within 1.0 % of 1.8000 V}
 
-# the methods that a run tries, with stand-ins for ngspice on the PATH
-
-proc with_fake {name body} {
-    set saved $::env(PATH)
-    set ::env(PATH) "[case_file fakespice $name]:$saved"
-    try {
-        uplevel 1 $body
-    } finally {
-        set ::env(PATH) $saved
-    }
-}
-
-proc fresh_folder {name} {
-    set folder [file join [temporaryDirectory] simulate_$name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-test tran-simulate-fallback {a run that stops on a time step too small with gear runs again with the trapezoidal rule, which gives the figures} -body {
-    set folder [fresh_folder fallback]
-    with_fake stall_gear {
-        lassign [bss::tran::simulate $folder run ".option @METHOD@\n.end\n"] seconds method
-    }
-    list $method [file exists [file join $folder run.log]] [file exists [file join $folder run-1.log]] [string match "*method=trap*" [set handle [open [file join $folder run.spice]]; set deck [read $handle]; close $handle; set deck]]
-} -result {method=trap 1 1 1}
-
-test tran-simulate-all-stall {a run that stops with every method fails and names each attempt} -body {
-    set folder [fresh_folder stall]
-    with_fake stall_all {
-        bss::tran::simulate $folder run ".option @METHOD@\n.end\n"
-    }
-} -returnCodes error -match glob -result {ngspice failed: method=gear: *Timestep too small*; method=trap: *; method=gear rshunt=1e12: *}
-
-test tran-simulate-other-error {a run that fails for another reason is not tried again} -body {
-    set folder [fresh_folder other]
-    with_fake error_line {
-        catch {bss::tran::simulate $folder run ".option @METHOD@\n.end\n"} message
-    }
-    list [string match "ngspice failed: method=gear: Error: unknown subckt*" $message] [file exists [file join $folder run-1.log]]
-} -result {1 0}
-
 # the incoming gate against the lower of COM and OUT
 
 test tran-gate-peak-out {with OUT below COM the gate is measured from OUT, and the larger value is found when it comes first} -body {
@@ -277,7 +235,4 @@ test tran-soa-windows-short {a window of fewer than two time points fails} -body
     bss::tran::soa_windows {0 1e-9} $pair $soa [columns $values] {{0.5e-9 0.6e-9}}
 } -returnCodes error -match glob -result {the window from * holds fewer than two time points}
 
-foreach name {fallback stall other} {
-    file delete -force [file join [temporaryDirectory] simulate_$name]
-}
 cleanupTests

@@ -203,8 +203,9 @@ test step-run-figures {the step bench prints a soa margin, a gate peak and a pea
 } -result {0 2 2 2}
 
 # A second measurement of the rising step's gate peak by ngspice's own
-# measure on the same deck. COM falls to OUT1 in this step and never below
-# it, so OUT1 is the lower terminal throughout.
+# measure on the same deck, taken from OUT1 alone. COM falls towards OUT1 in
+# this step, so the two agree only while OUT1 is the lower terminal at the
+# peak, which the bench finds from the lower of the two.
 test step-run-gate-print {the gate peak of the rising step agrees within 5 mV with ngspice's own measure} -body {
     set file [open [file join $step_folder step.spice]]
     set deck [read $file]
@@ -238,10 +239,9 @@ test step-run-current-hand {the peak pair current of the falling step lies betwe
 } -result within
 
 # The same hand value for the rising step, in which COM returns from the
-# lowest rail to OUT0 and the incoming channel is not armed, so its gate is not
-# held back. Its gate settles one headroom drop below the fitted drive, and
-# COM rises while the gate is still rising, so the bench lies between 0.5 and 1
-# times the hand value here too.
+# lowest rail to OUT0. The incoming gate settles one headroom drop below the
+# fitted drive, and COM rises while the gate is still rising, so the case
+# expects the bench between 0.5 and 1 times the hand value here too.
 test step-run-current-hand-rising {the peak pair current of the rising step lies between 0.5 and 1 times the rail difference over the pair's resistance} -body {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]

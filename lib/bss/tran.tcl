@@ -339,20 +339,12 @@ proc bss::tran::soa_vectors {circuit} {
 }
 
 # The control section that runs a transient and writes VECTORS to DATA.
-# The integration methods that a run tries in turn. With the trapezoidal
-# rule some mismatch samples rang at the step of the forced current and the
-# time step shrank until the run crawled, so gear comes first. With gear
-# alone, runs of a driver with a gate limiter stopped on a time step too
-# small at the end of the EN edge in some corners and samples at -40 C, and
-# some of those decks ran through with the trapezoidal rule or with a
-# conductance of 1 pS from every node to ground (Design review, row 5.8).
-namespace eval bss::tran {
-    variable methods {{method=gear} {method=trap} {method=gear rshunt=1e12}}
-}
-
 proc bss::tran::control {vectors stop maximum data {first 0.1n}} {
     set vectors [lsort -unique $vectors]
-    set lines [list "" ".option @METHOD@" "" ".control" "set wr_singlescale" "set wr_vecnames"]
+
+    # With the trapezoidal rule some mismatch samples rang at the step of
+    # the forced current and the time step shrank until the run crawled.
+    set lines [list "" ".option method=gear" "" ".control" "set wr_singlescale" "set wr_vecnames"]
     lappend lines "save [join $vectors]"
     lappend lines "tran $first $stop 0 $maximum uic"
     lappend lines "wrdata $data [join $vectors]"
@@ -360,42 +352,27 @@ proc bss::tran::control {vectors stop maximum data {first 0.1n}} {
     return [list $lines $vectors]
 }
 
-# Runs DECK, whose option line reads @METHOD@, with each of the methods in
-# turn until one runs through, and returns {seconds method}. Only a run that
-# stops on a time step too small moves on to the next method; any other
-# error stops at once. Each attempt keeps its own log.
+# Runs DECK in FOLDER as NAME.spice on one thread and returns the seconds it
+# took. A non-zero exit or an error line in the log is an error.
 proc bss::tran::simulate {folder name deck} {
-    variable methods
+    set path [file join $folder $name.spice]
+    set file [open $path w]
+    puts -nonewline $file $deck
+    close $file
+    set log [file join $folder $name.log]
     set start [clock milliseconds]
-    set tried {}
-    foreach method $methods {
-        set attempt [llength $tried]
-        set stem [expr {$attempt == 0 ? $name : "$name-$attempt"}]
-        set file [open [file join $folder $stem.spice] w]
-        puts -nonewline $file [string map [list @METHOD@ $method] $deck]
-        close $file
-        set log [file join $folder $stem.log]
-        set here [pwd]
-        cd $folder
-        set status [catch {exec ngspice -b $stem.spice > $log 2>@1} message]
-        cd $here
-        set file [open $log]
-        set text [read $file]
-        close $file
-        set errors [bss::fit::log_errors $text]
-        if {$status == 0 && [llength $errors] == 0} {
-            if {$stem ne $name} {
-                file copy -force [file join $folder $stem.spice] [file join $folder $name.spice]
-            }
-            return [list [expr {([clock milliseconds] - $start) / 1000.0}] $method]
-        }
-        set reason [expr {[llength $errors] ? [lindex $errors 0] : $message}]
-        lappend tried "$method: $reason (see $log)"
-        if {![string match "*Timestep too small*" $reason]} {
-            break
-        }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.spice > $log 2>@1} message]
+    cd $here
+    set file [open $log]
+    set text [read $file]
+    close $file
+    set errors [bss::fit::log_errors $text]
+    if {$status != 0 || [llength $errors] > 0} {
+        error "ngspice failed: [expr {[llength $errors] ? [lindex $errors 0] : $message}] (see $log)"
     }
-    error "ngspice failed: [join $tried {; }]"
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
 # A lookup of the data's vectors by name, as a command prefix.
@@ -654,7 +631,7 @@ proc bss::tran::bench {name argv deck measure} {
         set inputs [inputs $argv "tclsh benches/$name.tcl KIT"]
         set circuit [circuit [dict get $inputs kit] [dict get $inputs netlist]]
         lassign [{*}$deck [dict get $inputs header] [dict get $inputs netlist] $circuit $name.dat] text vectors
-        lassign [simulate [dict get $inputs folder] $name $text] seconds method
+        set seconds [simulate [dict get $inputs folder] $name $text]
     } message]} {
         puts stderr "$name bench: $message"
         exit 1
@@ -666,7 +643,7 @@ proc bss::tran::bench {name argv deck measure} {
         puts stderr "$name bench: the run at [dict get $inputs folder] could not be measured: $message"
         exit 1
     }
-    puts "case: ngspice on one thread, [format %.1f $seconds] s, figures from the run with $method"
+    puts "case: one ngspice run, [format %.1f $seconds] s on one thread"
     puts [join $lines \n]
 }
 

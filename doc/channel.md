@@ -88,7 +88,7 @@ With both channels off in the same state, each draws the same current from COM, 
 
 `benches/tran.tcl KIT` is a signoff command bench. It reads the netlist that signoff gives it in SIGNOFF_NETLIST, schematic or extracted, flattens it and finds every device of the kit's safe-operating-area table (`kits/KIT/soa.tcl`). A card it cannot read, a device that the table does not know, an ideal element, a missing table or a measurement that cannot be made stops it with a message and a non-zero status. The channels are found by topology, whatever the names: a switch is an nfet with a channel terminal on OUTn, its gate is Gn, the driver pfet is the pfet with a channel terminal on Gn, and its gate is Pn.
 
-It writes one deck that includes SIGNOFF_HEADER and the netlist, runs it in ngspice on one thread with the gear method, and measures the waveforms itself. A run that stops on a time step too small is run again with the trapezoidal rule, and then with gear and a conductance of 1 pS from every node to ground, and the bench's first case line names the method that gave its figures (Design review, row 5.8). BOOT sits VC above COM through an ideal source, COM is loaded by 100 Ω to VSS, and OUT0 and OUT1 are held at the rail. Every source rises from 0 V in the first microsecond, and the transient starts with uic from every node at 0 V.
+It writes one deck that includes SIGNOFF_HEADER and the netlist, runs it in ngspice on one thread with the gear method, and measures the waveforms itself. BOOT sits VC above COM through an ideal source, COM is loaded by 100 Ω to VSS, and OUT0 and OUT1 are held at the rail. Every source rises from 0 V in the first microsecond, and the transient starts with uic from every node at 0 V.
 
 | Time | Event |
 |---|---|
@@ -156,7 +156,7 @@ tests/tran_run.test runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail
 | qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn; the outgoing driver also conducts into its pull-down, which only adds | 70.8 pC against 41.2 pC; the bench must lie within 1 to 2 times the hand value |
 | ipair_peak_a of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against 2.7 V over the pair's resistance at VGS 5.5 V (fits) | 1.235 A against 1.598 A; the bench must lie within 0.5 to 1 times it, because COM falls while the gate rises |
 | ipair_peak_a of the step back from 1.8 V to 4.5 V against the same hand value | 0.47 times it, below the 0.5 that the case allows; a listed miss, because the gate still rises while COM rises |
-| gate_v of the step from 4.5 V to 1.8 V against ngspice's own measure of the gate above OUT1 on the same deck | 7.369 V from both |
+| gate_v of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against ngspice's own measure of the gate above OUT1 on the same deck | 7.369 V from both |
 
 ## Results
 
