@@ -24,6 +24,15 @@ set size(l_hold_segment_um) 67.805
 set size(w_bridge_um) 10
 set size(l_bridge_um) 10
 
+set size(w_turnoff_um) 4
+set size(l_turnoff_um) 0.5
+set size(r_release_ohm) 500000
+set size(l_release_um) 67.805
+set size(w_turnoff_cap_um) 10
+set size(l_turnoff_cap_um) 10
+set size(w_kick_um) 1
+set size(l_kick_um) 1
+
 set size(w_enable_um) 5
 set size(l_enable_um) 0.5
 set size(w_pulldown_um) 20

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {headroom device, high-side pfet, divider R1 and R2 with bridging capacitors,
-clamp stack in deep n-well, enable path, gate pull-down and gate hold} -40 -220 0 0 0.3 0.3 {}
+clamp stack in deep n-well, enable path, gate pull-down, gate hold,
+and the turn-off pfet with its clamp, release resistor, bypass capacitor and kick device} -40 -220 0 0 0.3 0.3 {}
 T {headroom} -30 80 0 0 0.2 0.2 {}
 T {driver pfet} 170 80 0 0 0.2 0.2 {}
 T {R1} 430 80 0 0 0.2 0.2 {}
@@ -188,6 +189,90 @@ mult=1
 C {lab_pin.sym} 2400 -30 0 1 {name=l52 lab=GM}
 C {lab_pin.sym} 2400 30 0 1 {name=l53 lab=S}
 C {lab_pin.sym} 2380 0 0 0 {name=l54 lab=VSS}
+T {turn-off pfet} 2570 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MT
+L="tcleval([bss_size l_turnoff_um])"
+W="tcleval([bss_size w_turnoff_um])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -30 0 1 {name=l55 lab=BOOT}
+C {lab_pin.sym} 2580 0 0 0 {name=l56 lab=Q}
+C {lab_pin.sym} 2620 30 0 1 {name=l57 lab=P}
+C {lab_pin.sym} 2620 0 0 1 {name=l58 lab=BOOT}
+T {turn-off clamp} 2770 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MQC1
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 1 {name=l59 lab=BOOT}
+C {lab_pin.sym} 2780 0 0 0 {name=l60 lab=BOOT}
+C {lab_pin.sym} 2820 30 0 1 {name=l61 lab=KQ1}
+C {lab_pin.sym} 2820 0 0 1 {name=l62 lab=KQ1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MQC2
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -30 0 1 {name=l63 lab=KQ1}
+C {lab_pin.sym} 2980 0 0 0 {name=l64 lab=KQ1}
+C {lab_pin.sym} 3020 30 0 1 {name=l65 lab=KQ2}
+C {lab_pin.sym} 3020 0 0 1 {name=l66 lab=KQ2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 0 0 0 {name=MQC3
+L="tcleval([bss_size l_clamp_um])"
+W="tcleval([bss_size w_clamp_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -30 0 1 {name=l67 lab=KQ2}
+C {lab_pin.sym} 3180 0 0 0 {name=l68 lab=KQ2}
+C {lab_pin.sym} 3220 30 0 1 {name=l69 lab=Q}
+C {lab_pin.sym} 3220 0 0 1 {name=l70 lab=Q}
+T {release and its bypass} 3370 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3400 0 0 0 {name=RQU
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_release_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3400 -30 0 1 {name=l71 lab=BOOT}
+C {lab_pin.sym} 3400 30 0 1 {name=l72 lab=Q}
+C {lab_pin.sym} 3380 0 0 0 {name=l73 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CQ
+model=cap_mim_m3_1
+W="tcleval([bss_size w_turnoff_cap_um])"
+L="tcleval([bss_size l_turnoff_cap_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 -30 0 1 {name=l74 lab=BOOT}
+C {lab_pin.sym} 3600 30 0 1 {name=l75 lab=Q}
+T {kick} 3770 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 0 0 0 {name=MK
+L="tcleval([bss_size l_kick_um])"
+W="tcleval([bss_size w_kick_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 -30 0 1 {name=l76 lab=Q}
+C {lab_pin.sym} 3780 0 0 0 {name=l77 lab=CHARGED}
+C {lab_pin.sym} 3820 30 0 1 {name=l78 lab=EN}
+C {lab_pin.sym} 3820 0 0 1 {name=l79 lab=VSS}
+C {ipin.sym} -200 40 0 0 {name=p7 lab=CHARGED}
 C {iopin.sym} -200 -140 0 0 {name=p1 lab=BOOT}
 C {iopin.sym} -200 -110 0 0 {name=p2 lab=G}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=S}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {select decoding and break-before-make on VDD: a channel's enable rises only
-once the other channel's gate reads discharged} -40 -220 0 0 0.3 0.3 {}
+once the other channel's gate reads discharged, and each gate's charged state,
+which times the kick of that channel's turn-off device} -40 -220 0 0 0.3 0.3 {}
 T {SEL inverter} -20 280 0 0 0.2 0.2 {}
 T {gate 0 sense and detector} 180 280 0 0 0.2 0.2 {}
 T {gate 1 sense and detector} 580 280 0 0 0.2 0.2 {}
@@ -301,6 +302,58 @@ C {lab_pin.sym} 2420 170 0 1 {name=l24d lab=EN1}
 C {lab_pin.sym} 2380 200 0 0 {name=l24g lab=ENB1}
 C {lab_pin.sym} 2420 230 0 1 {name=l24s lab=VSS}
 C {lab_pin.sym} 2420 200 0 1 {name=l24b lab=VSS}
+T {gate 0 charged} 2570 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MPK0
+L="tcleval([bss_size l_logic_um])"
+W="tcleval([bss_size w_logic_p_um])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -30 0 1 {name=l1001 lab=VDD}
+C {lab_pin.sym} 2580 0 0 0 {name=l1002 lab=D0}
+C {lab_pin.sym} 2620 30 0 1 {name=l1003 lab=CHARGED0}
+C {lab_pin.sym} 2620 0 0 1 {name=l1004 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MNK0
+L="tcleval([bss_size l_logic_um])"
+W="tcleval([bss_size w_logic_n_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 1 {name=l1005 lab=CHARGED0}
+C {lab_pin.sym} 2780 0 0 0 {name=l1006 lab=D0}
+C {lab_pin.sym} 2820 30 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 2820 0 0 1 {name=l1008 lab=VSS}
+T {gate 1 charged} 2970 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=MPK1
+L="tcleval([bss_size l_logic_um])"
+W="tcleval([bss_size w_logic_p_um])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -30 0 1 {name=l1009 lab=VDD}
+C {lab_pin.sym} 2980 0 0 0 {name=l1010 lab=D1}
+C {lab_pin.sym} 3020 30 0 1 {name=l1011 lab=CHARGED1}
+C {lab_pin.sym} 3020 0 0 1 {name=l1012 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 0 0 0 {name=MNK1
+L="tcleval([bss_size l_logic_um])"
+W="tcleval([bss_size w_logic_n_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -30 0 1 {name=l1013 lab=CHARGED1}
+C {lab_pin.sym} 3180 0 0 0 {name=l1014 lab=D1}
+C {lab_pin.sym} 3220 30 0 1 {name=l1015 lab=VSS}
+C {lab_pin.sym} 3220 0 0 1 {name=l1016 lab=VSS}
+C {opin.sym} -200 160 0 0 {name=p11 lab=CHARGED0}
+C {opin.sym} -200 190 0 0 {name=p12 lab=CHARGED1}
 C {ipin.sym} -200 -140 0 0 {name=p1 lab=EN}
 C {ipin.sym} -200 -110 0 0 {name=p2 lab=SEL}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=G0}

@@ -1,15 +1,15 @@
 # SKY130 channel and mux2
 
-The SKY130 mux2 is drawn in xschem as four cells over the switch pair: `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The turn-off device and the gate limiter of the second review are not in these schematics yet, and the benches that judge them (qboot_pc of the tran bench, the step bench and the unpowered bench) run on the schematics as they are.
+The SKY130 mux2 is drawn in xschem as four cells over the switch pair: `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The driver carries the turn-off device of the second review, timed by the non-overlap stage as Changes to the plan describes it in the section Turn-off device on SKY130. The gate limiter is not in these schematics yet, and the step bench that judges it runs on the schematics as they are.
 
 ## Ports
 
 | Cell | Ports, in order |
 |---|---|
 | pair | COM OUT S G VSS |
-| driver | BOOT G S EN ENB VSS |
-| channel | COM OUT BOOT EN ENB G VSS |
-| nonoverlap | EN SEL G0 G1 EN0 ENB0 EN1 ENB1 VDD VSS |
+| driver | BOOT G S EN ENB CHARGED VSS |
+| channel | COM OUT BOOT EN ENB CHARGED G VSS |
+| nonoverlap | EN SEL G0 G1 EN0 ENB0 CHARGED0 EN1 ENB1 CHARGED1 VDD VSS |
 | mux2 | COM OUT0 OUT1 BOOT EN SEL VDD VSS |
 
 ## Driver
@@ -27,16 +27,23 @@ The driver of one channel holds these devices.
 | ME, enable | nfet from ED to VSS, gate EN | W 5, L 0.5 |
 | MD, pull-down | nfet from G to VSS, gate ENB | W 20, L 0.5 |
 | RHA, RHB, gate hold | res_xhigh_po from G to S in two segments | W 0.35, L 67.805 each, 1 MΩ in all |
+| MT, turn-off | pfet from BOOT to P, gate Q, body BOOT | W 4, L 0.5 |
+| MQC1 to MQC3, turn-off clamp | diode-connected nfets from BOOT to Q, each body on its own source, in deep n-well | W 5, L 1 each |
+| RQU, release | res_xhigh_po from Q to BOOT | W 0.35, L 67.805, 500 kΩ |
+| CQ, bypass | cap_mim_m3_1 from BOOT to Q | 10 × 10 µm |
+| MK, kick | nfet from Q to EN, gate CHARGED, body VSS | W 1, L 1 |
 
 Widths and lengths are in µm. Resistances are at the typical corner, from the fits.
 
-When EN is high, ME pulls ED to VSS, and the current through R2 sets BOOT less P. The clamp stack limits BOOT less P to about four diode drops, so R1 and the clamp share the current that R2 draws. MP then charges G from H, which sits one diode drop of MH below BOOT, so the gate settles about one drop below COM + VC. When EN is low, R1 pulls P to BOOT, MP turns off and MD discharges G to VSS. Without VDD, MD is off too, and the gate hold ties G to S, so the pair stays off while BOOT is present.
+When EN is high, ME pulls ED to VSS, and the current through R2 sets BOOT less P. The clamp stack limits BOOT less P to about four diode drops, so R1 and the clamp share the current that R2 draws. MP then charges G from H, which sits one diode drop of MH below BOOT, so the gate settles about one drop below COM + VC. When EN falls, MD starts to discharge G, and the kick device MK, whose gate CHARGED stays high until the non-overlap stage reads G discharged, pulls Q down to the turn-off clamp. MT then raises P to BOOT within a few nanoseconds, so MP stops conducting into MD. Once G reads discharged, CHARGED falls, MK lets go, RQU returns Q to BOOT and R1 holds P at BOOT for the rest of the off state. CQ makes Q follow a fast rise of BOOT, such as the rise of COM when a channel turns on, which would otherwise leave Q behind BOOT and let MT fight the divider. Without VDD, MD and MK are off, R1 holds P at BOOT, and the gate hold ties G to S, so the pair stays off while BOOT is present.
 
-By the hand calculation no res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. The tran bench checks every segment, but it prints only the least margin of the whole circuit, which lies elsewhere (section Results). The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 and vsg is measured by the tran bench (section Results).
+MK's source is EN and not VSS, so that it conducts only while EN is low. At a turn-on CHARGED rises with G, but EN is already high and MK stays off. The turn-off device draws no current from BOOT in a settled state, because Q sits at BOOT in both of them.
+
+By the hand calculation no res_xhigh_po segment holds more than 5.0 V in the settled states: R1 holds at most the clamp voltage in two segments, R2 at most BOOT less the clamp in two segments, and the hold at most the gate drive in two segments. RQU and CQ hold at most the turn-off clamp voltage, and only while MK conducts. The tran bench checks every segment, but it prints only the least margin of the whole circuit, which lies elsewhere (section Results). The bridging capacitors divide an enable edge evenly across the two R2 segments. Their effect on t90 and vsg is measured by the tran bench (section Results).
 
 ## Non-overlap stage
 
-The non-overlap stage runs on VDD and is drawn from the kit's 5 V devices. EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0 discharged", each from a three-input NAND whose output is the channel's ENB and an inverter that gives its EN. A disable is therefore immediate, and an enable waits until the other channel's gate has fallen. Each gate is sensed through an nfet whose gate sits at VDD, which passes at most VDD less a threshold to a detector inverter, so the 10 V of an on gate never reaches a VDD-domain gate. The detector's nfet is four times wider than its pfet, which puts its threshold below VDD/2. The threshold was not simulated on its own.
+The non-overlap stage runs on VDD and is drawn from the kit's 5 V devices. EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0 discharged", each from a three-input NAND whose output is the channel's ENB and an inverter that gives its EN. A disable is therefore immediate, and an enable waits until the other channel's gate has fallen. Each gate is sensed through an nfet whose gate sits at VDD, which passes at most VDD less a threshold to a detector inverter, so the 10 V of an on gate never reaches a VDD-domain gate. The detector's nfet is four times wider than its pfet, which puts its threshold below VDD/2. The threshold was not simulated on its own. An inverter after each detector gives CHARGED0 and CHARGED1, high while that gate has not yet read discharged, which time the kick of each channel's turn-off device.
 
 ## Hand calculation
 
@@ -52,6 +59,10 @@ At ff, 125 °C and VC 5.5 V the headroom drop is at its least, 0.553 V at 0.25 �
 
 The clamp ceiling is the smaller of the vsg row's 5.0 V and the pfet's 5.5 V limit, less a margin. Four fitted diodes of W 5 and L 1 give at most 4.83 V at 25 µA (fs, -40 °C) and at least 3.90 V at 25 µA (sf, 125 °C), so N is 4. Five diodes give about 5.9 V at -40 °C, above the vsg row, which the extra_clamp_diode fault needs.
 
+### Turn-off device
+
+The turn-off clamp of three fitted diodes of W 5 and L 1 holds Q 2.44 V (sf, 125 °C) to 3.31 V (fs, -40 °C) below BOOT at 10 µA, and 4.09 V (ff, -40 °C) to 4.55 V (ss, 125 °C) below it at 100 µA, so MT's source-to-gate voltage stays inside the pfet's 5.5 V at every corner. At those gate voltages MT of W 4 and L 0.5 sources 318 µA to 1283 µA (driver fit, 4.5 V across), which raises P, about 0.3 pF, by the clamp voltage in 0.9 ns to 2.8 ns. Before that, MK must discharge CQ and MT's gate by the clamp voltage, about 0.6 pC. RQU of 500 kΩ returns Q to BOOT with a time constant of about 0.1 µs, so Q is back within 1 % of the clamp voltage by the next SEL edge of the tran bench 500 ns later, and it draws at most 4.55 V / 500 kΩ = 9.1 µA while MK conducts. CQ of 10 × 10 µm is about 30 times MT's gate, so a rise of BOOT reaches Q almost whole.
+
 ### Divider and gate hold
 
 With one channel on, BOOT supplies R2, whose current is (BOOT less the clamp) over R2, and the gate hold. The clamp carries R2's current less R1's share, iterated on the diode fit. At the highest BOOT of 10 V:
@@ -62,7 +73,7 @@ With one channel on, BOOT supplies R2, whose current is (BOOT less the clamp) ov
 | tt, 27 °C | 4.11 V | 19.6 µA | 4.8 µA | 24.4 µA |
 | ss, 125 °C (high resistors) | 3.94 V | 17.6 µA | 4.3 µA | 21.8 µA |
 
-The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst, which leaves room for the standing currents of the turn-off device and the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 5.1).
+The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst. The turn-off device adds nothing in a settled state, because Q sits at BOOT and MK is off, so the spare current is left for the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 5.1).
 
 R1 sets BOOT less P before the clamp conducts. At the first enable of a converter, COM is at 0 V and BOOT equals VC, so with 1 MΩ over 300 kΩ the divider gives 4.5 × 1 / 1.3 = 3.46 V at VC 4.5 V, which drives MP.
 
