@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, and rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -63,12 +63,12 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Selecting a lower rail while a capacitor still holds COM high overstresses the incoming switch gate. On SKY130 at VC 5.5 V, with OUT0 at 4.5 V, OUT1 at 1.8 V and 1 µF on COM, a select change to OUT1 raises its gate to 9.11 V while COM is still at 4.5 V. The device on the OUT side then holds 7.31 V from gate to its lower terminal against 5.5 V for 2.56 µs, and 1.22 A flows from COM into OUT1 (deck case1_select_step, SKY130 tt). On SG13G2 the same step from 3.3 V to 1.2 V at VC 3.6 V gives 4.94 V against 3.3 V for 4.3 µs (deck case1_select_step, SG13G2 mos_tt). The step in the other direction raises no gate above 4.74 V (deck case1_select_step_up, SKY130 tt). The headroom device refers Gn to BOOT and so to COM, and the tran bench holds both outputs at one rail, so neither can show the case.
      - High
      - Gn never exceeds the gate limit less the headroom margin above the lower of COM and OUTn, at any instant. A passive diode stack cannot do this. Six diode-connected devices of 100 µm from Gn to each terminal still let 6.25 V through and drew 61 µA from BOOT in the settled on state (deck case1_select_step_clamp, SKY130 tt). An ideal limiter at 5.0 V held the gate at 4.97 V while COM still discharged (deck case1_select_step_limit, SKY130 tt). The driver therefore carries an active gate limiter.
-     - The rail step bench (benches/step.tcl) and its row rail_step_soa run on the SKY130 mux2 schematic. Without a limiter the row is missed at every corner, worst -2.080 V at sf, 125 °C and VC 5.5 V, where the incoming gate stands 7.58 V above OUT1; at tt, 27 °C and VC 5.5 V it stands 7.37 V above (tests/tran_run.test), beside the stand-in's 7.31 V. Not built yet: the driver's gate limiter.
+     - The rail step bench (benches/step.tcl) and its row rail_step_soa run on the SKY130 mux2 schematic. Without a limiter the row is missed at every corner, worst -2.081 V at sf, 125 °C and VC 5.5 V, where the incoming gate stands 7.58 V above OUT1; at tt, 27 °C and VC 5.5 V it stands 7.38 V above (tests/tran_run.test), beside the stand-in's 7.31 V. Not built yet: the driver's gate limiter.
    * - 2.2
      - The driver pfet turns off only through R1, so every turn-off conducts from BOOT into the gate pull-down. The BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver's VSG takes 46 ns to fall below 1 V, while the pull-down has discharged Gn in 1.4 ns. The driver pushes up to 7.6 mA into the pull-down, and each turn-off takes 183 pC from BOOT, four times the 45 pC that the incoming gate takes (deck case2_driver_turnoff, SKY130 tt). No row sees this, because iboot is a settled figure and the tran bench's BOOT is an ideal source. On a 100 pF on-chip capacitor this charge would be a drop of 1.8 V.
      - Medium
      - A turn-off device from BOOT to Pn, driven by a level shifter referred to BOOT, conducts at disable before the pull-down does. A 4/0.5 µm pfet that conducts 2 ns ahead of the pull-down turned the driver off in 1.1 ns and took 1.9 pC from BOOT (deck case2_driver_turnoff_active, SKY130 tt).
-     - The tran bench prints qboot_pc, and the row boot_charge runs on the SKY130 mux2 schematic. Without the turn-off device it is missed, worst 147.2 pC at fs, -40 °C, VC 5.5 V and a 4.5 V rail. Not built yet: the driver's turn-off device.
+     - The SKY130 driver carries the turn-off device (SKY130 channel and mux2, section Driver, and Changes to the plan, section Turn-off device on SKY130). The row boot_charge is met on the SKY130 mux2 schematic, worst 51.85 pC at ff, 125 °C, VC 5.5 V and a 4.5 V rail, where it was 147.2 pC at fs, -40 °C without the device. The fault no_turnoff_device, the turn-off pfet's gate tied to BOOT, is caught with 153.7 pC at fs, -40 °C, VC 5.5 V and a 4.5 V rail (signoff run of the commit that drew the device).
    * - 2.3
      - Holds in part. With VDD absent, the state of the SG13G2 level shifter is not defined, and no bench judges the device limits at VDD 0 V. The overstress that the case predicted, with the off driver's drain falling to Gn, needs the pfet cascode gates near 0 V, which would break the gate limit whenever the channel is on. With VDD absent, BOOT at 6.9 V and Gn held at 1.2 V by the gate hold, the driver holds 5.13 V with its cascode gates at 0 V, but 2.83 V at 3.0 V, the lowest on-state bias that keeps 3.3 V with Gn at 6.3 V. At 3.6 V the bottom cascode holds 3.29 V, a margin of 0.01 V. The off-state bias keeps every device at 2.26 V or less (deck case3_stack_vdd_absent, SG13G2 mos_tt).
      - Low
@@ -168,7 +168,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - When a SKY130 channel turns off, its enable drain ED floats near VSS, and the fall of BOOT with COM at the next charge phase pulls it below VSS through the bridging capacitors of R2. The tran bench finds the enable nfet's body 0.42 to 0.75 V above its source at every corner and combination, worst -0.749 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail.
      - High
      - The driver's turn-off device pulls Pn, and with it ED through the bridging capacitors, up to BOOT at each turn-off, before BOOT falls. Its effect on this margin is judged by the soa row once it is drawn.
-     - Not built yet: the driver's turn-off device. The soa row of mux2_sky130 stands in the pending list with this figure.
+     - The turn-off device is drawn, and in the signoff run of the commit that drew it the enable nfet's body stands at most 0.40 V above its source at ss, 125 °C, VC 4.5 V and a 4.5 V rail, against 0.72 V there before (listings of every device's least margin over the tran runs of that case with and without the device, by a script outside the project, not kept). The soa row stays missed for row 5.6, and its worst device is now the turn-off pfet (row 5.9).
    * - 5.5
      - At each enable the bridging capacitors of R2 pull Pn below the clamp level until the clamp catches it, so BOOT less Pn overshoots the vsg row. The tran bench gives 5.950 V at ss, -40 °C, VC 5.5 V and a 4.5 V rail, and 29 of the 80 corner values exceed 5.0 V.
      - High
@@ -189,6 +189,11 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Medium
      - None on main, whose tran runs all run through with gear. The attempt then ran every command bench with the conductance, which let the step bench settle on nonphysical states (row 5.7), and thirty tran runs at -40 °C still stopped at the end of the EN edge. A fallback over the three methods, tried after that run, still failed one deck at fs, -40 °C, VC 4.5 V and a 1.8 V rail.
      - Open for the next attempt: a method that runs every deck of a driver with a limiter through.
+   * - 5.9
+     - While both channels are off at a SEL edge, the tran bench's load pulls COM, and BOOT with it, down by the rail within a few nanoseconds. Pn of the incoming channel, held to BOOT only through R1, then stands above BOOT until the drain junction of its turn-off pfet catches it. The tran bench reads that pfet's body 0.87 V below its source at ss, 125 °C, VC 4.5 V and a 4.5 V rail, the worst figure of the soa row (signoff run of the commit that drew the turn-off device).
+     - Medium
+     - None yet. A capacitor of 5 × 5 µm from BOOT to Pn, tried in tran runs of a copy of the netlist, raised the run's least margin to -0.58 V and cut the vsg peak at ss, -40 °C, VC 5.5 V and a 4.5 V rail from 5.93 V to 4.99 V, but it slowed the turn-on, with t90 of the EN edge at 28.6 ns at ss, 125 °C, VC 4.5 V and a 4.5 V rail against 15.7 ns without it (runs not kept). The sizing of the clamp and the bridges (row 5.5) is to weigh it.
+     - The soa row of mux2_sky130, which stands in the pending list with this figure.
    * - 6.1
      - The first draft armed the off channel whenever its output sat on a lower rail than COM, so its trip comparator drew its burst while the other channel was settled, more than the whole iboot row, and no bench with equal rails could see it.
      - High

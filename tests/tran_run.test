@@ -71,6 +71,23 @@ test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 
     expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to [expr {$gate + $pn}] pC"}
 } -result within
 
+# The same hand value with the turn-off device in the driver. The outgoing
+# driver now conducts into its pull-down for a few nanoseconds only, and the
+# incoming gate is still a little short of its settled level when the window
+# ends, so the bench lies near the hand value, within 0.8 to 1.25 times it.
+test tran-run-qboot-hand-turnoff {the BOOT charge of the SEL rising window lies within 0.8 to 1.25 times the gate and Pn charges} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+    set sizes [bss::sizes::read sky130]
+    set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 [dict get $sizes w_resistor_um] [dict get $sizes l_hold_segment_um]]}]
+    set units [expr {[dict get $sizes w_headroom_um] / [dict get $fits diode_w_um]}]
+    set settled [expr {9.0 - [bss::fit::diode_v $fits tt 27 [expr {4.0 / $hold / $units}]]}]
+    set gate [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 $settled 4.5]}]
+    set oxide [expr {3.9 * 8.854e-12 / 11.6e-9 * 1e-12}]
+    set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * 4.0 * 1e12}]
+    set ratio [expr {[lindex [figures $output qboot_pc] 0] / ($gate + $pn)}]
+    expr {$ratio >= 0.8 && $ratio <= 1.25 ? "within" : "ratio $ratio to [expr {$gate + $pn}] pC"}
+} -result within
+
 # The hand estimate charges the two switch gates of channel 0 to 90 % of
 # their swing with the driver pfet held at its saturation current. Pn sits the
 # clamp voltage below BOOT, and the pfet's source one headroom drop below it,

@@ -120,11 +120,11 @@ It writes one deck that includes SIGNOFF_HEADER and the netlist, runs it in ngsp
 | qboot_pc | the charge drawn from BOOT from each SEL edge to the next edge of SEL or EN, or to 200 ns after it, whichever comes first; each window holds one turn-off and one turn-on |
 | soa_margin_v | the least margin of any device to its limits from 1.5 µs on, after the supplies have settled |
 
-The gear method is used because with the trapezoidal rule two mismatch samples rang at the step of the forced current and the time step shrank until the run crawled. A run of the bench takes 2.3 to 3.8 s of ngspice on one thread (160 runs of the signoff run below), plus about 1.5 s of Tcl.
+The gear method is used because with the trapezoidal rule two mismatch samples rang at the step of the forced current and the time step shrank until the run crawled. A run of the bench takes 2.3 to 3.8 s of ngspice on one thread (160 runs of the signoff run before the turn-off device was drawn), plus about 1.5 s of Tcl.
 
 ### step
 
-`benches/step.tcl KIT` holds OUT0 at the kit's highest rail and OUT1 at its lowest, with 1 µF on COM and BOOT VC above COM. EN rises at 2 µs, SEL rises at 25 µs and falls at 55 µs, and the run ends at 85 µs. Each step lasts 30 µs, and the bench fails unless COM has come within 1 % of the new rail by the end of it, so a step is never judged before it is over. For each step it prints soa_margin_v, the least margin of any device within the step, gate_v, the peak of the incoming switch gate above the lower of COM and its output, and ipair_peak_a, the peak current through the incoming pair. No row reads gate_v yet, and it stands beside the margin as the part of it that a gate limiter must hold. A run takes 2.5 to 3.3 s of ngspice on one thread (20 runs of the signoff run below).
+`benches/step.tcl KIT` holds OUT0 at the kit's highest rail and OUT1 at its lowest, with 1 µF on COM and BOOT VC above COM. EN rises at 2 µs, SEL rises at 25 µs and falls at 55 µs, and the run ends at 85 µs. Each step lasts 30 µs, and the bench fails unless COM has come within 1 % of the new rail by the end of it, so a step is never judged before it is over. For each step it prints soa_margin_v, the least margin of any device within the step, gate_v, the peak of the incoming switch gate above the lower of COM and its output, and ipair_peak_a, the peak current through the incoming pair. No row reads gate_v yet, and it stands beside the margin as the part of it that a gate limiter must hold. A run takes 2.5 to 3.3 s of ngspice on one thread (20 runs of the signoff run before the turn-off device was drawn).
 
 ### unpowered
 
@@ -164,34 +164,38 @@ tests/tran_run.test runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail
 | t90 of EN rising against a constant-current estimate, in which the driver pfet holds its saturation current while Pn sits the clamp voltage below BOOT and its source one headroom drop below BOOT | 12.9 ns against 7.6 ns; the estimate is a lower bound, and the bench must lie within 1 to 2 times it |
 | the soa margin of the worst device against its terminal voltages as ngspice prints them at the worst instant | agree within 5 mV |
 | a copy of the netlist whose non-overlap stage no longer waits for the other gate | bbm negative on both SEL edges |
-| qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn; the outgoing driver also conducts into its pull-down, which only adds | 70.8 pC against 41.2 pC; the bench must lie within 1 to 2 times the hand value |
+| qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn | 40.64 pC against 41.17 pC with the turn-off device, a ratio of 0.987; the case written before the device, which expects 1 to 2 times the hand value because the outgoing driver then conducted into its pull-down, is a listed miss, and a second case expects 0.8 to 1.25 times it |
 | ipair_peak_a of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against 2.7 V over the pair's resistance at VGS 5.5 V (fits) | 1.235 A against 1.598 A; the bench must lie within 0.5 to 1 times it, because COM falls while the gate rises |
 | ipair_peak_a of the step back from 1.8 V to 4.5 V against the same hand value | 0.47 times it, below the 0.5 that the case allows; a listed miss, because the gate still rises while COM rises |
-| gate_v of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against ngspice's own measure of the gate above OUT1 on the same deck | 7.369 V from both |
+| gate_v of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against ngspice's own measure of the gate above OUT1 on the same deck | 7.382 V from the bench with the turn-off device, within the 5 mV that the case allows of ngspice's measure; 7.369 V from both before the device was drawn |
 
 ## Results
 
-The signoff run of mux2_sky130 on the tree of the commit that added the step and unpowered benches (`signoff run signoff/mux2_sky130.toml`, 3 min 57 s on 8 cores) holds every row to the schematic.
+The signoff run of mux2_sky130 on the tree of the commit that drew the turn-off device (`signoff run signoff/mux2_sky130.toml`, 5 min 20 s on 8 cores) holds every row to the schematic.
 
 | Row | Worst figure | Case | Limit | Status |
 |---|---|---|---|---|
 | ron | 3.198 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V | 4 Ω | met |
-| ioff | 0.946 µA | sf, 125 °C, VC 5.5 V, VDD at 0 V, COM at 0 V, output at 4.5 V | 1 µA | met |
+| ioff | 0.945 µA | sf, 125 °C, VC 5.5 V, VDD at 0 V, COM at 0 V, output at 4.5 V | 1 µA | met |
 | iboot | 30.58 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V | 40 µA | met |
-| vsg | 5.950 V | ss, -40 °C, VC 5.5 V, rail 4.5 V | 5.0 V | missed |
-| t90 | 30.19 ns | ss, 125 °C, VC 4.5 V, rail 1.8 V, SEL rising | 20 ns | missed |
-| bbm | 2.627 ns | ff, 125 °C, VC 5.5 V, rail 1.8 V | at least 1 ns | met |
-| soa | -0.749 V | fs, 125 °C, VC 4.5 V, rail 4.5 V, body of the enable nfet | at least 0 V | missed |
-| ron_mc | 2.994 Ω | tt, 125 °C, sample 13 | 4 Ω | met |
-| ioff_mc | 0.208 µA | tt, 125 °C, sample 11 | 1 µA | met |
-| iboot_mc | 26.31 µA | tt, 125 °C, sample 12 | 40 µA | met |
-| vsg_mc | 5.732 V | tt, -40 °C, sample 7 | 5.0 V | missed |
-| t90_mc | 28.71 ns | tt, 125 °C, sample 7 | 20 ns | missed |
-| bbm_mc | 4.653 ns | tt, -40 °C, sample 32 | at least 1 ns | met |
-| qinj (stretch) | 11.92 pC | ff | 5 pC | missed |
-| boot_charge | 147.2 pC | fs, -40 °C, VC 5.5 V, rail 4.5 V | 100 pC | missed |
-| rail_step_soa | -2.080 V | sf, 125 °C, VC 5.5 V, incoming switch gate 7.58 V above OUT1 | at least 0 V | missed |
-| rail_step_current (stretch) | 1.504 A | sf, -40 °C, VC 5.5 V | 0.05 A | missed |
+| vsg | 5.935 V | ss, -40 °C, VC 5.5 V, rail 4.5 V | 5.0 V | missed |
+| t90 | 29.08 ns | sf, 125 °C, VC 4.5 V, rail 1.8 V, SEL rising | 20 ns | missed |
+| bbm | 2.994 ns | sf, -40 °C, VC 5.5 V, rail 1.8 V | at least 1 ns | met |
+| soa | -0.868 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of the incoming channel's turn-off pfet | at least 0 V | missed |
+| ron_mc | 2.994 Ω | tt, 125 °C, sample 3 | 4 Ω | met |
+| ioff_mc | 0.208 µA | tt, 125 °C, sample 26 | 1 µA | met |
+| iboot_mc | 26.55 µA | tt, 125 °C, sample 9 | 40 µA | met |
+| vsg_mc | 5.713 V | tt, -40 °C, sample 11 | 5.0 V | missed |
+| t90_mc | 27.21 ns | tt, 125 °C, sample 29 | 20 ns | missed |
+| bbm_mc | 4.098 ns | tt, -40 °C, sample 22 | at least 1 ns | met |
+| qinj (stretch) | 12.89 pC | ff | 5 pC | missed |
+| boot_charge | 51.85 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V | 100 pC | met |
+| rail_step_soa | -2.081 V | sf, 125 °C, VC 5.5 V, incoming switch gate 7.58 V above OUT1 | at least 0 V | missed |
+| rail_step_current (stretch) | 1.507 A | sf, -40 °C, VC 5.5 V | 0.05 A | missed |
 | unpowered_soa | -0.539 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of a non-overlap pfet | at least 0 V | missed |
 
-The missed rows stand in the pending list. The t90 of a SEL edge includes the wait for the outgoing gate, which turns off only through R1 until the driver's turn-off device is drawn, and the same slow turn-off makes the BOOT charge. The soa and vsg misses are rows 5.4 and 5.5 of the design review. The rail step is missed for want of the gate limiter, and when VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.
+The fault no_turnoff_device, a copy whose turn-off pfet has its gate tied to BOOT, is caught by boot_charge with 153.7 pC at fs, -40 °C, VC 5.5 V and a 4.5 V rail.
+
+The missed rows stand in the pending list. The t90 of a SEL edge includes the wait until the pull-down has discharged the outgoing gate, and the EN edges alone reach 20.80 ns at sf, 125 °C, VC 4.5 V and a 1.8 V rail. The soa and vsg misses are rows 5.5, 5.6 and 5.9 of the design review. The rail step is missed for want of the gate limiter, and when VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.
+
+Against the run before the turn-off device was drawn, boot_charge fell from 147.2 pC to 51.85 pC at its worst, the SEL edges' t90 from 30.19 ns to 29.08 ns, and the enable nfet's body margin, the soa row's worst device before, from -0.749 V to -0.363 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail, the case of its worst figure before. qinj rose from 11.92 pC to 12.89 pC.
