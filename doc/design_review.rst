@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,53 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Low
      - This is the state that the plan's driver had without a turn-off device, and R1 holds Pn at BOOT, so the ioff cases with VDD absent are unchanged. The plan's rule that a level shifter settles in its off state without VDD is written for the SG13G2 stack level shifter.
      - Not merged: the attempt on the branch limiter-attempt-1.
+   * - 7.1
+     - After the kick ends, only R1 holds an off channel's Pn at BOOT, and BOOT rises by up to the rail within about 10 ns when the other channel turns on. Pn could lag BOOT, and the off driver could then charge its gate against the pull-down. In mux4 three off drivers see that edge.
+     - High
+     - Measured on mux2. In the 160 tran runs of the signoff run of the commit that drew the turn-off device, the off channel's Pn lagged BOOT by at most 0.088 V at that edge (sf, -40 °C, VC 5.5 V, 4.5 V rail), and no off gate rose above 0.3 V once it had discharged (a script outside the project over those runs' waveforms, not kept). The charge is inside qboot_pc, which boot_charge judges.
+     - The boot_charge row of mux2_sky130. Not built yet: mux4.
+   * - 7.2
+     - Without VDD the kick, the enable and the pull-down are all off, so a rise of BOOT reaches an off channel's Pn only through R1, and the gate charge that the driver then passes drains only through the gate hold. The unpowered bench holds COM at a fixed rail, and the ioff rows are settled figures, so no row sees it.
+     - High
+     - The plan's driver had the same state without VDD, and so did the attempt's latch (row 6.8), whose hold sink also ran on VDD. A case of the unpowered bench with VDD at 0 V and BOOT stepped with COM is needed.
+     - Not built yet: that case of the unpowered bench.
+   * - 7.3
+     - The pull-down starts at the same edge as the kick, and the kick must first discharge the bypass capacitor, so the driver conducts into the pull-down for longer than in the stand-in of row 2.2, and the clamp and capacitor charge also come from BOOT.
+     - Medium
+     - Measured. boot_charge is met at every corner and combination with 34.1 to 51.85 pC, and 49.2 pC at ss, 125 °C, VC 5.5 V and a 4.5 V rail with VDD at 3.0 V, where the kick is weakest (signoff run of the commit that drew the turn-off device).
+     - The boot_charge row of mux2_sky130.
+   * - 7.4
+     - The plan lets the gate limiter override the turn-off level shifter, but while the channel is on, EN is high and the kick cannot pull Q down. A limiter that acts through the turn-off device needs a pull-down of its own on Q, which must first discharge the bypass capacitor.
+     - Medium
+     - The plan's limiter acts on Gn through its own shunt (row 3.1), so it does not need the turn-off device. A limiter that also stops the driver must bring its own pull-down on Q.
+     - Not built yet: the gate limiter.
+   * - 7.5
+     - On SG13G2 the kick does not port as drawn. One nfet from Q to EN would hold up to 6.9 V against the 3.3 V class, and the gate-discharged signal there comes from a comparator that is biased only from the disable edge.
+     - Medium
+     - The SG13G2 driver is drawn in its own issue, which must give its turn-off device a stacked kick or another level shifter.
+     - Not built yet: the SG13G2 mux2.
+   * - 7.6
+     - Q returns to BOOT with a time constant of about 0.1 µs, so a channel selected again soon after its own turn-off meets a turn-off pfet that still conducts. No document states a shortest select interval.
+     - Medium
+     - The tran bench selects each channel again after 500 ns, about five time constants. The datasheet is to state the shortest select interval, measured at ss with the high resistor and capacitor corner.
+     - Not built yet: the datasheet and a tran case at a shorter interval.
+   * - 7.7
+     - The kick's current flows into the EN driver of the non-overlap stage and lifts its low level toward the enable nfet's threshold.
+     - Low
+     - Measured. EN of the outgoing channel stood at most 0.487 V from 2 to 20 ns after its fall, at ff, 125 °C, VC 5.5 V and a 4.5 V rail, over the same 160 tran runs as row 7.1. The charge that the enable nfet then draws is inside qboot_pc.
+     - The boot_charge row of mux2_sky130.
+   * - 7.8
+     - The three turn-off clamp diodes set MT's gate drive at a current that a VDD-domain nfet sets, and their mismatch spread is not sampled, because the soa row has no mismatch row.
+     - Low
+     - The hand calculation keeps three diodes at 100 µA at most 4.55 V against the pfet's 5.5 V (SKY130 channel and mux2, section Turn-off device), and the soa row judges MT's gate at every corner, where its body, not its gate, is its least margin.
+     - The soa row of mux2_sky130.
+   * - 7.9
+     - When COM is pulled to 0 V, Pn can lag above BOOT, which forward-biases MT's drain junction and the bottom clamp device's well, and the soa rule does not judge junction current.
+     - Low
+     - This is row 5.9.
+     - The soa row of mux2_sky130.
+   * - 7.10
+     - The section Turn-off device on SKY130 said that R1 and the clamp hold Pn, but the clamp does not hold Pn. The plan and the section Driver turn-off still say that the device holds Pn for the whole off state and conducts before the pull-down.
+     - Low
+     - Changes to the plan now says that R1 alone holds Pn after the kick, and the section Driver turn-off names the SKY130 departure from its two sentences.
+     - Changes to the plan, sections Driver turn-off and Turn-off device on SKY130.

@@ -50,7 +50,7 @@ Pending rows until the bench and the limiter exist::
 Driver turn-off
 ---------------
 
-A turn-off pfet connects BOOT to Pn. A level shifter referred to BOOT drives its gate, so that it conducts from the moment the channel is disabled and holds Pn at BOOT for as long as the channel stays off. The gate pull-down starts to conduct only after the turn-off device, so the driver is already off when Gn begins to fall. The device never holds more than the clamp voltage, so it is a single device on both kits. Its size and the delay of the pull-down are chosen in sizing step 5. The standing current of its level shifter in each state counts in iboot, and the sizing states the iboot sum for mux2 and mux4, where four channels share one BOOT and the same 40 µA. R1 at its lower bound of 143 kΩ already draws 31 µA with 4.5 V across it, and the gate hold about 5 µA, so R1 is raised before anything is added.
+A turn-off pfet connects BOOT to Pn. A level shifter referred to BOOT drives its gate, so that it conducts from the moment the channel is disabled and holds Pn at BOOT for as long as the channel stays off. The gate pull-down starts to conduct only after the turn-off device, so the driver is already off when Gn begins to fall. The device never holds more than the clamp voltage, so it is a single device on both kits. Its size and the delay of the pull-down are chosen in sizing step 5. On SKY130 the device is built as the section Turn-off device on SKY130 describes, which departs from this rule in the length of the hold and in the order of the device and the pull-down. The standing current of its level shifter in each state counts in iboot, and the sizing states the iboot sum for mux2 and mux4, where four channels share one BOOT and the same 40 µA. R1 at its lower bound of 143 kΩ already draws 31 µA with 4.5 V across it, and the gate hold about 5 µA, so R1 is raised before anything is added.
 
 Without the turn-off device, only R1 raises Pn, and the BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver stayed on for 46 ns against the pull-down, pushed up to 7.6 mA into it, and took 183 pC from BOOT per turn-off (deck case2_driver_turnoff, SKY130 tt). With a 4/0.5 µm turn-off device that conducts 2 ns ahead of the pull-down, the driver was off within 1.1 ns and the turn-off took 1.9 pC (deck case2_driver_turnoff_active, SKY130 tt).
 
@@ -76,7 +76,7 @@ Pending rows until the device and the bench exist::
 Turn-off device on SKY130
 -------------------------
 
-On SKY130 the turn-off device conducts from the disable until the non-overlap stage reads the outgoing gate discharged, and not for the whole off state. Its level shifter is a kick device, an nfet from the turn-off gate Q to the channel's EN whose gate is the stage's CHARGED output, with three fitted diodes from BOOT to Q that limit the turn-off pfet's gate drive, a release resistor of 500 kΩ and a bypass capacitor from BOOT to Q. The kick conducts only while EN is low and the gate has not yet read discharged, so its timing needs no delay element, and it draws nothing from BOOT in a settled state. Once the kick ends, R1 and the clamp hold Pn at BOOT for the rest of the off state, as before. The gate pull-down starts at the same edge as the kick, and not after it. The driver pfet then conducts into the pull-down only until the turn-off pfet has raised Pn, a few nanoseconds in the tran bench.
+On SKY130 the turn-off device conducts from the disable until the non-overlap stage reads the outgoing gate discharged, and not for the whole off state. Its level shifter is a kick device, an nfet from the turn-off gate Q to the channel's EN whose gate is the stage's CHARGED output, with three fitted diodes from BOOT to Q that limit the turn-off pfet's gate drive, a release resistor of 500 kΩ and a bypass capacitor from BOOT to Q. The kick conducts only while EN is low and the gate has not yet read discharged, so its timing needs no delay element, and it draws nothing from BOOT in a settled state. Once the kick ends, R1 alone holds Pn at BOOT for the rest of the off state, as before. The gate pull-down starts at the same edge as the kick, and not after it. The driver pfet then conducts into the pull-down only until the turn-off pfet has raised Pn, a few nanoseconds in the tran bench.
 
 A turn-off device that holds Pn for the whole off state needs a state of its own. Two attempts held it with a latch of the turn-off pfet and a second pfet, released at each enable through the bridging capacitors (Design review, introduction). The latch could start in its off state when the supplies rose together, and the dc bench, which ramps EN with the supplies, then read a channel of 8.47 Ω and BOOT currents that no circuit on that rail can draw. The kick has no second stable state, so it cannot start wrong.
 
