@@ -266,10 +266,50 @@ test step-run-current-hand-rising {the peak pair current of the rising step lies
     expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
 } -result within
 
+lassign [bench unpowered $schematic sky130 unpowered.tcl 5.5] unpowered_status unpowered_output unpowered_folder
+
 test unpowered-run-figures {the unpowered bench prints one soa margin} -body {
-    lassign [bench unpowered $schematic sky130 unpowered.tcl 5.5] status output
-    list $status [llength [figures $output soa_margin_v]]
+    list $unpowered_status [llength [figures $unpowered_output soa_margin_v]]
 } -result {0 1}
+
+# The unpowered bench's own deck, edited so that after VDD has gone COM steps
+# from 0 V to the rail in 10 ns with BOOT VC above it and both outputs at 0 V.
+# Both channels must stay off: from 1 us to 10 us after the step the current
+# into each output stays below the 1 uA of the ioff row.
+test unpowered-com-step {with VDD absent, a step of COM leaves both channels off} -body {
+    set file [open [file join $unpowered_folder unpowered.spice]]
+    set deck [read $file]
+    close $file
+    set edits {
+        {^rload com 0 100$} {vcom com 0 pwl(0 0 20e-6 0 20.01e-6 {vrail})}
+        {^vout0 out0 0 .*$} {vout0 out0 0 0}
+        {^vout1 out1 0 .*$} {vout1 out1 0 0}
+        {^tran .*$} {tran 1n 30e-6 0 5e-9 uic}
+        {^wrdata .*$} {let out0 = abs(i(vout0))
+let out1 = abs(i(vout1))
+meas tran peak0 max out0 from=21e-6 to=30e-6
+meas tran peak1 max out1 from=21e-6 to=30e-6}
+        {^save } {save i(vout0) i(vout1) }
+    }
+    foreach {pattern replacement} $edits {
+        if {![regsub -line $pattern $deck $replacement deck]} {
+            error "the unpowered deck has no line for $pattern"
+        }
+    }
+    set probe [open [file join $unpowered_folder com_step.spice] w]
+    puts -nonewline $probe $deck
+    close $probe
+    set here [pwd]
+    cd $unpowered_folder
+    catch {exec ngspice -b com_step.spice 2>@1} log
+    cd $here
+    foreach name {peak0 peak1} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> peak($name)]} {
+            error "ngspice printed no $name"
+        }
+    }
+    expr {max($peak(peak0), $peak(peak1)) < 1e-6 ? "off" : "OUT0 $peak(peak0) A, OUT1 $peak(peak1) A"}
+} -result off
 
 test tran-run-unknown-model {a device that the table does not know stops the bench} -body {
     lassign [bench unknown [case_file spice mux2_unknown_model.spice]] status output
