@@ -78,7 +78,7 @@ Turn-off device on SKY130
 
 On SKY130 the turn-off device conducts from the disable until the non-overlap stage reads the outgoing gate discharged, and not for the whole off state. Its level shifter is a kick device, an nfet from the turn-off gate Q to the channel's EN whose gate is the stage's CHARGED output, with three fitted diodes from BOOT to Q that limit the turn-off pfet's gate drive, a release resistor of 500 kΩ and a bypass capacitor from BOOT to Q. The kick conducts only while EN is low and the gate has not yet read discharged, so its timing needs no delay element, and it draws nothing from BOOT in a settled state. Once the kick ends, R1 alone holds Pn at BOOT for the rest of the off state, as before. The gate pull-down starts at the same edge as the kick, and not after it. The driver pfet then conducts into the pull-down only until the turn-off pfet has raised Pn, a few nanoseconds in the tran bench.
 
-A turn-off device that holds Pn for the whole off state needs a state of its own. Two attempts held it with a latch of the turn-off pfet and a second pfet, released at each enable through the bridging capacitors (Design review, introduction). The latch could start in its off state when the supplies rose together, and the dc bench, which ramps EN with the supplies, then read a channel of 8.47 Ω and BOOT currents that no circuit on that rail can draw. The kick has no second stable state, so it cannot start wrong.
+A turn-off device that holds Pn for the whole off state needs a state of its own. Two attempts held it with a latch of the turn-off pfet and a second pfet, released at each enable through the bridging capacitors (Design review, introduction). In the second attempt the dc bench, which ramps EN with the supplies, read a channel of 8.47 Ω and BOOT currents that no circuit on that rail can draw, which a latch that starts in its off state when the supplies rise together would explain. The kick has no second stable state, so it cannot start wrong. The price is the off state without VDD, in which nothing but R1 holds Pn, so that a fast rise of COM reaches the off gates (Design review, row 7.2).
 
 The bypass capacitor is needed because BOOT rises by up to the rail within about 10 ns when a channel turns on and COM follows the output. Through the release resistor alone Q fell 2.1 V behind BOOT in that edge, the turn-off pfet fought the divider and t90 of the EN edge grew from 15.5 ns to 94.2 ns at ss, 125 °C, VC 4.5 V and a 4.5 V rail (tran bench runs on the schematic with and without the capacitor). With a release resistor of 4 MΩ the capacitor slowed Q's return to BOOT to about 0.8 µs, so that Q was still 1.34 V below BOOT at the next SEL edge at tt, 27 °C, and that channel's turn-on took 147 ns. The release resistor of 500 kΩ brings the time constant to about 0.1 µs.
 
