@@ -44,3 +44,24 @@ set size(l_logic_um) 0.5
 set size(w_detector_n_um) 4
 set size(w_detector_p_um) 1
 set size(w_sense_um) 1
+
+# gate limiter, sized in the note Gate limiter, third attempt
+set size(w_limiter_reference_um) 250
+set size(l_limiter_reference_um) 1
+set size(fingers_limiter_reference) 10
+set size(w_limiter_keeper_um) 10
+set size(l_limiter_keeper_um) 1
+set size(w_limiter_bias_um) 1
+set size(l_limiter_bias_um) 1
+set size(r_limiter_bias_ohm) 5000000
+set size(l_limiter_bias_resistor_um) 678.05
+set size(w_limiter_lift_um) 12
+set size(l_limiter_lift_um) 12
+set size(w_limiter_stack_um) 200
+set size(l_limiter_stack_um) 0.5
+set size(fingers_limiter_stack) 8
+set size(w_limiter_shunt_um) 40
+set size(l_limiter_shunt_um) 1
+set size(fingers_limiter_shunt) 2
+set size(w_limiter_block_um) 20
+set size(l_limiter_block_um) 0.5

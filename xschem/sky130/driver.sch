@@ -6,7 +6,8 @@ S {}
 E {}
 T {headroom device, high-side pfet, divider R1 and R2 with bridging capacitors,
 clamp stack in deep n-well, enable path, gate pull-down, gate hold,
-and the turn-off pfet with its clamp, release resistor, bypass capacitor and kick device} -40 -220 0 0 0.3 0.3 {}
+the turn-off pfet with its clamp, release resistor, bypass capacitor and kick device,
+and the gate limiter} -40 -220 0 0 0.3 0.3 {}
 T {headroom} -30 80 0 0 0.2 0.2 {}
 T {driver pfet} 170 80 0 0 0.2 0.2 {}
 T {R1} 430 80 0 0 0.2 0.2 {}
@@ -272,6 +273,16 @@ C {lab_pin.sym} 3820 -30 0 1 {name=l76 lab=Q}
 C {lab_pin.sym} 3780 0 0 0 {name=l77 lab=CHARGED}
 C {lab_pin.sym} 3820 30 0 1 {name=l78 lab=EN}
 C {lab_pin.sym} 3820 0 0 1 {name=l79 lab=VSS}
+T {gate limiter} 3970 80 0 0 0.2 0.2 {}
+C {limiter.sym} 4100 0 0 0 {name=xlimiter}
+C {lab_pin.sym} 4100 -60 0 1 {name=l80 lab=BOOT}
+C {lab_pin.sym} 4200 -20 0 1 {name=l81 lab=G}
+C {lab_pin.sym} 4000 -20 0 0 {name=l82 lab=COM}
+C {lab_pin.sym} 4200 0 0 1 {name=l83 lab=OUT}
+C {lab_pin.sym} 4000 0 0 0 {name=l84 lab=K3}
+C {lab_pin.sym} 4100 60 0 1 {name=l85 lab=VSS}
+C {iopin.sym} -200 70 0 0 {name=p8 lab=COM}
+C {iopin.sym} -200 100 0 0 {name=p9 lab=OUT}
 C {ipin.sym} -200 40 0 0 {name=p7 lab=CHARGED}
 C {iopin.sym} -200 -140 0 0 {name=p1 lab=BOOT}
 C {iopin.sym} -200 -110 0 0 {name=p2 lab=G}

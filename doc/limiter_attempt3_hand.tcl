@@ -1,0 +1,78 @@
+# tclsh doc/limiter_attempt3_hand.tcl
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require bss
+set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+
+proc resistor {fits corner temp length} {
+    return [bss::fit::resistor_ohm $fits $corner $temp 0.35 $length]
+}
+
+# The pfet gate drive at a current density, by bisection on the driver fit.
+# The fit starts at 1.0 V, so a smaller drive reads as 1.0 V.
+proc drive {fits corner temp density} {
+    set low 1.0
+    set high 5.5
+    if {[bss::fit::driver_ua_per_um $fits $corner $temp $low] >= $density} {
+        return $low
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set mid [expr {($low + $high) / 2}]
+        if {[bss::fit::driver_ua_per_um $fits $corner $temp $mid] < $density} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return $low
+}
+
+puts "corner temp vc | clamp tap gate hold | bias_ohm mi_vsg bias_ua shunt_ua standing_ua | decade plateau load_ua | driver_ma stack"
+foreach {corner temp} {ff 125 tt 27 ss 125 sf 125 fs 125 ff -40 fs -40 ss -40 sf -40 tt -40} {
+    foreach vc {5.5 4.5} {
+        set boot [expr {4.5 + $vc}]
+        set r1 [expr {2 * [resistor $fits $corner $temp 67.805]}]
+        set r2 [expr {2 * [resistor $fits $corner $temp 20.36]}]
+        set rbias [resistor $fits $corner $temp 678.05]
+
+        # clamp of four diodes, sharing the divider current with R1
+        set clamp 4.0
+        for {set i 0} {$i < 30} {incr i} {
+            set iclamp [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
+            set clamp [expr {4 * [bss::fit::diode_v $fits $corner $temp $iclamp]}]
+        }
+        set tap [expr {$clamp * 3 / 4}]
+
+        # settled gate, one drop of MH (20 units of 5 um) below BOOT
+        set gate [expr {$vc - 0.6}]
+        for {set i 0} {$i < 30} {incr i} {
+            set hold [expr {$gate / $r1}]
+            set gate [expr {$vc - [bss::fit::diode_v $fits $corner $temp [expr {$hold / 20}]]}]
+        }
+
+        # bias of the reference, the tap less the drive of MI over RB
+        set bias [expr {($tap - 1.0) / $rbias}]
+        for {set i 0} {$i < 30} {incr i} {
+            set vsg [drive $fits $corner $temp [expr {2 * $bias * 1e6}]]
+            set bias [expr {($tap - $vsg) / $rbias}]
+        }
+
+        # shunt at no mismatch, at the gate drive of MR and the width ratio
+        set shunt [expr {$bias * 40.0 / 250.0}]
+
+        # plateau, where the shunt's rise in the mismatch meets MH's rise in its current
+        set unit [expr {$hold / 20}]
+        set decade [expr {[bss::fit::diode_v $fits $corner $temp [expr {10 * $unit}]] - [bss::fit::diode_v $fits $corner $temp $unit]}]
+        set plateau [expr {$gate + $decade * log10($hold / $shunt)}]
+        set load [expr {$shunt * pow(10, 0.16 / $decade)}]
+
+        # stack against the whole driver current, 40 units of 5 um in each diode
+        set vsgmp [expr {$clamp - [bss::fit::diode_v $fits $corner $temp 1e-4]}]
+        set driver [expr {60 * [bss::fit::driver_ua_per_um $fits $corner $temp $vsgmp] * 1e-6}]
+        set stack [expr {3 * [bss::fit::diode_v $fits $corner $temp [expr {min($driver / 40, 1e-4)}]]}]
+
+        puts [format "%-4s %4d %3.1f | %5.3f %5.3f %5.3f %5.2f | %5.2e %5.3f %5.3f %5.3f %5.3f | %5.3f %5.3f %5.2f | %5.2f %5.3f" \
+            $corner $temp $vc $clamp $tap $gate [expr {$hold * 1e6}] $rbias $vsg [expr {$bias * 1e6}] \
+            [expr {$shunt * 1e6}] [expr {($bias + $shunt) * 1e6}] $decade $plateau [expr {$load * 1e6}] \
+            [expr {$driver * 1e3}] $stack]
+    }
+}
