@@ -54,11 +54,11 @@ CL takes the place of the plan's burst. The plan asked for a bias burst for a se
 
 ### Off state and VDD absent
 
-MB's gate is Gn, which the pull-down holds at VSS while the channel is off, or the gate hold ties to S when VDD is absent. MB is then off and blocks the path from OUTn into the stack. The stack's bodies sit on their own sources, so without MB their junctions would conduct from OUTn back into Gn whenever MS is on. The first prototype had no MB and drew 740 µA from OUT1 with channel 1 off at ff and -40 °C. MI is off while its channel is off, because the clamp stack carries no current and K3 sits at BOOT. MK carries only the leakage of REF. The limiter therefore draws nothing from COM or OUTn while its channel is off or VDD is absent, apart from junction leakage, which raises ioff by at most 0.0053 µA (section Results).
+MB's gate is Gn, which the pull-down holds at VSS while the channel is off, or the gate hold ties to S when VDD is absent. MB is then off and blocks the path from OUTn into the stack. The stack's bodies sit on their own sources, so without MB their junctions would conduct from OUTn back into Gn whenever MS is on. The first prototype had no MB and drew 740 µA from OUT1 with channel 1 off at ff and -40 °C. MI is off while its channel is off, because the clamp stack carries no current and K3 sits at BOOT. MK carries only the leakage of REF. The limiter therefore draws nothing from COM or OUTn while its channel is off or VDD is absent, apart from junction leakage, which raises ioff by at most 0.0053 µA (section Results). In the step bench, with channel 1 off, COM at 4.5 V and OUT1 at 1.8 V, the current at OUT1 read 0.0427 µA against 0.0390 µA without the limiter at sf, 125 °C and VC 5.5 V, and below 0.0001 µA at ff, -40 °C, where the first prototype drew 740 µA.
 
 ### What the limiter does not do
 
-The limiter does not stop the driver. During a rail step MP delivers its full current into the stack until COM has come within a few hundred millivolts of OUTn, 3 to 11 mA by the hand calculation below, for several microseconds. The BOOT charge of a rail step was not measured, and no row judges it. The plan's turn-off device could withhold the drive, but a loop through it was not tried.
+The limiter does not stop the driver. During a rail step MP delivers its full current into the stack until COM has come within a few hundred millivolts of OUTn, 3 to 11 mA by the hand calculation below, for several microseconds. The falling step then drew 9.8 nC from BOOT at sf, 125 °C and 11.4 nC at ff, -40 °C, both at VC 5.5 V, against 0.6 nC without the limiter, and 411 pC and 841 pC within 200 ns of the SEL edge, against 60.0 pC and 58.8 pC. No row judges the BOOT charge of a rail step, but on a bootstrap capacitor it is a droop. A sense device in series with the shunt, whose mirror pulled the turn-off gate Q down, was tried once and dropped, because its drop below the shunt's source raised the set point to 6.37 V (prototype e1).
 
 ## Hand calculation
 
@@ -101,6 +101,7 @@ The final circuit is the netlist of the committed schematics and sizes, `make ne
 | limiter.limiter_load_ua, at ff, 125 °C, VC 5.5 V, rail 4.5 V | 2.61 µA | | |
 | limiter.limiter_drop_v | 0.058 V | fs, -40 °C, VC 4.5 V, rail 4.5 V | |
 | limiter.limiter_load_ua | 14.78 µA | fs, -40 °C, VC 5.5 V, rail 4.5 V | |
+| BOOT charge of the falling step over 30 µs, copy of the step deck | 11.4 nC | ff, -40 °C, VC 5.5 V | 0.6 nC |
 | dc.ron_ohm | 3.198 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V | 3.198 Ω |
 | dc.ron_ohm | 2.653 Ω | fs, 125 °C, VC 5.5 V, rail 4.5 V | 2.652 Ω |
 | dc.iboot_ua | 31.16 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V | 30.58 µA |
@@ -120,11 +121,11 @@ The gate stays at most 5.172 V above OUT1 through the falling step. In steps to 
 
 The soa rows stay missed, as the design review's row 5.6 foresees. The limiter adds transient forward body bias of its own. MD1 to MD3 of the outgoing channel reach -0.575 V when its gate falls below the stranded stack nodes. MR reaches -0.72 V at a 1.8 V rail when the tran bench's load pulls COM to 0 V at a SEL edge and the falling gate pushes REF down through CL. MI reaches -0.871 V at the same edges, when BS lags BOOT as BOOT falls with COM.
 
-`make test` gave 226 passed and 6 failed. Five are the listed misses of the pending list. The sixth, tran_run.test case step-run-current-hand, reads 0.414 times its hand value against the 0.5 it allows, because the limiter holds the gate 4.19 V to 4.26 V above OUT1 for the first microsecond of the step. It stands in `signoff/pending` as `bss:tests:step-run-current-hand`.
+`make test` gave 226 passed and 6 failed. Five are the listed misses of the pending list before this attempt. The sixth, tran_run.test case step-run-current-hand, reads 0.414 times its hand value against the 0.5 it allows, because the limiter holds the gate 4.19 V to 4.26 V above OUT1 for the first microsecond of the step. It now stands in `signoff/pending` as `bss:tests:step-run-current-hand`, and a second run of `make test` with that row listed passed as a whole with the same six failed cases.
 
 ## Left open
 
-- The BOOT charge of a rail step, and a loop through the turn-off device that would withhold the driver while the stack holds the gate.
+- The BOOT charge of a rail step, 9.8 nC to 11.4 nC, and a loop through the turn-off device that would withhold the driver while the stack holds the gate without moving the set point.
 - The rail step with 50 mA forced into COM across the SEL edge and the steps between high rails ran only on a hand-edited copy of the step deck, at the three corners of the section Run record (design review, row 6.3). The step bench does not carry them yet.
 - The forward body bias of the stack, MR and MI, which the soa rule counts.
 - Mismatch beyond the 45 samples below, and the rows' 40 samples.
@@ -409,6 +410,19 @@ Twelve runs of a copy of the step bench's deck, written by `tclsh benches/step.t
 
 With 50 mA forced into COM, COM settled 0.11 V to 0.12 V above the selected output, and the rising step's figure is the loaded settled gate at the end of the run.
 
+### Final circuit, BOOT charge of the rail step
+
+Four runs of a copy of the step bench's deck that saves the current of the BOOT source, two on the final circuit and two on the netlist of b1e5b3f. The charge is integrated from each SEL edge.
+
+| Netlist | Corner | Temp | VC | Falling step, 200 ns | Falling step, 30 µs | Rising step, 200 ns | Rising step, 30 µs | Peak current |
+|---|---|---|---|---|---|---|---|---|
+| final | sf | 125 °C | 5.5 V | 411.4 pC | 9.8 nC | 44.2 pC | 0.7 nC | 10.15 mA |
+| final | ff | -40 °C | 5.5 V | 841.0 pC | 11.4 nC | 42.1 pC | 0.9 nC | 14.29 mA |
+| b1e5b3f | sf | 125 °C | 5.5 V | 60.0 pC | 0.6 nC | 41.2 pC | 0.7 nC | 10.24 mA |
+| b1e5b3f | ff | -40 °C | 5.5 V | 58.8 pC | 0.6 nC | 40.1 pC | 0.9 nC | 14.25 mA |
+
+All four stopped in the script that integrated the charge, after ngspice had finished, and the script ran again on the same data.
+
 ### Final circuit, qinj deck
 
 Ten runs at 27 °C, VC 5.5 V and a 4.5 V rail.
@@ -491,3 +505,5 @@ The prototypes ran on hand-written netlists. The characteristic runs used an ear
 | d3 | | step, limiter and dc at sf 125 and ff 125 | gate_v falling 5.172, limiter_gate_v 5.219, iboot 31.16 |
 | d5 | final circuit with CL 8 by 8 µm | tran, ss, 125 °C, VC 5.5 V, rail 1.8 V | timestep too small at 17.7 ps |
 | d5 | | tran, sf, 125 °C, VC 5.5 V, rail 1.8 V, and seven steps | gate_v falling up to 5.176, 5.115 at fs, -40 °C, VC 5.5 V |
+| e1 | final circuit with a sense diode under MB and its mirror pulling Q | step and tran, sf 125, ff -40 and fs -40, tt 27 | the benches stopped, because the sense diode and its mirror are nfets on OUTn with a gate other than Gn |
+| e1 | | limiter, ff 125 and fs -40 at VC 5.5 V, rail 4.5 V | limiter_gate_v 6.366 and 6.298 V, limiter_load_ua 0.92 and 0.91 µA |
