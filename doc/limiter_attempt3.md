@@ -58,7 +58,7 @@ MB's gate is Gn, which the pull-down holds at VSS while the channel is off, or t
 
 ### What the limiter does not do
 
-The limiter does not stop the driver. During a rail step MP delivers its full current into the stack until COM has come within a few hundred millivolts of OUTn, 3 to 11 mA by the hand calculation below, for several microseconds. The falling step then drew 9.8 nC from BOOT at sf, 125 °C and 11.4 nC at ff, -40 °C, both at VC 5.5 V, against 0.6 nC without the limiter, and 411 pC and 841 pC within 200 ns of the SEL edge, against 60.0 pC and 58.8 pC. No row judges the BOOT charge of a rail step, but on a bootstrap capacitor it is a droop. A sense device in series with the shunt, whose mirror pulled the turn-off gate Q down, was tried once and dropped, because its drop below the shunt's source raised the set point to 6.37 V (prototype e1).
+The limiter does not stop the driver. During a rail step MP delivers its full current into the stack until COM has come within a few hundred millivolts of OUTn, 3 to 11 mA by the hand calculation below, for several microseconds. The falling step then drew 9.8 nC from BOOT at sf, 125 °C and 11.4 nC at ff, -40 °C, both at VC 5.5 V, against 0.6 nC without the limiter, and 411 pC and 841 pC within 200 ns of the SEL edge, against 60.0 pC and 58.8 pC. No row judges the BOOT charge of a rail step, but on a bootstrap capacitor it is a droop. Two ways of withholding the drive were tried and dropped. A sense diode in series with the shunt, whose mirror pulled the turn-off gate Q down, raised the set point to 6.37 V, because its drop lay below the shunt's source (prototype e1). A mirror of MD1, an nfet from Q to K1 with its gate on Gn, cut the charge of the falling step to 2.4 nC to 3.7 nC, but at sf, 125 °C it held the gate so low that COM stood 0.69 V to 1.63 V above OUT1 at the end of the step's 30 µs (prototypes e2 to e4).
 
 ## Hand calculation
 
@@ -507,3 +507,13 @@ The prototypes ran on hand-written netlists. The characteristic runs used an ear
 | d5 | | tran, sf, 125 °C, VC 5.5 V, rail 1.8 V, and seven steps | gate_v falling up to 5.176, 5.115 at fs, -40 °C, VC 5.5 V |
 | e1 | final circuit with a sense diode under MB and its mirror pulling Q | step and tran, sf 125, ff -40 and fs -40, tt 27 | the benches stopped, because the sense diode and its mirror are nfets on OUTn with a gate other than Gn |
 | e1 | | limiter, ff 125 and fs -40 at VC 5.5 V, rail 4.5 V | limiter_gate_v 6.366 and 6.298 V, limiter_load_ua 0.92 and 0.91 µA |
+| e2 | final circuit with an nfet W 2, L 0.5 from Q to K1, gate Gn, body K1 | step, sf, 125 °C, VC 5.5 V | COM at 3.431 V at the end of the falling step, not settled |
+| e2 | | step, ff -40 at VC 5.5 V and fs -40 at VC 4.5 V | gate_v falling 4.798 and 4.555 |
+| e2 | | tran, tt, 27 °C, VC 5.5 V, rail 4.5 V | t90 10.1, 15.9, 15.9 ns, qboot 50.6, 50.4 pC |
+| e2 | | limiter, ff 125 and fs -40 at VC 5.5 V, rail 4.5 V | limiter_gate_v 5.148 and 4.718 V, limiter_load_ua 2.62 and 14.79 µA |
+| e3 | the same nfet W 0.5 | step, sf, 125 °C, VC 5.5 V | COM at 2.489 V at the end of the falling step, not settled |
+| e3 | | step, ff, -40 °C, VC 5.5 V | gate_v falling 4.803 |
+| e3 | | BOOT charge, sf 125 and ff -40 at VC 5.5 V | falling step 102.2 and 111.0 pC in 200 ns, 3.7 and 2.6 nC in 30 µs |
+| e4 | the same nfet W 1 | step, sf, 125 °C, VC 5.5 V | COM at 2.896 V at the end of the falling step, not settled |
+| e4 | | step, ff, -40 °C, VC 5.5 V | gate_v falling 4.804 |
+| e4 | | BOOT charge, sf 125 and ff -40 at VC 5.5 V | falling step 80.6 and 89.8 pC in 200 ns, 2.9 and 2.4 nC in 30 µs |
