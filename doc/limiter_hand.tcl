@@ -1,4 +1,4 @@
-# tclsh doc/limiter_attempt3_hand.tcl
+# tclsh doc/limiter_hand.tcl
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require bss
 set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]

@@ -1,6 +1,6 @@
 # SKY130 channel and mux2
 
-The SKY130 mux2 is drawn in xschem as five cells over the switch pair: `limiter`, `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The driver carries the turn-off device of the second review, timed by the non-overlap stage as Changes to the plan describes it in the section Turn-off device on SKY130. The driver places the gate limiter, the cell `limiter`, which the note Gate limiter, third attempt (doc/limiter_attempt3.md) describes with its hand calculation and its runs. The figures of this note's section Results were measured before the limiter was drawn.
+The SKY130 mux2 is drawn in xschem as five cells over the switch pair: `limiter`, `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The driver carries the turn-off device of the second review, timed by the non-overlap stage as Changes to the plan describes it in the section Turn-off device on SKY130. The driver places the gate limiter, the cell `limiter`, which the note Gate limiter, third attempt (doc/limiter.md) describes with its hand calculation and its runs. The figures of this note's section Results were measured before the limiter was drawn.
 
 ## Ports
 

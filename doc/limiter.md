@@ -62,7 +62,7 @@ The limiter does not stop the driver. During a rail step MP delivers its full cu
 
 ## Hand calculation
 
-`tclsh doc/limiter_attempt3_hand.tcl` prints the standing current and the set point at ten corner and temperature pairs, VC 4.5 V and 5.5 V and a 4.5 V rail, from the committed fits through `bss::fit::diode_v`, `bss::fit::driver_ua_per_um` and `bss::fit::resistor_ohm`.
+`tclsh doc/limiter_hand.tcl` prints the standing current and the set point at ten corner and temperature pairs, VC 4.5 V and 5.5 V and a 4.5 V rail, from the committed fits through `bss::fit::diode_v`, `bss::fit::driver_ua_per_um` and `bss::fit::resistor_ohm`.
 
 1. The clamp voltage is four fitted diodes at the clamp current, which is R2's current less R1's share, iterated. The tap is three quarters of it.
 2. The settled gate stands VC less one drop of MH above COM. MH is taken as 20 units of the fitted 5 µm diode, each carrying a twentieth of the gate hold current, (G less COM) over R1's two segments.
