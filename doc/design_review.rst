@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Selecting a lower rail while a capacitor still holds COM high overstresses the incoming switch gate. On SKY130 at VC 5.5 V, with OUT0 at 4.5 V, OUT1 at 1.8 V and 1 µF on COM, a select change to OUT1 raises its gate to 9.11 V while COM is still at 4.5 V. The device on the OUT side then holds 7.31 V from gate to its lower terminal against 5.5 V for 2.56 µs, and 1.22 A flows from COM into OUT1 (deck case1_select_step, SKY130 tt). On SG13G2 the same step from 3.3 V to 1.2 V at VC 3.6 V gives 4.94 V against 3.3 V for 4.3 µs (deck case1_select_step, SG13G2 mos_tt). The step in the other direction raises no gate above 4.74 V (deck case1_select_step_up, SKY130 tt). The headroom device refers Gn to BOOT and so to COM, and the tran bench holds both outputs at one rail, so neither can show the case.
      - High
      - Gn never exceeds the gate limit less the headroom margin above the lower of COM and OUTn, at any instant. A passive diode stack cannot do this. Six diode-connected devices of 100 µm from Gn to each terminal still let 6.25 V through and drew 61 µA from BOOT in the settled on state (deck case1_select_step_clamp, SKY130 tt). An ideal limiter at 5.0 V held the gate at 4.97 V while COM still discharged (deck case1_select_step_limit, SKY130 tt). The driver therefore carries an active gate limiter.
-     - The rail step bench (benches/step.tcl) and its row rail_step_soa run on the SKY130 mux2 schematic. Without a limiter the row is missed at every corner, worst -2.081 V at sf, 125 °C and VC 5.5 V, where the incoming gate stands 7.58 V above OUT1; at tt, 27 °C and VC 5.5 V it stands 7.38 V above (tests/tran_run.test), beside the stand-in's 7.31 V. Not built yet: the driver's gate limiter.
+     - The rail step bench (benches/step.tcl) and its row rail_step_soa run on the SKY130 mux2 schematic. Without a limiter the row is missed at every corner, worst -2.081 V at sf, 125 °C and VC 5.5 V before the gate limiter was drawn, where the incoming gate stood 7.58 V above OUT1; at tt, 27 °C and VC 5.5 V it stood 7.38 V above (tests/tran_run.test), beside the stand-in's 7.31 V. With the limiter (the note Gate limiter of the SKY130 driver) the row rail_step_gate reads the gate peak, at most 5.172 V at sf, 125 °C and VC 5.5 V, and limiter_gate the slow sweep, at most 5.219 V, both met on the schematic, and the faults no_gate_limiter and short_limiter_burst are caught with 7.571 V and 6.416 V (signoff run of the commit that merged the limiter). rail_step_soa stays missed for row 5.6, at -0.685 V.
    * - 2.2
      - The driver pfet turns off only through R1, so every turn-off conducts from BOOT into the gate pull-down. The BOOT current row and the VSG needed at the lowest BOOT make R1 at least 143 kΩ. With 0.3 pF at Pn and BOOT at 10 V, the driver's VSG takes 46 ns to fall below 1 V, while the pull-down has discharged Gn in 1.4 ns. The driver pushes up to 7.6 mA into the pull-down, and each turn-off takes 183 pC from BOOT, four times the 45 pC that the incoming gate takes (deck case2_driver_turnoff, SKY130 tt). No row sees this, because iboot is a settled figure and the tran bench's BOOT is an ideal source. On a 100 pF on-chip capacitor this charge would be a drop of 1.8 V.
      - Medium
@@ -88,7 +88,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The gate limiter of row 2.1 acted only through the driver's turn-off device, so it could stop the driver but not pull the gate down. On SKY130 in the rail step from 4.5 V to 1.8 V with 1 µF on COM, a limiter of 3 µA let the gate reach 7.21 V above OUT1 at tt with an 8 µm driver (deck limiter_slew), close to the unlimited 7.31 V. The 32 µm driver that meets t90 at ss and 125 °C (15.3 ns, deck driver_t90_slow_hot) slews the gate so fast that even an instantaneous comparator acting through the 4/0.5 µm turn-off device let it reach 5.68 V at ff and -40 °C (deck limiter_slew_fast_cold_wide_driver).
      - High
      - The limiter drives a shunt device of its own from Gn to the lower of COM and OUTn, is biased by a burst after each enable edge, and has its response time specified against the gate slew at ff, -40 °C and VC 5.5 V. The rail step bench runs a transistor-level limiter (Changes to the plan, section Gate limit during a rail step).
-     - Not built yet: the driver's gate limiter and the rail step bench, judged by the row rail_step_soa.
+     - The SKY130 limiter shunts Gn directly through a diode stack to OUTn and needs no comparator, so it has no response time of its own, and a lift capacitor takes the place of the burst (Changes to the plan, section Gate limiter on SKY130). The rows rail_step_gate and limiter_gate are met on the schematic, and the fault short_limiter_burst, the lift capacitor cut to a tenth, is caught at fs, -40 °C and VC 5.5 V with 6.416 V.
    * - 3.2
      - On SG13G2 the off channel fails the locked soa row at the top rail. Its gate is held at VSS and the gate hold pulls its Sn to VSS too, so while 50 mA flows from COM to the selected output at a rail of 3.3 V, the COM-side device of the off channel holds the whole of COM from drain to source and from gate to drain. A stand-in read 3.49 V at tt and 27 °C with an on pair of 3.87 Ω, and 3.60 V at ss and 125 °C (decks off_channel_50ma and off_channel_50ma_slow_hot), against 3.3 V.
      - High
@@ -133,7 +133,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The settled gate drives the limiter's shunt and breaks iboot. The headroom device carries only the gate hold's few µA once the channel settles, so its drop is least at ff and 125 °C. On SKY130 at ff, 125 °C, VC 5.5 V and a 4.5 V rail, a 200 µm headroom device left the gate at 5.19 V, and a shunt set at 5.0 V drew 72 µA from BOOT (41.5 µA at tt). On SG13G2 at ff, 125 °C, VC 3.6 V, a 3.3 V rail and 50 mA, the gate settled 3.21 V above OUT0 against a shunt at 3.0 V, and the BOOT current rose from 3.2 µA to 48 µA.
      - High
      - The limiter's set point lies above the highest settled gate (ff, 125 °C, VC maximum, 50 mA) by at least its offset and below the gate limit, and the headroom device is sized so that this window exists. The dc bench's iboot includes the shunt's current, and a settled regulation on SG13G2 acts on Pn, never by shunting the gate.
-     - Not built yet: the gate limiter of the SKY130 driver. On SKY130 the headroom device of 100 µm leaves the gate 4.95 V above COM at ff, 125 °C and VC 5.5 V in the hand calculation (SKY130 channel and mux2, section Hand calculation), and the dc bench's iboot row is met on the schematic without a limiter.
+     - The SKY130 limiter has no offset window. Its shunt current grows exponentially with COM less OUTn, and the gate stands on a plateau of at most 5.348 V by its hand calculation and 5.219 V in the limiter bench. With 0.16 V across the pair, the drop of 50 mA at ff and 125 °C, it lowers the gate by 0.020 V and takes 2.61 µA more from BOOT at ff, 125 °C and VC 5.5 V, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The dc bench's iboot includes the limiter's standing current, 31.16 µA at its worst, and no row reads the current under load.
    * - 4.2
      - A bias at a fixed drop below BOOT cannot serve the SG13G2 enable stack. With its channel off, R2 pulls the top of the stack to BOOT, so the lowest cascode gate must sit at least 3.1 V below a BOOT of 6.9 V. At the first enable of a converter, with COM at 0 V and BOOT at VC, that gate lies below VSS at VC 3.0 V, and the enable path cannot pull Pn down. A gate biased from VDD fails unpowered_soa.
      - High
@@ -148,7 +148,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The rail step bench stopped long before the limiter releases. With 1 µF on COM an ideal limiter at 5.0 V engaged 12 ns after the edge and released 5.98 µs after it, while at a fixed 300 ns cut-off COM still stood at 4.27 V and the limiter still acted. A limiter that lets go when its burst ends would pass.
      - Medium
      - Each step lasts until COM has settled within 1 % of the new rail and the limiter has released, and the 1 µF case stays.
-     - benches/step.tcl runs each step for 30 µs and fails unless COM has come within 1 % of the new rail by its end (tests/tran.test, cases tran-settled-inside and tran-settled-outside). Whether the limiter has released is not checked yet, because the limiter is not built.
+     - benches/step.tcl runs each step for 30 µs and fails unless COM has come within 1 % of the new rail by its end (tests/tran.test, cases tran-settled-inside and tran-settled-outside). Whether the limiter has released is not checked by the bench. The row rail_step_gate reads the gate over the whole step, and in the 21 step runs of the limiter's note every step settled within 1 % of the new rail.
    * - 5.1
      - ngspice applies no temperature coefficient to the body of sky130_fd_pr__res_xhigh_po. The fit gives 2083 Ω per square at 1.41 µm, tt, at -40, 27 and 125 °C alike (fits/sky130.tcl), while the card's coefficients (tc1 of -2.47·10⁻³ K⁻¹ and tc2 of 2.7·10⁻⁶ K⁻² from 25 °C) give about 22 % less at 125 °C. The body is written as an expression of its terminal voltages, which appears to be why. A divider sized on the simulated value draws about 28 % more from BOOT at 125 °C than the simulation shows. The rhigh fit of SG13G2 does fall with temperature, from 1478 Ω per square at 27 °C to 1175 Ω at 125 °C at 1 µm, tt.
      - Medium
@@ -284,3 +284,48 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Low
      - Changes to the plan now says that R1 alone holds Pn after the kick, and the section Driver turn-off names the SKY130 departure from its two sentences.
      - Changes to the plan, sections Driver turn-off and Turn-off device on SKY130.
+   * - 8.1
+     - With 50 mA from COM to OUTn, COM stands the pair's drop above OUTn, which adds to the shunt's gate drive, so the shunt shares the settled gate with the driver, draws from BOOT and lowers the gate, which raises ron. The iboot rows carry no load current.
+     - High
+     - Measured in part. The limiter bench reads 0.020 V of gate and 2.61 µA of BOOT current at a mismatch of 0.16 V at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The ron rows carry 50 mA and are met on the schematic with 3.198 Ω, as before the limiter. No row reads the BOOT current under load.
+     - The ron rows of mux2_sky130. Not built yet: a row of BOOT current under load, which the sizing's BOOT budget is to carry.
+   * - 8.2
+     - Fast steps smaller than the full rail difference are not in the rows. A small mismatch gives the shunt little bias, so the lift capacitor alone must catch a gate slewing at about 1.6 V/ns at ff, -40 °C and VC 5.5 V, and the slow sweep of the limiter bench never exercises the lift capacitor. The sweep also stops 0.2 V short of the full difference at the low rail, and at the high rail it drives BOOT above 10 V.
+     - High
+     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. The case at ff, -40 °C was not run, and the step bench does not sweep the step size.
+     - Not built yet: a step bench case swept over the step size at ff, -40 °C, and a limiter sweep held inside the BOOT range.
+   * - 8.3
+     - The limiter does not withhold the driver, so a rail step from 4.5 V to 1.8 V draws about 10 nC from BOOT, a hundred times the boot_charge limit of a select change, and on the later on-chip capacitor it would be a droop.
+     - High
+     - Held. Copies of the step deck read 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C against 0.6 nC without the limiter. Two ways of withholding the driver were tried and dropped (the note Gate limiter of the SKY130 driver, section What the limiter does not do). boot_charge judges the tran bench's select changes between equal rails, where the limiter does not act.
+     - Not built yet: a row of the BOOT charge of a rail step. The pending row of the MiM option, a later release, names it.
+   * - 8.4
+     - The rows rail_step_gate and limiter_gate have no mismatch samples, and the reference diode, the shunt and the three stack diodes add offsets in series.
+     - Medium
+     - Measured in part. Five mismatch samples of the falling step at tt, 125 °C and VC 5.5 V gave 5.099 V to 5.103 V against 5.101 V without mismatch (the note Gate limiter of the SKY130 driver, section Run record). The locked mismatch rows sample ron, ioff, iboot, vsg, t90 and bbm.
+     - Not built yet: mismatch rows of the gate rows.
+   * - 8.5
+     - The reference bias from the clamp stack may flow from BOOT to COM in an off channel, also without VDD, and add to ioff and to the iboot sum of mux4.
+     - Medium
+     - The bias pfet's gate is the clamp tap, which sits at BOOT while the channel is off, so the pfet is off. ioff is met with 0.951 µA against 0.945 µA before the limiter, and iboot with 31.16 µA against 30.58 µA (signoff runs on the schematic before and after the merge).
+     - The ioff and iboot rows of mux2_sky130. Not built yet: mux4.
+   * - 8.6
+     - The lift capacitor acts at every enable and disable. At an enable the lifted shunt conducts once Gn passes about three diode drops above OUTn, which slows t90 and adds to the BOOT charge, and at a disable it drives the shunt's gate below COM and possibly below VSS.
+     - Medium
+     - Measured. Over the tran runs of the signoff runs before and after the merge, the worst t90 rose from 29.08 ns to 30.46 ns and the worst qboot_pc from 51.85 pC to 53.38 pC. The soa row's worst device is now the limiter's bias pfet, with -0.871 V on its body at ss, 125 °C, VC 4.5 V and a 4.5 V rail, beside the turn-off pfet's -0.868 V.
+     - The t90, boot_charge and soa rows of mux2_sky130.
+   * - 8.7
+     - The stack diodes sit near Gn, up to 10 V, so with bodies at VSS they would pass the -5.5 V body limit, and during a rail step a limiter device that breaks its limits fails nothing new, because rail_step_soa is already missed.
+     - Medium
+     - The stack devices have their bodies on their own sources in deep n-well, as the clamp stack has. In the step bench the limiter's devices read at worst -0.575 V, a forward body bias of MD1, and the row rail_step_soa lists its worst device in its pending reason.
+     - The soa and rail_step_soa rows of mux2_sky130, which stand in the pending list.
+   * - 8.8
+     - Without a shunt to COM the gate is limited against OUTn only, which relies on BOOT never standing more than VC above COM, and every bench forces BOOT to COM + VC.
+     - Low
+     - The statement of work gives BOOT as COM + VC from the converter. No bench lets COM fall faster than BOOT.
+     - None.
+   * - 8.9
+     - The design does not carry over to SG13G2, where the settled gate lies 3.21 V above OUTn against a 3.3 V gate limit, too narrow a window for an exponential shunt law, and the gate rows are written for SKY130 only.
+     - Medium
+     - The SG13G2 driver is drawn in its own issue, with the off-gate reference of Changes to the plan.
+     - Not built yet: the SG13G2 mux2 and its gate rows.

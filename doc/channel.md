@@ -1,6 +1,6 @@
 # SKY130 channel and mux2
 
-The SKY130 mux2 is drawn in xschem as five cells over the switch pair: `limiter`, `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The driver carries the turn-off device of the second review, timed by the non-overlap stage as Changes to the plan describes it in the section Turn-off device on SKY130. The driver places the gate limiter, the cell `limiter`, which the note Gate limiter, third attempt (doc/limiter.md) describes with its hand calculation and its runs. The figures of this note's section Results were measured before the limiter was drawn.
+The SKY130 mux2 is drawn in xschem as five cells over the switch pair: `limiter`, `driver`, `channel`, `nonoverlap` and `mux2`. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1), and no ideal element, behavioural source or standard cell is used. The sizes are read from `sizes/sky130.tcl` at netlisting. They were chosen by the hand calculation below from the committed fits, and the size file's first comment line says so until `bieswitchsizer size` writes it. The driver carries the turn-off device of the second review, timed by the non-overlap stage as Changes to the plan describes it in the section Turn-off device on SKY130. The driver places the gate limiter, the cell `limiter`, which the note Gate limiter of the SKY130 driver describes with its hand calculation and its runs.
 
 ## Ports
 
@@ -33,6 +33,7 @@ The driver of one channel holds these devices.
 | RQU, release | res_xhigh_po from Q to BOOT | W 0.35, L 67.805, 500 kΩ |
 | CQ, bypass | cap_mim_m3_1 from BOOT to Q | 10 × 10 µm |
 | MK, kick | nfet from Q to EN, gate CHARGED, body VSS | W 1, L 1 |
+| xlimiter, gate limiter | cell limiter on BOOT, G, COM, OUT and VSS, its bias tap CLAMP on K3 | the note Gate limiter of the SKY130 driver, section Devices |
 
 Widths and lengths are in µm. Resistances are at the typical corner, from the fits.
 
@@ -74,7 +75,7 @@ With one channel on, BOOT supplies R2, whose current is (BOOT less the clamp) ov
 | tt, 27 °C | 4.11 V | 19.6 µA | 4.8 µA | 24.4 µA |
 | ss, 125 °C (high resistors) | 3.94 V | 17.6 µA | 4.3 µA | 21.8 µA |
 
-The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst. The turn-off device adds nothing in a settled state, because Q sits at BOOT and MK is off, so the spare current is left for the limiter. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 5.1).
+The sum stays inside the iboot row's 40 µA with 11.7 µA to spare at its worst. The turn-off device adds nothing in a settled state, because Q sits at BOOT and MK is off. The gate limiter's standing current of 0.33 µA to 0.67 µA by its hand calculation (the note Gate limiter of the SKY130 driver, section Hand calculation) comes out of the spare current. ngspice applies no temperature coefficient to the res_xhigh_po body, so the silicon at 125 °C draws more than these figures (Design review, row 5.1).
 
 R1 sets BOOT less P before the clamp conducts. At the first enable of a converter, COM is at 0 V and BOOT equals VC, so with 1 MΩ over 300 kΩ the divider gives 4.5 × 1 / 1.3 = 3.46 V at VC 4.5 V, which drives MP.
 
@@ -125,7 +126,11 @@ The gear method is used because with the trapezoidal rule two mismatch samples r
 
 ### step
 
-`benches/step.tcl KIT` holds OUT0 at the kit's highest rail and OUT1 at its lowest, with 1 µF on COM and BOOT VC above COM. EN rises at 2 µs, SEL rises at 25 µs and falls at 55 µs, and the run ends at 85 µs. Each step lasts 30 µs, and the bench fails unless COM has come within 1 % of the new rail by the end of it, so a step is never judged before it is over. For each step it prints soa_margin_v, the least margin of any device within the step, gate_v, the peak of the incoming switch gate above the lower of COM and its output, and ipair_peak_a, the peak current through the incoming pair. No row reads gate_v yet, and it stands beside the margin as the part of it that a gate limiter must hold. A run takes 2.5 to 3.3 s of ngspice on one thread (20 runs of the signoff run before the turn-off device was drawn).
+`benches/step.tcl KIT` holds OUT0 at the kit's highest rail and OUT1 at its lowest, with 1 µF on COM and BOOT VC above COM. EN rises at 2 µs, SEL rises at 25 µs and falls at 55 µs, and the run ends at 85 µs. Each step lasts 30 µs, and the bench fails unless COM has come within 1 % of the new rail by the end of it, so a step is never judged before it is over. For each step it prints soa_margin_v, the least margin of any device within the step, gate_v, the peak of the incoming switch gate above the lower of COM and its output, and ipair_peak_a, the peak current through the incoming pair. The row rail_step_gate reads gate_v against the 5.5 V gate limit, because the margin also counts every transient forward bias of a body junction (Design review, row 5.6). A run takes 2.5 to 3.3 s of ngspice on one thread (20 runs of the signoff run before the turn-off device was drawn).
+
+### limiter
+
+`benches/limiter.spice` turns channel 0 on with OUT0 at the rail and raises COM above OUT0 at 50 mV/µs from 5 µs to 55 µs, by up to 2.5 V, with BOOT VC above COM. The pair then carries the current that the mismatch drives through it, as it does while a capacitor on COM discharges into OUT0, but slowly enough for the limiter to follow. It prints limiter_gate_v, the highest gate above OUT0 over the sweep, which the row limiter_gate reads, and two figures that no row reads: limiter_drop_v, how far the gate lies below its settled level plus the mismatch at a mismatch of 0.16 V, the pair's drop at 50 mA at ff and 125 °C, and limiter_load_ua, the BOOT current at that mismatch above the one at no mismatch.
 
 ### unpowered
 
@@ -165,38 +170,44 @@ tests/tran_run.test runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail
 | t90 of EN rising against a constant-current estimate, in which the driver pfet holds its saturation current while Pn sits the clamp voltage below BOOT and its source one headroom drop below BOOT | 12.9 ns against 7.6 ns; the estimate is a lower bound, and the bench must lie within 1 to 2 times it |
 | the soa margin of the worst device against its terminal voltages as ngspice prints them at the worst instant | agree within 5 mV |
 | a copy of the netlist whose non-overlap stage no longer waits for the other gate | bbm negative on both SEL edges |
-| qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn | 40.64 pC against 41.17 pC with the turn-off device, a ratio of 0.987; the case written before the device, which expects 1 to 2 times the hand value because the outgoing driver then conducted into its pull-down, is a listed miss, and a second case expects 0.8 to 1.25 times it |
-| ipair_peak_a of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against 2.7 V over the pair's resistance at VGS 5.5 V (fits) | 1.235 A against 1.598 A; the bench must lie within 0.5 to 1 times it, because COM falls while the gate rises |
-| ipair_peak_a of the step back from 1.8 V to 4.5 V against the same hand value | 0.47 times it, below the 0.5 that the case allows; a listed miss, because the gate still rises while COM rises |
-| gate_v of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against ngspice's own measure of the gate above OUT1 on the same deck | 7.382 V from the bench with the turn-off device, within the 5 mV that the case allows of ngspice's measure; 7.369 V from both before the device was drawn |
+| qboot_pc of the SEL rising window against the charge of the incoming switch gates from 0 V to their settled level (fits) and of Pn | 41.97 pC against 41.17 pC with the turn-off device and the limiter, a ratio of 1.019; one case expects 1 to 2 times the hand value, written when the outgoing driver still conducted into its pull-down, and a second 0.8 to 1.25 times it. With the turn-off device alone the ratio was 0.987, and the first case was a listed miss until the limiter was merged |
+| ipair_peak_a of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against 2.7 V over the pair's resistance at VGS 5.5 V (fits) | 0.662 A against 1.598 A with the limiter, 0.41 times it, below the 0.5 that the case allows; a listed miss, because the limiter holds the gate about 4.2 V above OUT1 in the first microsecond of the step, where the hand value takes 5.5 V. Before the limiter the bench gave 1.235 A |
+| ipair_peak_a of the step back from 1.8 V to 4.5 V against the same hand value | 0.755 A, 0.47 times it, below the 0.5 that the case allows; a listed miss, because the gate still rises while COM rises |
+| gate_v of the step from 4.5 V to 1.8 V at tt, 27 °C and VC 5.5 V against ngspice's own measure of the gate above OUT1 on the same deck | 4.912 V from the bench with the limiter, within the 5 mV that the case allows of ngspice's measure; 7.382 V with the turn-off device alone and 7.369 V before it |
 
 ## Results
 
-The signoff run of mux2_sky130 on the tree of the commit that drew the turn-off device (`signoff run signoff/mux2_sky130.toml`, 5 min 20 s on 8 cores) holds every row to the schematic.
+The signoff run of mux2_sky130 on the tree of the commit that merged the gate limiter (`signoff run signoff/mux2_sky130.toml`, 7 min 32 s on 8 cores, faults included) holds every row to the schematic.
 
 | Row | Worst figure | Case | Limit | Status |
 |---|---|---|---|---|
 | ron | 3.198 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V | 4 Ω | met |
-| ioff | 0.945 µA | sf, 125 °C, VC 5.5 V, VDD at 0 V, COM at 0 V, output at 4.5 V | 1 µA | met |
-| iboot | 30.58 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V | 40 µA | met |
-| vsg | 5.935 V | ss, -40 °C, VC 5.5 V, rail 4.5 V | 5.0 V | missed |
-| t90 | 29.08 ns | sf, 125 °C, VC 4.5 V, rail 1.8 V, SEL rising | 20 ns | missed |
-| bbm | 2.994 ns | sf, -40 °C, VC 5.5 V, rail 1.8 V | at least 1 ns | met |
-| soa | -0.868 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of the incoming channel's turn-off pfet | at least 0 V | missed |
-| ron_mc | 2.994 Ω | tt, 125 °C, sample 3 | 4 Ω | met |
-| ioff_mc | 0.208 µA | tt, 125 °C, sample 26 | 1 µA | met |
-| iboot_mc | 26.55 µA | tt, 125 °C, sample 9 | 40 µA | met |
-| vsg_mc | 5.713 V | tt, -40 °C, sample 11 | 5.0 V | missed |
-| t90_mc | 27.21 ns | tt, 125 °C, sample 29 | 20 ns | missed |
-| bbm_mc | 4.098 ns | tt, -40 °C, sample 22 | at least 1 ns | met |
-| qinj (stretch) | 12.89 pC | ff | 5 pC | missed |
-| boot_charge | 51.85 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V | 100 pC | met |
-| rail_step_soa | -2.081 V | sf, 125 °C, VC 5.5 V, incoming switch gate 7.58 V above OUT1 | at least 0 V | missed |
-| rail_step_current (stretch) | 1.507 A | sf, -40 °C, VC 5.5 V | 0.05 A | missed |
+| ioff | 0.951 µA | sf, 125 °C, VC 5.5 V, VDD at 0 V, COM at 0 V, output at 4.5 V | 1 µA | met |
+| iboot | 31.16 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V | 40 µA | met |
+| vsg | 5.942 V | ss, -40 °C, VC 5.5 V, rail 4.5 V | 5.0 V | missed |
+| t90 | 30.46 ns | sf, 125 °C, VC 4.5 V, rail 1.8 V, SEL edge | 20 ns | missed |
+| bbm | 3.182 ns | sf, -40 °C, VC 5.5 V, rail 1.8 V | at least 1 ns | met |
+| soa | -0.871 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of the limiter's bias pfet | at least 0 V | missed |
+| ron_mc | 2.994 Ω | tt, 125 °C, sample 35 | 4 Ω | met |
+| ioff_mc | 0.209 µA | tt, 125 °C, sample 38 | 1 µA | met |
+| iboot_mc | 26.83 µA | tt, 125 °C, sample 36 | 40 µA | met |
+| vsg_mc | 5.709 V | tt, -40 °C, sample 22 | 5.0 V | missed |
+| t90_mc | 28.37 ns | tt, 125 °C, sample 36 | 20 ns | missed |
+| bbm_mc | 4.484 ns | tt, -40 °C, sample 32 | at least 1 ns | met |
+| qinj (stretch) | 12.98 pC | ff | 5 pC | missed |
+| boot_charge | 53.38 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V | 100 pC | met |
+| rail_step_soa | -0.685 V | ss, -40 °C, VC 5.5 V, an R1 segment of the incoming driver | at least 0 V | missed |
+| rail_step_gate | 5.172 V | sf, 125 °C, VC 5.5 V | 5.5 V | met |
+| limiter_gate | 5.219 V | sf, 125 °C, VC 5.5 V, rail 4.5 V | 5.5 V | met |
+| rail_step_current (stretch) | 0.911 A | sf, -40 °C, VC 5.5 V | 0.05 A | missed |
 | unpowered_soa | -0.539 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of a non-overlap pfet | at least 0 V | missed |
 
-The fault no_turnoff_device, a copy whose turn-off pfet has its gate tied to BOOT, is caught by boot_charge with 153.7 pC at fs, -40 °C, VC 5.5 V and a 4.5 V rail.
+| Fault | Change | Caught by |
+|---|---|---|
+| no_turnoff_device | the turn-off pfet's gate tied to BOOT | boot_charge, 155.6 pC at fs, -40 °C, VC 5.5 V, rail 4.5 V |
+| no_gate_limiter | the limiter's shunt cut from its stack | rail_step_gate, 7.571 V at sf, 125 °C, VC 5.5 V |
+| short_limiter_burst | the lift capacitor cut to a tenth of its area | rail_step_gate, 6.416 V at fs, -40 °C, VC 5.5 V |
 
-The missed rows stand in the pending list. The t90 of a SEL edge includes the wait until the pull-down has discharged the outgoing gate, and the EN edges alone reach 20.80 ns at sf, 125 °C, VC 4.5 V and a 1.8 V rail. The soa and vsg misses are rows 5.5, 5.6 and 5.9 of the design review. The rail step is missed for want of the gate limiter, and when VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.
+The missed rows stand in the pending list. The t90 of a SEL edge includes the wait until the pull-down has discharged the outgoing gate, and the EN edges alone reach 21.63 ns at sf, 125 °C, VC 4.5 V and a 1.8 V rail. The soa and vsg misses are rows 5.5, 5.6 and 5.9 of the design review. rail_step_soa is missed at its worst by an R1 segment that holds 5.68 V while the bridging capacitors pull Pn below the clamp level, as in the vsg row, and elsewhere by forward body bias (row 5.6). When VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.
 
-Against the run before the turn-off device was drawn, boot_charge fell from 147.2 pC to 51.85 pC at its worst, the SEL edges' t90 from 30.19 ns to 29.08 ns, and the enable nfet's body margin, the soa row's worst device before, from -0.749 V to -0.363 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail, the case of its worst figure before. qinj rose from 11.92 pC to 12.89 pC.
+Against the run before the turn-off device was drawn, boot_charge fell from 147.2 pC to 53.38 pC at its worst. In the signoff run of the turn-off device alone, the worst SEL t90 fell from 30.19 ns to 29.08 ns and the enable nfet's body margin, the soa row's worst device before, rose from -0.749 V to -0.363 V at fs, 125 °C, VC 4.5 V and a 4.5 V rail. The limiter then added 0.3 ns to 1.4 ns to each t90 figure in the runs of its note. The gate limiter brought the incoming gate of the rail step from 7.58 V to 5.172 V above OUT1 and the peak pair current of the step from 1.507 A to 0.911 A. qinj rose from 11.92 pC to 12.98 pC.

@@ -1,6 +1,6 @@
-# Gate limiter, third attempt
+# Gate limiter of the SKY130 driver
 
-This note records the third attempt at the gate limiter of the SKY130 driver, drawn on the branch limiter-attempt-3 and measured on the mux2 schematic. The limiter keeps each switch gate Gn within the 5.5 V gate limit above the lower of COM and OUTn during a rail step, and it stays out of the way in the settled on state. It is a cell `limiter` inside the driver, built from kit devices only (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1). The attempt is not signed off, and none of its figures comes from `signoff run`.
+This note describes the gate limiter of the SKY130 driver, the third attempt at it and the first that the mux2 carries. It was drawn on the branch limiter-attempt-3 and measured there on the mux2 schematic before it was merged. The limiter keeps each switch gate Gn within the 5.5 V gate limit above the lower of COM and OUTn during a rail step, and it stays out of the way in the settled on state. It is a cell `limiter` inside the driver, built from kit devices only (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1). The figures of the sections Hand calculation, Results and Run record come from the runs that the section How the runs were made describes, not from `signoff run`. The signoff run of the merged mux2 is in the note SKY130 channel and mux2, section Results.
 
 ## Design
 
@@ -126,20 +126,20 @@ The soa rows stay missed, as the design review's row 5.6 foresees. The limiter a
 ## Left open
 
 - The BOOT charge of a rail step, 9.8 nC to 11.4 nC, and a loop through the turn-off device that would withhold the driver while the stack holds the gate without moving the set point.
-- The rail step with 50 mA forced into COM across the SEL edge and the steps between high rails ran only on a hand-edited copy of the step deck, at the three corners of the section Run record (design review, row 6.3). The step bench does not carry them yet.
+- The rail step with 50 mA forced into COM across the SEL edge and the steps between high rails ran only on a copy of the step deck edited for each case, at the three corners of the section Run record (design review, row 6.3). The step bench does not carry them yet.
 - The forward body bias of the stack, MR and MI, which the soa rule counts.
 - Mismatch beyond the 45 samples below, and the rows' 40 samples.
 - The layout, with the stack in deep n-well and MI in its own n-well, and the extracted netlist.
 - The SG13G2 driver, whose gate limit of 3.3 V lies below VC maximum and leaves no plateau above the settled gate.
-- The faults no_gate_limiter and short_limiter_burst of the pending list. The second has no burst to shorten in this design.
+- The faults no_gate_limiter and short_limiter_burst are [[fault]] entries of the configuration since the merge. The second cuts the lift capacitor, which stands in for the burst, to a tenth of its area.
 
 ## How the runs were made
 
 Every command bench ran as signoff runs it, `tclsh benches/BENCH.tcl sky130` in this worktree, with SIGNOFF_NETLIST set to the netlist, SIGNOFF_DIR to a fresh folder and SIGNOFF_VDD to the corner's VDD (3.3 V at tt, 3.0 V at ss and sf, 3.6 V at ff and fs). SIGNOFF_HEADER named a header that includes the combined SKY130 models of the corner with the resistor and capacitor corner that follows it, sets `.option seed=1`, `.temp`, the parameters vdd, vc and vrail, and includes `benches/rails_sky130.spice`. Each folder held the `.spiceinit` of the signoff configuration, which sets one thread. The plain decks ran as `ngspice -b` on a deck that includes the same header, `benches/rails_sky130.spice`, the netlist and the bench, `benches/dc.spice`, `benches/qinj.spice` or `benches/limiter.spice`. Mismatch runs set MC_MM_SWITCH to 1 and the seed given. At most three ngspice processes ran at a time.
 
-`benches/limiter.spice` is new. It turns channel 0 on with OUT0 at the rail and raises COM above OUT0 at 50 mV/µs from 0 V to 2.5 V, with BOOT VC above COM. It prints limiter_gate_v, the highest gate above OUT0 over the sweep, limiter_drop_v, how far the gate falls below its settled level plus the mismatch at a mismatch of 0.16 V, and limiter_load_ua, the BOOT current at that mismatch above the one at no mismatch. No configuration runs it yet.
+`benches/limiter.spice` is new. It turns channel 0 on with OUT0 at the rail and raises COM above OUT0 at 50 mV/µs from 0 V to 2.5 V, with BOOT VC above COM. It prints limiter_gate_v, the highest gate above OUT0 over the sweep, limiter_drop_v, how far the gate falls below its settled level plus the mismatch at a mismatch of 0.16 V, and limiter_load_ua, the BOOT current at that mismatch above the one at no mismatch. The configuration runs it for the row limiter_gate.
 
-The netlist without the limiter is the one that `make netlists` wrote from this branch before the attempt, at commit b1e5b3f. Prototypes were netlists written from it by a script that added a limiter subcircuit by hand. They are not committed.
+The netlist without the limiter is the one that `make netlists` wrote from this branch before the attempt, at commit b1e5b3f. Prototypes were netlists written from it by a script that added a limiter subcircuit. They are not committed.
 
 ## Run record
 
@@ -393,7 +393,7 @@ The netlist without the limiter is the one that `make netlists` wrote from this 
 
 ### Final circuit, steps between high rails and with 50 mA into COM
 
-Twelve runs of a copy of the step bench's deck, written by `tclsh benches/step.tcl sky130` for the case and edited by hand, not committed. OUT1 is held at the rail given instead of 1.8 V, or a source forces 50 mA into COM from 24 µs on, 1 µs before the first SEL edge. The figures are the peak of each incoming gate above the lower of COM and its output within each step, read from the deck's data. Every step settled.
+Twelve runs of a copy of the step bench's deck, written by `tclsh benches/step.tcl sky130` for the case and edited for each case, not committed. OUT1 is held at the rail given instead of 1.8 V, or a source forces 50 mA into COM from 24 µs on, 1 µs before the first SEL edge. The figures are the peak of each incoming gate above the lower of COM and its output within each step, read from the deck's data. Every step settled.
 
 | Corner | Temp | VC | OUT1 | Forced into COM | Falling step | Rising step | Falling step without the limiter |
 |---|---|---|---|---|---|---|---|

@@ -5,5 +5,7 @@ Each fault is a patch here, applied by signoff to a copy of the project through 
 | Patch | Change | Must fail |
 |---|---|---|
 | no_turnoff_device.patch | the gate of the turn-off pfet MT tied to BOOT | boot_charge on the mux2 schematic |
+| no_gate_limiter.patch | the drain of the limiter's shunt MS moved to a net of its own | rail_step_gate on the mux2 schematic |
+| short_limiter_burst.patch | the limiter's lift capacitor CL, which stands in for the burst, cut to a tenth of its area | rail_step_gate on the mux2 schematic |
 
-None of the faults of the statement of work is written yet, nor are the project's faults of the gate limiter, which is not built.
+None of the faults of the statement of work is written yet.
