@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). The gate limiter is not in the mux2. Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs.
 
 .. list-table::
    :header-rows: 1
@@ -183,12 +183,12 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - With the step bench's step limit of 20 ns, ngspice stepped over an edge inside the gate limiter and settled on a state with Pn 5 V above BOOT, which no circuit of passive junctions can hold. At ff, -40 °C and VC 5.5 V the run then ended the first step with COM at 2.24 V instead of 1.8 V.
      - High
      - On the attempt's branch the step bench ran with a step limit of 5 ns. At that case the same deck with its step limit set to 10 ns and to 5 ns gave the same run, with Pn at most 17 mV above BOOT and COM at 1.80 V at the end of the step (runs of that deck with its step limit edited, not kept). With 5 ns and the node conductance of row 5.8, the attempt's full signoff run still left seven of twenty steps unsettled, and the three of them that were run again without the conductance settled. The step limit on main stays 20 ns, with which every step of the mux2 without a limiter settles in the signoff runs of main.
-     - Open for the next attempt: the step limit and the method that a driver with a limiter needs.
+     - The merged limiter of the third attempt runs through the step bench with its own step limit of 20 ns and the gear method, and all 40 step figures of the signoff run that merged it came from settled steps.
    * - 5.8
      - With the gear method alone, two tran runs of the mux2 with its gate limiter stopped on a time step too small, at ss, 125 °C, VC 5.5 V and a 1.8 V rail at 24 ps, and at fs, -40 °C, VC 4.5 V and a 1.8 V rail at the EN edge. The same decks ran through with the trapezoidal rule, or with gear and a conductance of 1 pS from every node to ground.
      - Medium
      - None on main, whose tran runs all run through with gear. The attempt then ran every command bench with the conductance, which let the step bench settle on nonphysical states (row 5.7), and thirty tran runs at -40 °C still stopped at the end of the EN edge. A fallback over the three methods, tried after that run, still failed one deck at fs, -40 °C, VC 4.5 V and a 1.8 V rail.
-     - Open for the next attempt: a method that runs every deck of a driver with a limiter through.
+     - The merged limiter of the third attempt needs no other method. Every run of the signoff run that merged it, 160 tran, 20 step, 20 unpowered and 40 limiter runs beside the dc and qinj decks, ran through with the gear method.
    * - 5.9
      - While both channels are off at a SEL edge, the tran bench's load pulls COM, and BOOT with it, down by the rail within a few nanoseconds. Pn of the incoming channel, held to BOOT only through R1, then stands above BOOT until the drain junction of its turn-off pfet catches it. The tran bench reads that pfet's body 0.87 V below its source at ss, 125 °C, VC 4.5 V and a 4.5 V rail, the worst figure of the soa row (signoff run of the commit that drew the turn-off device).
      - Medium

@@ -45,7 +45,7 @@ set size(w_detector_n_um) 4
 set size(w_detector_p_um) 1
 set size(w_sense_um) 1
 
-# gate limiter, sized in the note Gate limiter, third attempt
+# gate limiter, sized in the note Gate limiter of the SKY130 driver
 set size(w_limiter_reference_um) 250
 set size(l_limiter_reference_um) 1
 set size(fingers_limiter_reference) 10
