@@ -243,7 +243,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Without VDD the kick, the enable and the pull-down are all off, so a rise of BOOT reaches an off channel's Pn only through R1, and the gate charge that the driver then passes drains only through the gate hold. The unpowered bench holds COM at a fixed rail, and the ioff rows are settled figures, so no row sees it.
      - High
      - Held, and not answered. The driver on main before the turn-off device had the same state, and so did the attempt's latch (row 6.8), whose hold sink also ran on VDD. Copies of the unpowered bench's deck on the mux2 schematic, with VDD gone, both outputs at 0 V and COM stepped from 0 V to 4.5 V in 10 ns with BOOT 5.5 V above it, left Pn of each channel up to 2.3 V behind BOOT, raised the gates to 3.80 V and 2.44 V and passed 0.53 A and 0.25 A into OUT0 and OUT1 at sf, 125 °C, and 0.08 A and 0.19 A at ss, 125 °C. At ff, -40 °C the gates stayed below 0.9 V and the outputs took about 1 mA (copies of the bench's deck edited by a script, not kept). In the tran bench the same edge finds the outgoing channel's turn-off pfet still on while Q recovers (row 7.1), which is why it showed no such current there. A turn-off device that holds Pn without VDD needs a state that defaults to on. One was tried and not kept: Q biased towards COM through 2 MΩ, so that the turn-off pfet conducts whenever nothing lifts Q, a latch pfet from BOOT to Q with its gate on Pn, and a release pfet that a second kick from the non-overlap stage turns on at each enable. In copies of the unpowered deck with the step 42 µs after the fall of VDD, it held an off channel's Pn within 3 mV of BOOT from 1 µs after the step on, and cut the current 1 µs after the step at sf, 125 °C from 0.20 A to 0.33 mA, but its signoff run on the schematic (branch turnoff-hold, 10 min 57 s on 8 cores) missed ioff with 2.41 µA at ff, 125 °C, VC 5.5 V and a 1.8 V rail, because the bias draws from BOOT into COM, and iboot with 43.4 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and five of the twenty rail steps at ff, -40 °C never turned the incoming channel on. A capacitor from BOOT to Pn is the other way, which row 5.9 weighs against t90.
-     - tests/tran_run.test, case unpowered-com-step, a copy of the unpowered bench's deck at tt, 27 °C and VC 5.5 V with COM stepped while VDD is absent, which expects each output to take less than the ioff row's 1 µA from 1 µs after the step. It reads 2.77 mA into OUT0 and is a listed miss. No row of the configuration judges that current, and the locked ioff row is a settled figure.
+     - tests/tran_run.test, case unpowered-com-step, a copy of the unpowered bench's deck at tt, 27 °C and VC 5.5 V with COM stepped while VDD is absent, which expects each output to take less than the ioff row's 1 µA from 1 µs after the step. It read 2.77 mA into OUT0 with the turn-off device alone and reads 14.2 mA with the gate limiter merged, and it is a listed miss. Why the limiter raises it was not looked into. No row of the configuration judges that current, and the locked ioff row is a settled figure.
    * - 7.3
      - The pull-down starts at the same edge as the kick, and the kick must first discharge the bypass capacitor, so the driver conducts into the pull-down for longer than in the stand-in of row 2.2, and the clamp and capacitor charge also come from BOOT.
      - Medium

@@ -123,6 +123,19 @@ The soa rows stay missed, as the design review's row 5.6 foresees. The limiter a
 
 `make test` gave 226 passed and 6 failed. Five are the listed misses of the pending list before this attempt. The sixth, tran_run.test case step-run-current-hand, reads 0.414 times its hand value against the 0.5 it allows, because the limiter holds the gate 4.19 V to 4.26 V above OUT1 for the first microsecond of the step. It now stands in `signoff/pending` as `bss:tests:step-run-current-hand`, and a second run of `make test` with that row listed passed as a whole with the same six failed cases.
 
+## Checks
+
+tests/limiter_run.test runs the limiter bench on the mux2 schematic at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and on a copy of the netlist whose shunt MS is cut from its stack.
+
+| Check | Expected |
+|---|---|
+| the bench prints one limiter_gate_v, one limiter_drop_v and one limiter_load_ua | each once |
+| limiter_gate_v on the schematic | below the 5.5 V gate limit |
+| limiter_gate_v on the copy without the shunt | above the 5.5 V gate limit |
+| limiter_gate_v against the plateau of the hand calculation at the same case, 5.284 V | 0.9 to 1.05 times it |
+| limiter_load_ua on the schematic against the copy without the shunt | more than 1 µA above it |
+| a missing netlist | the bench stops with an error |
+
 ## Left open
 
 - The BOOT charge of a rail step, 9.8 nC to 11.4 nC, and a loop through the turn-off device that would withhold the driver while the stack holds the gate without moving the set point.
