@@ -172,7 +172,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 5.5
      - At each enable the bridging capacitors of R2 pull Pn below the clamp level until the clamp catches it, so BOOT less Pn overshoots the vsg row. The tran bench gives 5.950 V at ss, -40 °C, VC 5.5 V and a 4.5 V rail, and 29 of the 80 corner values exceed 5.0 V.
      - High
-     - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current.
+     - The sizing sets the clamp and the bridges together against the vsg and t90 rows, at the clamp's largest transient current. Tran runs of netlist copies of the mux2 with the turn-off device and the limiter, at ss and fs, -40 °C, VC 5.5 V and a 4.5 V rail for vsg and at sf and ss, 125 °C, VC 4.5 V and a 1.8 V rail for t90, show the trade (runs not kept). Against 5.942 V and 5.645 V of vsg and 21.6 ns and 20.4 ns of EN t90 for the sizes as drawn, clamp devices of W 20 gave 5.034 V and 4.973 V of vsg but 36.1 ns and 26.3 ns of t90, bridging capacitors of 7 × 7 µm gave 5.035 V and 5.233 V but 32.3 ns and 30.3 ns, and a driver pfet of W 120 gave 5.18 V and 5.35 V but 22.9 ns and 23.0 ns, with SEL t90 of 35 to 37 ns. A gate pull-down of W 60, driven straight from the non-overlap stage, stopped 12 of 16 runs on a time step too small. No one change met both rows, because the clamp that limits vsg when cold starves the driver when hot.
      - Not built yet: the clamp and divider steps of the sizing. The vsg and t90 rows stand in the pending list with their figures.
    * - 5.6
      - The safe-operating-area rule allows no forward bias of a body junction, not even for a few nanoseconds, and transients reach it in every run. When a channel turns off, its gate falls past the lower channel terminal and pulls the pair's shared source below VSS until the body junction catches it, and inner nodes of the non-overlap stage's stacked nfets are pushed below VSS when their gates fall. In a listing of every device's least margin over one tran run of an early draft of the turn-off latch at tt, 27 °C, VC 5.0 V and a 3.3 V rail, the pair's devices read -0.42 V and the non-overlap stage's stacked nfets -0.44 V on their bodies, beside -0.07 to -0.14 V on the outputs of the logic, which overshoot their rail by the charge that a fast input couples through the gate (listing by a script outside the project, not kept).
