@@ -292,7 +292,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 8.2
      - Fast steps smaller than the full rail difference are not in the rows. A small mismatch gives the shunt little bias, so the lift capacitor alone must catch a gate slewing at about 1.6 V/ns at ff, -40 °C and VC 5.5 V, and the slow sweep of the limiter bench never exercises the lift capacitor. The sweep also stops 0.2 V short of the full difference at the low rail, and at the high rail it drives BOOT above 10 V.
      - High
-     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. The case at ff, -40 °C was not run, and the step bench does not sweep the step size.
+     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. Further copies at ff, -40 °C and tt, -40 °C, VC 5.5 V, with OUT1 at 3.3 V, 3.7 V and 4.0 V, gave at most 4.843 V, and COM settled at each new rail (runs not kept). The step bench itself does not sweep the step size.
      - Not built yet: a step bench case swept over the step size at ff, -40 °C, and a limiter sweep held inside the BOOT range.
    * - 8.3
      - The limiter does not withhold the driver, so a rail step from 4.5 V to 1.8 V draws about 10 nC from BOOT, a hundred times the boot_charge limit of a select change, and on the later on-chip capacitor it would be a droop.
