@@ -207,7 +207,7 @@ The signoff run of mux2_sky130 on the tree of the commit that merged the gate li
 | no_turnoff_device | the turn-off pfet's gate tied to BOOT | boot_charge, 155.6 pC at fs, -40 °C, VC 5.5 V, rail 4.5 V |
 | no_gate_limiter | the limiter's shunt cut from its stack | rail_step_gate, 7.571 V at sf, 125 °C, VC 5.5 V |
 | short_limiter_burst | the lift capacitor cut to a tenth of its area | rail_step_gate, 6.416 V at fs, -40 °C, VC 5.5 V |
-| halve_switch_width | the switch width and its fingers halved | ron, 6.663 Ω at fs, 125 °C, VC 4.5 V, rail 4.5 V, in a run of the faults alone (`signoff run signoff/mux2_sky130.toml --only faults`, 24 min 30 s, which simulates the rows of the faults with two runs at a time) |
+| halve_switch_width | the switch width and its fingers halved | ron, 6.663 Ω at fs, 125 °C, VC 4.5 V, rail 4.5 V, in a run of the faults alone (`signoff run signoff/mux2_sky130.toml --only faults`, 24 min 30 s on 8 cores) |
 
 The missed rows stand in the pending list. The t90 of a SEL edge includes the wait until the pull-down has discharged the outgoing gate, and the EN edges alone reach 21.63 ns at sf, 125 °C, VC 4.5 V and a 1.8 V rail. The soa and vsg misses are rows 5.5, 5.6 and 5.9 of the design review. rail_step_soa is missed at its worst by an R1 segment that holds 5.68 V while the bridging capacitors pull Pn below the clamp level, as in the vsg row, and elsewhere by forward body bias (row 5.6). When VDD falls, the bodies of the non-overlap stage's pfets fall below their charged outputs, which in the schematic have no junction to follow them down.
 
