@@ -85,7 +85,7 @@ The limiter does not stop the driver. During a rail step MP delivers its full cu
 | ss | -40 °C | 5.5 V | 4.346 V | 4.641 V | 4.04 µA | 5.75 MΩ | 0.383 µA | 0.444 µA | 0.101 V | 4.824 V | 2.35 µA | 8.06 mA | 4.341 V |
 | sf | -40 °C | 5.5 V | 3.937 V | 4.752 V | 4.13 µA | 5.75 MΩ | 0.327 µA | 0.379 µA | 0.101 V | 4.944 V | 2.00 µA | 6.35 mA | 3.981 V |
 
-The script prints VC 4.5 V at every pair as well. The highest plateau is 5.348 V at sf, 125 °C and VC 5.5 V, 0.152 V inside the gate limit, and the largest standing current is 0.667 µA at fs, -40 °C. Against the benches at ff, 125 °C, VC 5.5 V and a 4.5 V rail, the standing current of 0.512 µA compares with 0.58 µA added to iboot by the dc bench, and the plateau of 5.284 V with 5.207 V from the limiter bench and 5.133 V from the step bench. The current at 0.16 V, 0.58 µA by hand, reads 2.61 µA in the limiter bench. The fitted diode's body sits on its source, while MS's body sits at VSS with its source 1.8 V to 4.5 V above it, so MS rises more steeply with its gate drive than the fitted slope, and MS also holds a larger drain voltage than MR. Both make the hand figure low.
+The script prints VC 4.5 V at every pair as well. The highest plateau is 5.348 V at sf, 125 °C and VC 5.5 V, 0.152 V inside the gate limit, and the largest standing current is 0.667 µA at fs, -40 °C. Against the benches at ff, 125 °C, VC 5.5 V and a 4.5 V rail, the standing current of 0.512 µA compares with 0.58 µA added to iboot by the dc bench, and the plateau of 5.284 V with 5.207 V from the limiter bench and 5.133 V from the step bench. The current at 0.16 V, 0.58 µA by the hand calculation, reads 2.61 µA in the limiter bench. The fitted diode's body sits on its source, while MS's body sits at VSS with its source 1.8 V to 4.5 V above it, so MS rises more steeply with its gate drive than the fitted slope, and MS also holds a larger drain voltage than MR. Both make the hand figure low.
 
 ## Results
 
