@@ -287,17 +287,17 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 8.1
      - With 50 mA from COM to OUTn, COM stands the pair's drop above OUTn, which adds to the shunt's gate drive, so the shunt shares the settled gate with the driver, draws from BOOT and lowers the gate, which raises ron. The iboot rows carry no load current.
      - High
-     - Measured in part. The limiter bench reads 0.020 V of gate and 2.61 µA of BOOT current at a mismatch of 0.16 V at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The ron rows carry 50 mA and are met on the schematic with 3.198 Ω, as before the limiter. No row reads the BOOT current under load.
+     - Measured in part. The limiter bench reads 0.020 V of gate and 2.61 µA of BOOT current at a mismatch of 0.16 V at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The ron rows carry 50 mA and are met on the schematic with 3.198 Ω, as before the limiter (signoff runs of the turn-off device and of the merge). No row reads the BOOT current under load.
      - The ron rows of mux2_sky130. Not built yet: a row of BOOT current under load, which the sizing's BOOT budget is to carry.
    * - 8.2
      - Fast steps smaller than the full rail difference are not in the rows. A small mismatch gives the shunt little bias, so the lift capacitor alone must catch a gate slewing at about 1.6 V/ns at ff, -40 °C and VC 5.5 V, and the slow sweep of the limiter bench never exercises the lift capacitor. The sweep also stops 0.2 V short of the full difference at the low rail, and at the high rail it drives BOOT above 10 V.
      - High
-     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. Further copies at ff, -40 °C and tt, -40 °C, VC 5.5 V, with OUT1 at 3.3 V, 3.7 V and 4.0 V, gave at most 4.843 V, and COM settled at each new rail (runs not kept). The step bench itself does not sweep the step size.
+     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V (the note Gate limiter of the SKY130 driver, section Run record) gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. Further copies at ff, -40 °C and tt, -40 °C, VC 5.5 V, with OUT1 at 3.3 V, 3.7 V and 4.0 V, gave at most 4.843 V, and COM settled at each new rail (runs not kept). The step bench itself does not sweep the step size.
      - Not built yet: a step bench case swept over the step size at ff, -40 °C, and a limiter sweep held inside the BOOT range.
    * - 8.3
      - The limiter does not withhold the driver, so a rail step from 4.5 V to 1.8 V draws about 10 nC from BOOT, a hundred times the boot_charge limit of a select change, and on the later on-chip capacitor it would be a droop.
      - High
-     - Held. Copies of the step deck read 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C against 0.6 nC without the limiter. Two ways of withholding the driver were tried and dropped (the note Gate limiter of the SKY130 driver, section What the limiter does not do). boot_charge judges the tran bench's select changes between equal rails, where the limiter does not act.
+     - Held. Copies of the step deck (the note Gate limiter of the SKY130 driver, section Run record) read 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C against 0.6 nC without the limiter. Two ways of withholding the driver were tried and dropped (the note Gate limiter of the SKY130 driver, section What the limiter does not do). boot_charge judges the tran bench's select changes between equal rails, where the limiter does not act.
      - Not built yet: a row of the BOOT charge of a rail step. The pending row of the MiM option, a later release, names it.
    * - 8.4
      - The rows rail_step_gate and limiter_gate have no mismatch samples, and the reference diode, the shunt and the three stack diodes add offsets in series.

@@ -1,10 +1,15 @@
-# tclsh doc/limiter_hand.tcl
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require bss
 set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+set sizes [bss::sizes::read sky130]
+set fit_pfet_l [dict get [bss::kit::load sky130] l_min_pfet_um]
+
+proc size {name} {
+    return [dict get $::sizes $name]
+}
 
 proc resistor {fits corner temp length} {
-    return [bss::fit::resistor_ohm $fits $corner $temp 0.35 $length]
+    return [bss::fit::resistor_ohm $fits $corner $temp [size w_resistor_um] $length]
 }
 
 # The pfet gate drive at a current density, by bisection on the driver fit.
@@ -30,45 +35,49 @@ puts "corner temp vc | clamp tap gate hold | bias_ohm mi_vsg bias_ua shunt_ua st
 foreach {corner temp} {ff 125 tt 27 ss 125 sf 125 fs 125 ff -40 fs -40 ss -40 sf -40 tt -40} {
     foreach vc {5.5 4.5} {
         set boot [expr {4.5 + $vc}]
-        set r1 [expr {2 * [resistor $fits $corner $temp 67.805]}]
-        set r2 [expr {2 * [resistor $fits $corner $temp 20.36]}]
-        set rbias [resistor $fits $corner $temp 678.05]
+        set r1 [expr {2 * [resistor $fits $corner $temp [size l_r1_segment_um]]}]
+        set r2 [expr {2 * [resistor $fits $corner $temp [size l_r2_segment_um]]}]
+        set rbias [resistor $fits $corner $temp [size l_limiter_bias_resistor_um]]
+        set units [expr {[size w_headroom_um] / [dict get $fits diode_w_um]}]
+        set count [size n_clamp]
 
-        # clamp of four diodes, sharing the divider current with R1
+        # clamp stack, sharing the divider current with R1
         set clamp 4.0
         for {set i 0} {$i < 30} {incr i} {
             set iclamp [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
-            set clamp [expr {4 * [bss::fit::diode_v $fits $corner $temp $iclamp]}]
+            set clamp [expr {$count * [bss::fit::diode_v $fits $corner $temp $iclamp]}]
         }
-        set tap [expr {$clamp * 3 / 4}]
+        set tap [expr {$clamp * ($count - 1) / $count}]
 
-        # settled gate, one drop of MH (20 units of 5 um) below BOOT
+        # settled gate, one drop of MH below BOOT
         set gate [expr {$vc - 0.6}]
         for {set i 0} {$i < 30} {incr i} {
             set hold [expr {$gate / $r1}]
-            set gate [expr {$vc - [bss::fit::diode_v $fits $corner $temp [expr {$hold / 20}]]}]
+            set gate [expr {$vc - [bss::fit::diode_v $fits $corner $temp [expr {$hold / $units}]]}]
         }
 
         # bias of the reference, the tap less the drive of MI over RB
         set bias [expr {($tap - 1.0) / $rbias}]
         for {set i 0} {$i < 30} {incr i} {
-            set vsg [drive $fits $corner $temp [expr {2 * $bias * 1e6}]]
+            set density [expr {$bias * 1e6 / [size w_limiter_bias_um] * [size l_limiter_bias_um] / $::fit_pfet_l}]
+            set vsg [drive $fits $corner $temp $density]
             set bias [expr {($tap - $vsg) / $rbias}]
         }
 
         # shunt at no mismatch, at the gate drive of MR and the width ratio
-        set shunt [expr {$bias * 40.0 / 250.0}]
+        set shunt [expr {$bias * [size w_limiter_shunt_um] / [size w_limiter_reference_um]}]
 
         # plateau, where the shunt's rise in the mismatch meets MH's rise in its current
-        set unit [expr {$hold / 20}]
+        set unit [expr {$hold / $units}]
         set decade [expr {[bss::fit::diode_v $fits $corner $temp [expr {10 * $unit}]] - [bss::fit::diode_v $fits $corner $temp $unit]}]
         set plateau [expr {$gate + $decade * log10($hold / $shunt)}]
         set load [expr {$shunt * pow(10, 0.16 / $decade)}]
 
-        # stack against the whole driver current, 40 units of 5 um in each diode
+        # stack against the whole driver current, shared by the fitted units of each diode
         set vsgmp [expr {$clamp - [bss::fit::diode_v $fits $corner $temp 1e-4]}]
-        set driver [expr {60 * [bss::fit::driver_ua_per_um $fits $corner $temp $vsgmp] * 1e-6}]
-        set stack [expr {3 * [bss::fit::diode_v $fits $corner $temp [expr {min($driver / 40, 1e-4)}]]}]
+        set driver [expr {[size w_driver_um] * [bss::fit::driver_ua_per_um $fits $corner $temp $vsgmp] * 1e-6}]
+        set stack_units [expr {[size w_limiter_stack_um] / [dict get $fits diode_w_um]}]
+        set stack [expr {3 * [bss::fit::diode_v $fits $corner $temp [expr {min($driver / $stack_units, 1e-4)}]]}]
 
         puts [format "%-4s %4d %3.1f | %5.3f %5.3f %5.3f %5.2f | %5.2e %5.3f %5.3f %5.3f %5.3f | %5.3f %5.3f %5.2f | %5.2f %5.3f" \
             $corner $temp $vc $clamp $tap $gate [expr {$hold * 1e6}] $rbias $vsg [expr {$bias * 1e6}] \

@@ -17,3 +17,33 @@ proc case_file {args} {
 set scratch [file join [file dirname $tests_dir] build tests]
 file mkdir $scratch
 configure -tmpdir $scratch
+
+# Runs the plain bench deck benches/BENCH.spice on NETLIST at one corner of
+# the sky130 kit, with .temp TEMP and the parameter line PARAMS, in a fresh
+# folder named FOLDER, and returns the ngspice log. A missing netlist, a
+# failed run or an error line in the log stops the caller.
+proc run_deck {bench folder corner temp params netlist} {
+    if {![file readable $netlist]} {
+        error "the netlist $netlist is missing; run make netlists first"
+    }
+    set kit [bss::kit::load sky130]
+    set folder [file join [temporaryDirectory] $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $::bss::root benches $bench.spice]]
+    set body [lrange [split [read $file] \n] 1 end]
+    close $file
+    set lines [list "* $bench bench at $corner, $temp C" {*}[bss::fit::models $kit $corner] ".temp $temp"]
+    lappend lines ".param $params"
+    lappend lines ".include [file join $::bss::root benches rails_sky130.spice]" ".include $netlist"
+    set job [dict create name $bench deck "[join [concat $lines $body] \n]\n" spiceinit [bss::fit::spiceinit $kit]]
+    set runs [bss::pool::run [list $job] 1 $folder {apply {args {}}}]
+    lassign [dict get $runs $bench] worker status
+    set file [open [file join $worker $bench.log]]
+    set text [read $file]
+    close $file
+    if {$status != 0 || [llength [bss::fit::log_errors $text]] > 0} {
+        error "the $bench bench failed: [lindex [bss::fit::log_errors $text] 0] (status $status)"
+    }
+    return $text
+}

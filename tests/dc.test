@@ -7,28 +7,7 @@ source [file join [file dirname [info script]] common.tcl]
 set netlist [file join $::bss::root build sky130 netlist mux2.spice]
 
 proc dc_figures {netlist} {
-    if {![file readable $netlist]} {
-        error "the mux2 netlist $netlist is missing; run make netlists first"
-    }
-    set kit [bss::kit::load sky130]
-    set folder [file join [temporaryDirectory] dc]
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $::bss::root benches dc.spice]]
-    set body [lrange [split [read $file] \n] 1 end]
-    close $file
-    set lines [list "* dc bench at ss, 125 C" {*}[bss::fit::models $kit ss] ".temp 125"]
-    lappend lines ".param vdd=3.0 vc=4.5 vrail=4.5"
-    lappend lines ".include [file join $::bss::root benches rails_sky130.spice]" ".include $netlist"
-    set job [dict create name dc deck "[join [concat $lines $body] \n]\n" spiceinit [bss::fit::spiceinit $kit]]
-    set runs [bss::pool::run [list $job] 1 $folder {apply {args {}}}]
-    lassign [dict get $runs dc] worker status
-    set file [open [file join $worker dc.log]]
-    set text [read $file]
-    close $file
-    if {$status != 0 || [llength [bss::fit::log_errors $text]] > 0} {
-        error "the dc bench failed: [lindex [bss::fit::log_errors $text] 0] (status $status)"
-    }
+    set text [run_deck dc dc ss 125 "vdd=3.0 vc=4.5 vrail=4.5" $netlist]
     set figures [dict create]
     foreach {all case name value} [regexp -all -inline -line {^case: (.*)\n(\w+) = (\S+)$} $text] {
         dict set figures $case [list $name $value]

@@ -8,28 +8,7 @@ set netlist [file join $::bss::root build sky130 netlist mux2.spice]
 
 # Runs the limiter deck on NETLIST and returns its figures as a dict.
 proc limiter_figures {name netlist} {
-    if {![file readable $netlist]} {
-        error "the netlist $netlist is missing"
-    }
-    set kit [bss::kit::load sky130]
-    set folder [file join [temporaryDirectory] limiter_$name]
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $::bss::root benches limiter.spice]]
-    set body [lrange [split [read $file] \n] 1 end]
-    close $file
-    set lines [list "* limiter bench at ff, 125 C" {*}[bss::fit::models $kit ff] ".temp 125"]
-    lappend lines ".param vdd=3.6 vc=5.5 vrail=4.5"
-    lappend lines ".include [file join $::bss::root benches rails_sky130.spice]" ".include $netlist"
-    set job [dict create name limiter deck "[join [concat $lines $body] \n]\n" spiceinit [bss::fit::spiceinit $kit]]
-    set runs [bss::pool::run [list $job] 1 $folder {apply {args {}}}]
-    lassign [dict get $runs limiter] worker status
-    set file [open [file join $worker limiter.log]]
-    set text [read $file]
-    close $file
-    if {$status != 0 || [llength [bss::fit::log_errors $text]] > 0} {
-        error "the limiter bench failed: [lindex [bss::fit::log_errors $text] 0] (status $status)"
-    }
+    set text [run_deck limiter limiter_$name ff 125 "vdd=3.6 vc=5.5 vrail=4.5" $netlist]
     set figures [dict create]
     foreach {all name value} [regexp -all -inline -line {^(limiter_\w+) = (\S+)$} $text] {
         dict lappend figures $name $value
@@ -71,10 +50,9 @@ test limiter-run-figures {the bench prints one gate peak, one drop and one load 
     lmap name {limiter_gate_v limiter_drop_v limiter_load_ua} {llength [dict get $with $name]}
 } -result {1 1 1}
 
-test limiter-run-limit {the gate peak lies inside the 5.5 V gate limit} -body {
-    expr {[dict get $with limiter_gate_v] < 5.5}
-} -result 1
-
+# The row limiter_gate judges the figure against the gate limit. This case
+# shows only that the figure reads the limiter: without its shunt the same
+# sweep takes the gate past that limit.
 test limiter-run-cut-shunt {without its shunt the gate rises past the gate limit} -body {
     expr {[dict get $without limiter_gate_v] > 5.5}
 } -result 1
@@ -96,7 +74,7 @@ test limiter-run-load-sense {the limiter takes more BOOT current at the 50 mA dr
 
 test limiter-run-missing-netlist {a missing netlist stops the bench} -body {
     limiter_figures missing [file join [temporaryDirectory] nothing.spice]
-} -returnCodes error -match glob -result {the netlist * is missing}
+} -returnCodes error -match glob -result {the netlist * is missing; run make netlists first}
 
 foreach name {with without missing} {
     file delete -force [file join [temporaryDirectory] limiter_$name]

@@ -52,13 +52,12 @@ test tran-run-figures {the bench prints two vsg, three t90, two bbm, two qboot a
         [llength [figures $output bbm_ns]] [llength [figures $output qboot_pc]] [llength [figures $output soa_margin_v]]
 } -result {0 2 3 2 2 1}
 
-# The hand value is the charge of the incoming switch gates from 0 V to
-# their settled level, from the fits, and the charge of Pn, the driver pfet's
-# gate area times the oxide capacitance (toxe 11.6 nm, the note Hand values of
-# the device fits) times the clamp voltage. The outgoing driver also conducts
-# into its pull-down while R1 turns it off, which only adds, so the bench lies
-# between 1 and 2 times the hand value.
-test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 1 and 2 times the gate and Pn charges} -body {
+# The hand value of the BOOT charge of a select window, in pC: the charge of
+# the incoming switch gates from 0 V to their settled level, from the fits,
+# and the charge of Pn, the driver pfet's gate area times the oxide
+# capacitance (toxe 11.6 nm, the note Hand values of the device fits) times
+# the clamp voltage.
+proc qboot_hand {} {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set sizes [bss::sizes::read sky130]
     set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 [dict get $sizes w_resistor_um] [dict get $sizes l_hold_segment_um]]}]
@@ -67,8 +66,16 @@ test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 
     set gate [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 $settled 4.5]}]
     set oxide [expr {3.9 * 8.854e-12 / 11.6e-9 * 1e-12}]
     set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * 4.0 * 1e12}]
-    set ratio [expr {[lindex [figures $output qboot_pc] 0] / ($gate + $pn)}]
-    expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to [expr {$gate + $pn}] pC"}
+    return [expr {$gate + $pn}]
+}
+
+# This case was written before the driver had its turn-off device, when the
+# outgoing driver conducted into its pull-down while R1 turned it off, which
+# only adds, so it expects the bench between 1 and 2 times the hand value.
+test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 1 and 2 times the gate and Pn charges} -body {
+    set hand [qboot_hand]
+    set ratio [expr {[lindex [figures $output qboot_pc] 0] / $hand}]
+    expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to $hand pC"}
 } -result within
 
 # The same hand value with the turn-off device in the driver. The outgoing
@@ -76,16 +83,9 @@ test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 
 # incoming gate is still a little short of its settled level when the window
 # ends, so the bench lies near the hand value, within 0.8 to 1.25 times it.
 test tran-run-qboot-hand-turnoff {the BOOT charge of the SEL rising window lies within 0.8 to 1.25 times the gate and Pn charges} -body {
-    set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
-    set sizes [bss::sizes::read sky130]
-    set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 [dict get $sizes w_resistor_um] [dict get $sizes l_hold_segment_um]]}]
-    set units [expr {[dict get $sizes w_headroom_um] / [dict get $fits diode_w_um]}]
-    set settled [expr {9.0 - [bss::fit::diode_v $fits tt 27 [expr {4.0 / $hold / $units}]]}]
-    set gate [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 $settled 4.5]}]
-    set oxide [expr {3.9 * 8.854e-12 / 11.6e-9 * 1e-12}]
-    set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * 4.0 * 1e12}]
-    set ratio [expr {[lindex [figures $output qboot_pc] 0] / ($gate + $pn)}]
-    expr {$ratio >= 0.8 && $ratio <= 1.25 ? "within" : "ratio $ratio to [expr {$gate + $pn}] pC"}
+    set hand [qboot_hand]
+    set ratio [expr {[lindex [figures $output qboot_pc] 0] / $hand}]
+    expr {$ratio >= 0.8 && $ratio <= 1.25 ? "within" : "ratio $ratio to $hand pC"}
 } -result within
 
 # The hand estimate charges the two switch gates of channel 0 to 90 % of
@@ -213,6 +213,27 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
     list $changed $status [lmap value [figures $output bbm_ns] {expr {$value < 0}}]
 } -result {4 0 {1 1}}
 
+# Writes DECK as NAME in FOLDER, runs ngspice on it there and returns the
+# values that its meas lines print for MEASURES, as a dict. A measure that
+# ngspice does not print stops the caller.
+proc probe {folder name deck measures} {
+    set file [open [file join $folder $name] w]
+    puts -nonewline $file $deck
+    close $file
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $name 2>@1} log
+    cd $here
+    set values [dict create]
+    foreach measure $measures {
+        if {![regexp -line "^$measure\\s+=\\s+(\\S+)" $log -> value]} {
+            error "ngspice printed no $measure"
+        }
+        dict set values $measure $value
+    }
+    return $values
+}
+
 lassign [bench step $schematic sky130 step.tcl 5.5] step_status step_output step_folder
 
 test step-run-figures {the step bench prints a soa margin, a gate peak and a peak pair current for each select change} -body {
@@ -231,16 +252,7 @@ test step-run-gate-print {the gate peak of the rising step agrees within 5 mV wi
     set until [bss::tran::step_time sel_down]
     set measure "let gate_over_out1 = v(xdut.g1) - v(out1)\nmeas tran gate_peak max gate_over_out1 from=$from to=$until"
     set deck [string map [list "wrdata" "$measure\n* wrdata"] $deck]
-    set probe [open [file join $step_folder probe.spice] w]
-    puts -nonewline $probe $deck
-    close $probe
-    set here [pwd]
-    cd $step_folder
-    catch {exec ngspice -b probe.spice 2>@1} log
-    cd $here
-    if {![regexp -line {^gate_peak\s+=\s+(\S+)} $log -> printed]} {
-        error "ngspice printed no gate peak"
-    }
+    set printed [dict get [probe $step_folder probe.spice $deck gate_peak] gate_peak]
     set bench [lindex [figures $step_output gate_v] 0]
     expr {abs($bench - $printed) <= 0.005 ? "agree" : "bench $bench against $printed"}
 } -result agree
@@ -296,19 +308,8 @@ meas tran peak1 max out1 from=21e-6 to=30e-6}
             error "the unpowered deck has no line for $pattern"
         }
     }
-    set probe [open [file join $unpowered_folder com_step.spice] w]
-    puts -nonewline $probe $deck
-    close $probe
-    set here [pwd]
-    cd $unpowered_folder
-    catch {exec ngspice -b com_step.spice 2>@1} log
-    cd $here
-    foreach name {peak0 peak1} {
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> peak($name)]} {
-            error "ngspice printed no $name"
-        }
-    }
-    expr {max($peak(peak0), $peak(peak1)) < 1e-6 ? "off" : "OUT0 $peak(peak0) A, OUT1 $peak(peak1) A"}
+    set peak [probe $unpowered_folder com_step.spice $deck {peak0 peak1}]
+    expr {max([dict get $peak peak0], [dict get $peak peak1]) < 1e-6 ? "off" : "OUT0 [dict get $peak peak0] A, OUT1 [dict get $peak peak1] A"}
 } -result off
 
 test tran-run-unknown-model {a device that the table does not know stops the bench} -body {

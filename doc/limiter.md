@@ -130,7 +130,6 @@ tests/limiter_run.test runs the limiter bench on the mux2 schematic at ff, 125 Â
 | Check | Expected |
 |---|---|
 | the bench prints one limiter_gate_v, one limiter_drop_v and one limiter_load_ua | each once |
-| limiter_gate_v on the schematic | below the 5.5 V gate limit |
 | limiter_gate_v on the copy without the shunt | above the 5.5 V gate limit |
 | limiter_gate_v against the plateau of the hand calculation at the same case, 5.284 V | 0.9 to 1.05 times it |
 | limiter_load_ua on the schematic against the copy without the shunt | more than 1 ÂµA above it |
