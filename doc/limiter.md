@@ -449,7 +449,7 @@ Ten runs at 27 °C, VC 5.5 V and a 4.5 V rail.
 
 ### Prototypes
 
-The prototypes ran on hand-written netlists. The characteristic runs used an earlier form of the limiter bench, the same sweep at 60 mV/µs from -0.2 V to 2.8 V, which printed the highest gate above the lower terminal and the gate and BOOT current at a list of mismatches. Its BOOT current includes the mux2's own.
+The prototypes ran on netlists that a script wrote from the netlist of b1e5b3f, not from the schematics. The characteristic runs used an earlier form of the limiter bench, the same sweep at 60 mV/µs from -0.2 V to 2.8 V, which printed the highest gate above the lower terminal and the gate and BOOT current at a list of mismatches. Its BOOT current includes the mux2's own.
 
 | Prototype | Change | Bench and case | Figures |
 |---|---|---|---|
