@@ -66,6 +66,11 @@ xd0 heldcase vcom={rail_high} vout0={rail_high} vout1={rail_high} vsel={vdd} ven
 xdb heldcase vcom={rail_high} vout0={rail_high} vout1={rail_high} vsel=0 ven=0 vsupply={vdd}
 xdu heldcase vcom={rail_high} vout0={rail_high} vout1={rail_high} vsel=0 ven=0 vsupply=0
 
+* The plain trapezoidal rule rang in one copy at fs, -40 C, VC 5.5 V and a
+* 1.8 V rail, whose COM floats until its channel conducts, and settled with
+* COM at -0.83 V and the channel off. Damping the rule removes that state.
+.option method=trap xmu=0.45
+
 .control
 tran 20n 50u 0 2u uic
 

@@ -1,42 +1,55 @@
-# chosen from the committed fits in the hand calculation of the note SKY130 channel and mux2, section Hand calculation, until bieswitchsizer size writes this file
+# chosen from the committed fits and from runs of the tran, dc, step and limiter benches, as the note SKY130 channel and mux2 describes, until bieswitchsizer size writes this file
 set size(w_switch_um) 2200
 set size(l_switch_um) 0.5
 set size(fingers_switch) 22
 
-set size(w_driver_um) 60
+set size(w_driver_um) 120
 set size(l_driver_um) 0.5
-set size(fingers_driver) 3
-set size(w_headroom_um) 100
+set size(fingers_driver) 6
+set size(w_headroom_um) 800
 set size(l_headroom_um) 1
-set size(fingers_headroom) 5
+set size(fingers_headroom) 40
 
-set size(n_clamp) 4
-set size(w_clamp_um) 5
-set size(l_clamp_um) 1
+set size(n_clamp) 3
+set size(w_clamp_um) 1
+set size(l_clamp_um) 2
+set size(w_follower_um) 80
+set size(l_follower_um) 0.5
+set size(fingers_follower) 4
+set size(r_reference_ohm) 5000000
+set size(l_reference_segment_um) 339.025
+set size(w_reference_cap_boot_um) 25
+set size(l_reference_cap_boot_um) 25
+set size(w_reference_cap_com_um) 30
+set size(l_reference_cap_com_um) 30
 
 set size(w_resistor_um) 0.35
 set size(r1_ohm) 1000000
-set size(r2_ohm) 300000
+set size(r2_ohm) 400000
 set size(r_hold_ohm) 1000000
 set size(l_r1_segment_um) 67.805
-set size(l_r2_segment_um) 20.36
+set size(l_r2_segment_um) 27.147
 set size(l_hold_segment_um) 67.805
-set size(w_bridge_um) 10
-set size(l_bridge_um) 10
+set size(w_bridge_um) 20
+set size(l_bridge_um) 20
 
-set size(w_turnoff_um) 4
+set size(w_turnoff_um) 16
 set size(l_turnoff_um) 0.5
+set size(fingers_turnoff) 2
+set size(w_turnoff_clamp_um) 5
+set size(l_turnoff_clamp_um) 1
 set size(r_release_ohm) 500000
 set size(l_release_um) 67.805
 set size(w_turnoff_cap_um) 10
 set size(l_turnoff_cap_um) 10
-set size(w_kick_um) 1
-set size(l_kick_um) 1
+set size(w_kick_um) 4
+set size(l_kick_um) 0.5
 
-set size(w_enable_um) 5
+set size(w_enable_um) 10
 set size(l_enable_um) 0.5
-set size(w_pulldown_um) 20
+set size(w_pulldown_um) 80
 set size(l_pulldown_um) 0.5
+set size(fingers_pulldown) 4
 
 set size(w_logic_n_um) 1
 set size(w_logic_p_um) 2
@@ -55,13 +68,14 @@ set size(w_limiter_bias_um) 1
 set size(l_limiter_bias_um) 1
 set size(r_limiter_bias_ohm) 5000000
 set size(l_limiter_bias_resistor_um) 678.05
-set size(w_limiter_lift_um) 12
-set size(l_limiter_lift_um) 12
-set size(w_limiter_stack_um) 200
+set size(w_limiter_lift_um) 19
+set size(l_limiter_lift_um) 19
+set size(w_limiter_stack_um) 500
 set size(l_limiter_stack_um) 0.5
-set size(fingers_limiter_stack) 8
-set size(w_limiter_shunt_um) 40
+set size(fingers_limiter_stack) 20
+set size(w_limiter_shunt_um) 100
 set size(l_limiter_shunt_um) 1
-set size(fingers_limiter_shunt) 2
-set size(w_limiter_block_um) 20
+set size(fingers_limiter_shunt) 5
+set size(w_limiter_block_um) 50
 set size(l_limiter_block_um) 0.5
+set size(fingers_limiter_block) 2

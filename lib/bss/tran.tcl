@@ -339,12 +339,12 @@ proc bss::tran::soa_vectors {circuit} {
 }
 
 # The control section that runs a transient and writes VECTORS to DATA.
-proc bss::tran::control {vectors stop maximum data {first 0.1n}} {
+proc bss::tran::control {vectors stop maximum data {first 1n}} {
     set vectors [lsort -unique $vectors]
 
     # With the trapezoidal rule some mismatch samples rang at the step of
     # the forced current and the time step shrank until the run crawled.
-    set lines [list "" ".option method=gear" "" ".control" "set wr_singlescale" "set wr_vecnames"]
+    set lines [list "" ".option method=trap xmu=0.45" "" ".control" "set wr_singlescale" "set wr_vecnames"]
     lappend lines "save [join $vectors]"
     lappend lines "tran $first $stop 0 $maximum uic"
     lappend lines "wrdata $data [join $vectors]"

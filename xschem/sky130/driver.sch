@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {headroom device, high-side pfet, divider R1 and R2 with bridging capacitors,
-clamp stack in deep n-well, enable path, gate pull-down, gate hold,
+clamp reference and follower in deep n-well, stacked enable path, gate pull-down, gate hold,
 the turn-off pfet with its clamp, release resistor, bypass capacitor and kick device,
 and the gate limiter} -40 -220 0 0 0.3 0.3 {}
 T {headroom} -30 80 0 0 0.2 0.2 {}
 T {driver pfet} 170 80 0 0 0.2 0.2 {}
 T {R1} 430 80 0 0 0.2 0.2 {}
-T {clamp, each body on its own source} 600 80 0 0 0.2 0.2 {}
+T {clamp reference and follower, each body on its own source} 600 80 0 0 0.2 0.2 {}
 T {R2 and its bridges} 1400 80 0 0 0.2 0.2 {}
 T {enable} 1880 80 0 0 0.2 0.2 {}
 T {pull-down} 2080 80 0 0 0.2 0.2 {}
@@ -96,15 +96,15 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=K2}
 C {lab_pin.sym} 980 0 0 0 {name=l24 lab=K2}
 C {lab_pin.sym} 1020 30 0 1 {name=l25 lab=K3}
 C {lab_pin.sym} 1020 0 0 1 {name=l26 lab=K3}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MC4
-L="tcleval([bss_size l_clamp_um])"
-W="tcleval([bss_size w_clamp_um])"
-nf=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MF
+L="tcleval([bss_size l_follower_um])"
+W="tcleval([bss_size w_follower_um])"
+nf="tcleval([bss_size fingers_follower])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=l27 lab=K3}
+C {lab_pin.sym} 1220 -30 0 1 {name=l27 lab=BOOT}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=K3}
 C {lab_pin.sym} 1220 30 0 1 {name=l29 lab=P}
 C {lab_pin.sym} 1220 0 0 1 {name=l30 lab=P}
@@ -146,7 +146,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1700 -30 0 1 {name=l39 lab=R2M}
 C {lab_pin.sym} 1700 30 0 1 {name=l40 lab=ED}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 0 0 0 {name=ME
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 0 0 0 {name=MEA
 L="tcleval([bss_size l_enable_um])"
 W="tcleval([bss_size w_enable_um])"
 nf=1
@@ -156,12 +156,24 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1920 -30 0 1 {name=l41 lab=ED}
 C {lab_pin.sym} 1880 0 0 0 {name=l42 lab=EN}
-C {lab_pin.sym} 1920 30 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1920 30 0 1 {name=l43 lab=EM}
 C {lab_pin.sym} 1920 0 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 200 0 0 {name=MEB
+L="tcleval([bss_size l_enable_um])"
+W="tcleval([bss_size w_enable_um])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 170 0 1 {name=l86 lab=EM}
+C {lab_pin.sym} 1880 200 0 0 {name=l87 lab=EN}
+C {lab_pin.sym} 1920 230 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 1920 200 0 1 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=MD
 L="tcleval([bss_size l_pulldown_um])"
 W="tcleval([bss_size w_pulldown_um])"
-nf=1
+nf="tcleval([bss_size fingers_pulldown])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -194,7 +206,7 @@ T {turn-off pfet} 2570 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MT
 L="tcleval([bss_size l_turnoff_um])"
 W="tcleval([bss_size w_turnoff_um])"
-nf=1
+nf="tcleval([bss_size fingers_turnoff])"
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -205,8 +217,8 @@ C {lab_pin.sym} 2620 30 0 1 {name=l57 lab=P}
 C {lab_pin.sym} 2620 0 0 1 {name=l58 lab=BOOT}
 T {turn-off clamp} 2770 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MQC1
-L="tcleval([bss_size l_clamp_um])"
-W="tcleval([bss_size w_clamp_um])"
+L="tcleval([bss_size l_turnoff_clamp_um])"
+W="tcleval([bss_size w_turnoff_clamp_um])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -217,8 +229,8 @@ C {lab_pin.sym} 2780 0 0 0 {name=l60 lab=BOOT}
 C {lab_pin.sym} 2820 30 0 1 {name=l61 lab=KQ1}
 C {lab_pin.sym} 2820 0 0 1 {name=l62 lab=KQ1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MQC2
-L="tcleval([bss_size l_clamp_um])"
-W="tcleval([bss_size w_clamp_um])"
+L="tcleval([bss_size l_turnoff_clamp_um])"
+W="tcleval([bss_size w_turnoff_clamp_um])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -229,8 +241,8 @@ C {lab_pin.sym} 2980 0 0 0 {name=l64 lab=KQ1}
 C {lab_pin.sym} 3020 30 0 1 {name=l65 lab=KQ2}
 C {lab_pin.sym} 3020 0 0 1 {name=l66 lab=KQ2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 0 0 0 {name=MQC3
-L="tcleval([bss_size l_clamp_um])"
-W="tcleval([bss_size w_clamp_um])"
+L="tcleval([bss_size l_turnoff_clamp_um])"
+W="tcleval([bss_size w_turnoff_clamp_um])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -279,8 +291,47 @@ C {lab_pin.sym} 4100 -60 0 1 {name=l80 lab=BOOT}
 C {lab_pin.sym} 4200 -20 0 1 {name=l81 lab=G}
 C {lab_pin.sym} 4000 -20 0 0 {name=l82 lab=COM}
 C {lab_pin.sym} 4200 0 0 1 {name=l83 lab=OUT}
-C {lab_pin.sym} 4000 0 0 0 {name=l84 lab=K3}
+C {lab_pin.sym} 4000 0 0 0 {name=l84 lab=P}
 C {lab_pin.sym} 4100 60 0 1 {name=l85 lab=VSS}
+T {clamp reference bias and divider} 4370 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 0 0 0 {name=RKA
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_reference_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 4400 -30 0 1 {name=l90 lab=K3}
+C {lab_pin.sym} 4400 30 0 1 {name=l91 lab=KR}
+C {lab_pin.sym} 4380 0 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 4500 0 0 0 {name=RKB
+W="tcleval([bss_size w_resistor_um])"
+L="tcleval([bss_size l_reference_segment_um])"
+model=res_xhigh_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 4500 -30 0 1 {name=l93 lab=KR}
+C {lab_pin.sym} 4500 30 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 4480 0 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 0 0 0 {name=CKB
+model=cap_mim_m3_1
+W="tcleval([bss_size w_reference_cap_boot_um])"
+L="tcleval([bss_size l_reference_cap_boot_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4600 -30 0 1 {name=l96 lab=BOOT}
+C {lab_pin.sym} 4600 30 0 1 {name=l97 lab=K3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 0 0 0 {name=CKC
+model=cap_mim_m3_1
+W="tcleval([bss_size w_reference_cap_com_um])"
+L="tcleval([bss_size l_reference_cap_com_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4700 -30 0 1 {name=l98 lab=K3}
+C {lab_pin.sym} 4700 30 0 1 {name=l99 lab=COM}
 C {iopin.sym} -200 70 0 0 {name=p8 lab=COM}
 C {iopin.sym} -200 100 0 0 {name=p9 lab=OUT}
 C {ipin.sym} -200 40 0 0 {name=p7 lab=CHARGED}

@@ -52,7 +52,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -30 0 1 {name=l12 lab=BS}
-C {lab_pin.sym} 580 0 0 0 {name=l13 lab=CLAMP}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=PN}
 C {lab_pin.sym} 620 30 0 1 {name=l14 lab=REF}
 C {lab_pin.sym} 620 0 0 1 {name=l15 lab=BS}
 T {lift} 770 80 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ T {blocking} 1770 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 0 0 0 {name=MB
 L="tcleval([bss_size l_limiter_block_um])"
 W="tcleval([bss_size w_limiter_block_um])"
-nf=1
+nf="tcleval([bss_size fingers_limiter_block])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -132,5 +132,5 @@ C {iopin.sym} -300 -140 0 0 {name=p1 lab=BOOT}
 C {iopin.sym} -300 -110 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -80 0 0 {name=p3 lab=COM}
 C {iopin.sym} -300 -50 0 0 {name=p4 lab=OUT}
-C {ipin.sym} -300 -20 0 0 {name=p5 lab=CLAMP}
+C {ipin.sym} -300 -20 0 0 {name=p5 lab=PN}
 C {iopin.sym} -300 10 0 0 {name=p6 lab=VSS}

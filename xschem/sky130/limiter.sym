@@ -21,7 +21,7 @@ B 5 -2.5 -62.5 2.5 -57.5 {name=BOOT dir=inout}
 B 5 97.5 -22.5 102.5 -17.5 {name=G dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=COM dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=CLAMP dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=PN dir=in}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} 82 -58 0 0 0.2 0.2 {}
@@ -29,5 +29,5 @@ T {BOOT} 5 -37 0 0 0.15 0.15 {}
 T {G} 45 -27 0 0 0.15 0.15 {}
 T {COM} -75 -27 0 0 0.15 0.15 {}
 T {OUT} 45 -7 0 0 0.15 0.15 {}
-T {CLAMP} -75 -7 0 0 0.15 0.15 {}
+T {PN} -75 -7 0 0 0.15 0.15 {}
 T {VSS} 5 25 0 0 0.15 0.15 {}
