@@ -55,7 +55,7 @@ set kit(diode_w_um) 5
 set kit(diode_l_um) 0.6
 set kit(diode_body) substrate
 set kit(diode_source_v) {0 1.5 3.0 4.5 6.0}
-set kit(diode_current_a) {1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4}
+set kit(diode_current_a) {1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4}
 set kit(leakage_step_v) 0.3
 
 # rule Rhi.a sets 0.5 um as the least rhigh width and no greatest, so the

@@ -47,7 +47,7 @@ set kit(diode_w_um) 5
 set kit(diode_l_um) 1
 set kit(diode_body) source
 set kit(diode_source_v) {0}
-set kit(diode_current_a) {1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4}
+set kit(diode_current_a) {1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4}
 set kit(leakage_step_v) 0.5
 
 # res_xhigh_po comes in these drawn widths only

@@ -29,7 +29,7 @@ Every device sits with its body at VSS unless the table says otherwise. Widths a
 | `ron_ohm_um` | nfet, W 20, one finger, L the least nfet length | VGS from half the least VC to the greatest VC, source from 0 V to the highest rail, 50 mV from drain to source | Ω·µm |
 | `charge_pc_per_um` | the same nfet | gate ramped from VSS to the highest BOOT in 1 µs, source and drain held at 0 V, the lowest rail and the highest rail | pC per µm at each gate voltage |
 | `driver_ua_per_um` | pfet, W 20, one finger, L the least pfet length, body at its source | VSG across the kit's range, drain VC minimum below the source | µA per µm |
-| `diode_v` | diode-connected nfet of the clamp's geometry | current from 100 nA to 100 µA, at each source voltage of the kit | V |
+| `diode_v` | diode-connected nfet of the clamp's geometry | current from 10 nA to 100 µA, at each source voltage of the kit | V |
 | `leakage_na_per_um` | the switch nfet with its gate at its source | drain from 0 V to the highest rail | nA per µm |
 | `sheet_ohm`, `head_ohm` | the kit's resistor at each width the rules allow, L 10 and 50 | 0.1 V across, body at VSS | Ω per square of drawn width, Ω per end |
 
