@@ -314,6 +314,112 @@ test fit-diode-lookup {a diode current between two fitted currents lies between 
     expr {$low < $middle && $middle < $high}
 } -result 1
 
+# diodes of another geometry and the clamp
+
+proc sky130_fits {} {
+    return [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
+}
+
+proc clamp_sizes {args} {
+    set sizes [dict create n_clamp 3 w_clamp_um 1 l_clamp_um 2 w_follower_um 80 l_follower_um 0.5]
+    foreach {key value} $args {
+        dict set sizes $key $value
+    }
+    return $sizes
+}
+
+test fit-scaled-diode-fitted {the fitted geometry gives the fitted diode's voltage} -body {
+    set fits [sky130_fits]
+    expr {[bss::fit::scaled_diode_v $fits tt 27 1.4e-5 5 1] == [bss::fit::diode_v $fits tt 27 1.4e-5]}
+} -result 1
+
+test fit-scaled-diode-double-width {twice the width at twice the current gives the same voltage} -body {
+    set fits [sky130_fits]
+    expr {abs([bss::fit::scaled_diode_v $fits tt 27 2.8e-5 10 1] - [bss::fit::diode_v $fits tt 27 1.4e-5]) < 1e-12}
+} -result 1
+
+test fit-scaled-diode-longer {twice the length at the same current reads above the fitted diode} -body {
+    set fits [sky130_fits]
+    expr {[bss::fit::scaled_diode_v $fits tt 27 1.4e-5 5 2] > [bss::fit::diode_v $fits tt 27 1.4e-5]}
+} -result 1
+
+test fit-scaled-diode-top {a current that scales to the greatest fitted current reads} -body {
+    set fits [sky130_fits]
+    expr {abs([bss::fit::scaled_diode_v $fits tt 27 1e-5 1 2] - [bss::fit::diode_v $fits tt 27 1e-4]) < 1e-12}
+} -result 1
+
+test fit-scaled-diode-past-top {a current that scales just past the greatest fitted current fails} -body {
+    bss::fit::scaled_diode_v [sky130_fits] tt 27 1.0001e-5 1 2
+} -returnCodes error -result {a diode of W 1, L 2 at 1.0001e-5 A carries 0.00010001 A in the fitted diode, outside the fitted currents from 1e-8 to 1e-4 A}
+
+test fit-scaled-diode-bottom {a current that scales to the least fitted current reads} -body {
+    set fits [sky130_fits]
+    expr {abs([bss::fit::scaled_diode_v $fits tt 27 3.2e-7 80 0.5] - [bss::fit::diode_v $fits tt 27 1e-8]) < 1e-12}
+} -result 1
+
+test fit-scaled-diode-past-bottom {a current that scales just below the least fitted current fails} -body {
+    bss::fit::scaled_diode_v [sky130_fits] tt 27 3.19e-7 80 0.5
+} -returnCodes error -result {a diode of W 80, L 0.5 at 3.19e-7 A carries 9.9687e-09 A in the fitted diode, outside the fitted currents from 1e-8 to 1e-4 A}
+
+test fit-scaled-diode-zero-width {a width of zero fails} -body {
+    bss::fit::scaled_diode_v [sky130_fits] tt 27 1e-5 0 1
+} -returnCodes error -result {a diode width must be a positive number, not '0'}
+
+test fit-scaled-diode-negative-length {a negative length fails} -body {
+    bss::fit::scaled_diode_v [sky130_fits] tt 27 1e-5 5 -1
+} -returnCodes error -result {a diode length must be a positive number, not '-1'}
+
+test fit-scaled-diode-garbled-width {a width with a unit on it fails} -body {
+    bss::fit::scaled_diode_v [sky130_fits] tt 27 1e-5 5u 1
+} -returnCodes error -result {a diode width must be a positive number, not '5u'}
+
+test fit-scaled-diode-no-geometry {fits without the fitted diode's length fail} -body {
+    set fits [sky130_fits]
+    dict unset fits diode_l_um
+    bss::fit::scaled_diode_v $fits tt 27 1e-5 5 1
+} -returnCodes error -result {the fits hold no diode_l_um}
+
+test fit-clamp-sum {the clamp is n_clamp reference diodes at the reference current and the follower at its own} -body {
+    set fits [sky130_fits]
+    set hand [expr {3 * [bss::fit::diode_v $fits tt 27 1e-5] + [bss::fit::diode_v $fits tt 27 [expr {1e-5 / 32}]]}]
+    expr {abs([bss::fit::clamp_v $fits [clamp_sizes] tt 27 1e-6 1e-5] - $hand) < 1e-12}
+} -result 1
+
+test fit-clamp-count {one more reference diode adds one reference drop} -body {
+    set fits [sky130_fits]
+    set four [bss::fit::clamp_v $fits [clamp_sizes n_clamp 4] tt 27 1e-6 1e-5]
+    set three [bss::fit::clamp_v $fits [clamp_sizes] tt 27 1e-6 1e-5]
+    expr {abs($four - $three - [bss::fit::diode_v $fits tt 27 1e-5]) < 1e-12}
+} -result 1
+
+test fit-clamp-one-diode {a reference of one diode reads} -body {
+    set fits [sky130_fits]
+    expr {[bss::fit::clamp_v $fits [clamp_sizes n_clamp 1] tt 27 1e-6 1e-5] > 0}
+} -result 1
+
+test fit-clamp-no-diode {a reference of no diodes fails} -body {
+    bss::fit::clamp_v [sky130_fits] [clamp_sizes n_clamp 0] tt 27 1e-6 1e-5
+} -returnCodes error -result {n_clamp must be a whole number of at least 1, not '0'}
+
+test fit-clamp-garbled-count {a count that is not whole fails} -body {
+    bss::fit::clamp_v [sky130_fits] [clamp_sizes n_clamp 2.5] tt 27 1e-6 1e-5
+} -returnCodes error -result {n_clamp must be a whole number of at least 1, not '2.5'}
+
+test fit-clamp-follower-below {a follower current that scales below the fit fails} -body {
+    bss::fit::clamp_v [sky130_fits] [clamp_sizes] tt 27 1e-6 3.19e-7
+} -returnCodes error -match glob -result {a diode of W 80, L 0.5 at 3.19e-7 A carries * outside the fitted currents*}
+
+test fit-clamp-missing-size {sizes without the follower's width fail} -body {
+    set sizes [clamp_sizes]
+    dict unset sizes w_follower_um
+    bss::fit::clamp_v [sky130_fits] $sizes tt 27 1e-6 1e-5
+} -returnCodes error -result {the sizes hold no w_follower_um}
+
+test fit-clamp-substrate-body {fits whose diode has its body at the substrate fail} -body {
+    set fits [bss::fit::load [file join $::bss::root fits sg13g2.tcl] sg13g2]
+    bss::fit::clamp_v $fits [clamp_sizes] tt 27 1e-6 1e-5
+} -returnCodes error -result {the clamp voltage needs a diode fitted with its body on its source, not on its substrate}
+
 test fit-resistor-lookup {a resistor from the fit is sheet times squares plus two heads} -body {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl]]
     set sheet [lindex [bss::fit::table $fits sheet_ohm tt 27] 2]

@@ -713,6 +713,58 @@ proc bss::fit::diode_v {fits corner temp current {source 0}} {
     return [interpolate $logs [lindex $table $row] [expr {log($current)}]]
 }
 
+# The gate-source voltage of a diode-connected nfet of another WIDTH and
+# LENGTH at CURRENT. It carries the current density of the fitted diode at
+# the current scaled by the fitted W/L over its own, which leaves out the
+# narrow-width and short-channel differences between the two geometries.
+proc bss::fit::scaled_diode_v {fits corner temp current width length {source 0}} {
+    foreach {name value} [list current $current width $width length $length] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a diode $name must be a positive number, not '$value'"
+        }
+    }
+    foreach key {diode_w_um diode_l_um diode_current_a} {
+        if {![dict exists $fits $key]} {
+            error "the fits hold no $key"
+        }
+    }
+    set ratio [expr {double([dict get $fits diode_w_um]) / [dict get $fits diode_l_um] / (double($width) / $length)}]
+    set scaled [expr {$current * $ratio}]
+
+    # the table's ends, with the tolerance of interpolate in the log
+    set currents [dict get $fits diode_current_a]
+    set low [::tcl::mathfunc::min {*}$currents]
+    set high [::tcl::mathfunc::max {*}$currents]
+    if {log($scaled) < log($low) - 1e-9 || log($scaled) > log($high) + 1e-9} {
+        error "a diode of W $width, L $length at $current A carries [format %.5g $scaled] A in the fitted diode, outside the fitted currents from $low to $high A"
+    }
+    return [diode_v $fits $corner $temp $scaled $source]
+}
+
+# The clamp voltage from BOOT to Pn: n_clamp reference diodes at the
+# reference current, then the follower's gate-source voltage at its current.
+# Each device has its body on its own source, as the fitted diode must have.
+proc bss::fit::clamp_v {fits sizes corner temp reference follower} {
+    if {![dict exists $fits diode_body]} {
+        error "the fits hold no diode_body"
+    }
+    if {[dict get $fits diode_body] ne "source"} {
+        error "the clamp voltage needs a diode fitted with its body on its source, not on its [dict get $fits diode_body]"
+    }
+    foreach key {n_clamp w_clamp_um l_clamp_um w_follower_um l_follower_um} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes hold no $key"
+        }
+    }
+    set count [dict get $sizes n_clamp]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "n_clamp must be a whole number of at least 1, not '$count'"
+    }
+    set diode [scaled_diode_v $fits $corner $temp $reference [dict get $sizes w_clamp_um] [dict get $sizes l_clamp_um]]
+    set gate [scaled_diode_v $fits $corner $temp $follower [dict get $sizes w_follower_um] [dict get $sizes l_follower_um]]
+    return [expr {$count * $diode + $gate}]
+}
+
 proc bss::fit::leakage_na_per_um {fits corner temp drain} {
     return [interpolate [dict get $fits leakage_drain_v] [table $fits leakage_na_per_um $corner $temp] $drain]
 }
