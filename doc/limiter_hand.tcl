@@ -37,23 +37,29 @@ foreach {corner temp} {ff 125 tt 27 ss 125 sf 125 fs 125 ff -40 fs -40 ss -40 sf
         set boot [expr {4.5 + $vc}]
         set r1 [expr {2 * [resistor $fits $corner $temp [size l_r1_segment_um]]}]
         set r2 [expr {2 * [resistor $fits $corner $temp [size l_r2_segment_um]]}]
+        set rhold [expr {2 * [resistor $fits $corner $temp [size l_hold_segment_um]]}]
+        set rreference [expr {2 * [resistor $fits $corner $temp [size l_reference_segment_um]]}]
         set rbias [resistor $fits $corner $temp [size l_limiter_bias_resistor_um]]
         set units [expr {[size w_headroom_um] / [dict get $fits diode_w_um]}]
-        set count [size n_clamp]
 
-        # clamp stack, sharing the divider current with R1
+        # clamp, the reference chain and the follower sharing R2 with R1
+        set reference 1e-6
         set clamp 4.0
         for {set i 0} {$i < 30} {incr i} {
-            set iclamp [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
-            set clamp [expr {$count * [bss::fit::diode_v $fits $corner $temp $iclamp]}]
+            set diodes [expr {[size n_clamp] * [bss::fit::scaled_diode_v $fits $corner $temp $reference [size w_clamp_um] [size l_clamp_um]]}]
+            set reference [expr {($boot - $diodes) / $rreference}]
+            set follower [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-6)}]
+            set clamp [bss::fit::clamp_v $fits $::sizes $corner $temp $reference $follower]
         }
-        set tap [expr {$clamp * ($count - 1) / $count}]
+
+        # MI's gate is on Pn, so the tap is the clamp voltage
+        set tap $clamp
 
         # settled gate, one drop of MH below BOOT
         set gate [expr {$vc - 0.6}]
         for {set i 0} {$i < 30} {incr i} {
-            set hold [expr {$gate / $r1}]
-            set gate [expr {$vc - [bss::fit::diode_v $fits $corner $temp [expr {$hold / $units}]]}]
+            set hold [expr {$gate / $rhold}]
+            set gate [expr {$vc - [bss::fit::scaled_diode_v $fits $corner $temp $hold [size w_headroom_um] [size l_headroom_um]]}]
         }
 
         # bias of the reference, the tap less the drive of MI over RB

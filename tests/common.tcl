@@ -47,3 +47,24 @@ proc run_deck {bench folder corner temp params netlist} {
     }
     return $text
 }
+
+# The settled clamp of an on channel from the fits, as a dict of the clamp
+# voltage and the currents of the reference chain and the follower. The
+# reference resistor carries BOOT less n_clamp diode drops, and the follower
+# carries what R2 draws beyond R1's share. Each resistor is two segments.
+proc settled_clamp {fits sizes corner temp boot} {
+    set width [dict get $sizes w_resistor_um]
+    foreach {name key} {r1 l_r1_segment_um r2 l_r2_segment_um chain l_reference_segment_um} {
+        set ohm($name) [expr {2 * [bss::fit::resistor_ohm $fits $corner $temp $width [dict get $sizes $key]]}]
+    }
+    set reference 1e-6
+    set clamp 4.0
+    for {set step 0} {$step < 30} {incr step} {
+        set diodes [expr {[dict get $sizes n_clamp] * [bss::fit::scaled_diode_v $fits $corner $temp $reference \
+            [dict get $sizes w_clamp_um] [dict get $sizes l_clamp_um]]}]
+        set reference [expr {($boot - $diodes) / $ohm(chain)}]
+        set follower [expr {max(($boot - $clamp) / $ohm(r2) - $clamp / $ohm(r1), 1e-6)}]
+        set clamp [bss::fit::clamp_v $fits $sizes $corner $temp $reference $follower]
+    }
+    return [dict create clamp $clamp reference $reference follower $follower]
+}

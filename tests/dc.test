@@ -36,14 +36,14 @@ proc divider_ohm {corner temp length} {
     expr {2 * [bss::fit::resistor_ohm $::fits $corner $temp [size w_resistor_um] $length]}
 }
 
-# The gate settles one headroom drop below BOOT, and the drop is the diode
-# voltage at the gate hold current shared by the headroom device's units.
+# The gate settles one headroom drop below BOOT, and the drop is the voltage
+# of the headroom device, diode-connected, at the gate hold current.
 proc headroom_drop {corner temp vc} {
     set hold [divider_ohm $corner $temp [size l_hold_segment_um]]
-    set units [expr {[size w_headroom_um] / [dict get $::fits diode_w_um]}]
     set drop 0.6
-    for {set step 0} {$step < 10} {incr step} {
-        set drop [bss::fit::diode_v $::fits $corner $temp [expr {($vc - $drop) / $hold / $units}]]
+    for {set step 0} {$step < 20} {incr step} {
+        set drop [bss::fit::scaled_diode_v $::fits $corner $temp [expr {($vc - $drop) / $hold}] \
+            [size w_headroom_um] [size l_headroom_um]]
     }
     return $drop
 }
@@ -55,21 +55,28 @@ test dc-ron-hand {pair on-resistance at ss, 125 C within 10 % of twice Ron*W ove
     expr {abs($ratio - 1) <= 0.10 ? "agree" : "ratio $ratio"}
 } -result agree
 
-test dc-iboot-hand {BOOT current at ss, 125 C within 15 % of the divider and gate hold currents} -body {
-    set r1 [divider_ohm ss 125 [size l_r1_segment_um]]
+# BOOT feeds R2 through R1 and the follower, the gate hold through the
+# headroom device and the driver pfet, the reference chain of both channels,
+# and the limiter of the on channel. The limiter's bias flows through RB and
+# MI, whose drive is taken as the 1.0 V at which the driver fit starts,
+# although at its density of under 1 uA per um it is a little less. The shunt
+# mirrors the bias at the width ratio of MS to MR and draws it from the gate.
+test dc-iboot-hand {BOOT current at ss, 125 C within 15 % of the divider, gate hold, reference and limiter currents} -body {
     set r2 [divider_ohm ss 125 [size l_r2_segment_um]]
     set hold [divider_ohm ss 125 [size l_hold_segment_um]]
+    set bias_ohm [bss::fit::resistor_ohm $fits ss 125 [size w_resistor_um] [size l_limiter_bias_resistor_um]]
     set boot 9.0
+    set settled [settled_clamp $fits $sizes ss 125 $boot]
+    set clamp [dict get $settled clamp]
+    set reference [dict get $settled reference]
 
-    # the clamp carries what R2 draws beyond R1's share
-    set clamp 4.0
-    for {set step 0} {$step < 20} {incr step} {
-        set current [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
-        set clamp [expr {[size n_clamp] * [bss::fit::diode_v $fits ss 125 $current]}]
-    }
-    set hand [expr {(($boot - $clamp) / $r2 + (4.5 - [headroom_drop ss 125 4.5]) / $hold) * 1e6}]
+    set divider [expr {($boot - $clamp) / $r2}]
+    set gate [expr {(4.5 - [headroom_drop ss 125 4.5]) / $hold}]
+    set bias [expr {($clamp - 1.0) / $bias_ohm}]
+    set limiter [expr {$bias * (1.0 + double([size w_limiter_shunt_um]) / [size w_limiter_reference_um])}]
+    set hand [expr {($divider + $gate + 2 * $reference + $limiter) * 1e6}]
     set ratio [expr {[figure "channel 0 on, COM and outputs at the rail"] / $hand}]
-    expr {abs($ratio - 1) <= 0.15 ? "agree" : "ratio $ratio"}
+    expr {abs($ratio - 1) <= 0.15 ? "agree" : "ratio $ratio to $hand uA"}
 } -result agree
 
 # The off output's device holds the rail with its gate at its shared source,

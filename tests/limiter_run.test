@@ -59,8 +59,10 @@ test limiter-run-cut-shunt {without its shunt the gate rises past the gate limit
 
 # The plateau where the shunt's exponential rise with the mismatch meets the
 # headroom device's rise with its current (the note Gate limiter of the SKY130
-# driver, section Hand calculation). The hand value leaves out the shunt's
-# body effect, so the bench lies a little below it.
+# driver, section Hand calculation). MI's gate is on Pn, so the hand value
+# takes the bias tap at the clamp voltage of the reference chain and the
+# follower. It leaves out the shunt's body effect and reads MI's drive no
+# lower than the 1.0 V at which the driver fit starts.
 test limiter-run-plateau-hand {the gate peak lies within 0.9 to 1.05 times the hand plateau} -body {
     set ratio [expr {[dict get $with limiter_gate_v] / [hand_plateau ff 125 5.5]}]
     expr {$ratio >= 0.9 && $ratio <= 1.05 ? "within" : "ratio $ratio"}

@@ -56,7 +56,7 @@ test tran-run-figures {the bench prints two vsg, three t90, two bbm, two qboot a
 # the incoming switch gates from 0 V to their settled level, from the fits,
 # and the charge of Pn, the driver pfet's gate area times the oxide
 # capacitance (toxe 11.6 nm, the note Hand values of the device fits) times
-# the clamp voltage.
+# the settled clamp voltage at a BOOT of 9 V.
 proc qboot_hand {} {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set sizes [bss::sizes::read sky130]
@@ -65,7 +65,8 @@ proc qboot_hand {} {
     set settled [expr {9.0 - [bss::fit::diode_v $fits tt 27 [expr {4.0 / $hold / $units}]]}]
     set gate [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 $settled 4.5]}]
     set oxide [expr {3.9 * 8.854e-12 / 11.6e-9 * 1e-12}]
-    set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * 4.0 * 1e12}]
+    set clamp [dict get [settled_clamp $fits $sizes tt 27 9.0] clamp]
+    set pn [expr {[dict get $sizes w_driver_um] * [dict get $sizes l_driver_um] * $oxide * $clamp * 1e12}]
     return [expr {$gate + $pn}]
 }
 
@@ -99,16 +100,10 @@ test tran-run-t90-hand {t90 of EN rising lies between 1 and 2 times the constant
     set sizes [bss::sizes::read sky130]
     set boot 9.0
     set segment [expr {[dict get $sizes w_resistor_um]}]
-    set r1 [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_r1_segment_um]]}]
-    set r2 [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_r2_segment_um]]}]
     set hold [expr {2 * [bss::fit::resistor_ohm $fits tt 27 $segment [dict get $sizes l_hold_segment_um]]}]
 
-    # clamp voltage at the current that R2 draws beyond R1's share
-    set clamp 4.0
-    for {set step 0} {$step < 20} {incr step} {
-        set current [expr {max(($boot - $clamp) / $r2 - $clamp / $r1, 1e-7)}]
-        set clamp [expr {[dict get $sizes n_clamp] * [bss::fit::diode_v $fits tt 27 $current]}]
-    }
+    # settled clamp, the reference chain and the follower
+    set clamp [dict get [settled_clamp $fits $sizes tt 27 $boot] clamp]
 
     # headroom drop per unit of 5 um, square law through 25 and 100 uA
     set v25 [bss::fit::diode_v $fits tt 27 25e-6]
