@@ -190,9 +190,13 @@ test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal vol
     expr {abs($hand - $margin) <= 0.005 ? "agree" : "hand $hand against $margin"}
 } -result agree
 
-# A deliberate test change on a copy of the netlist: the NAND gates of the
+# A deliberate test change on a copy of the netlist. The NAND gates of the
 # non-overlap stage take VDD where they took the other channel's detector, so
-# each enable follows SEL at once and the channels overlap.
+# each enable follows SEL at once. With that change alone the pull-down MD of
+# 80 um discharges the outgoing gate before the incoming one rises, so the
+# copy also narrows MD of the driver, which both channels share, to 1 um in
+# one finger. The outgoing channel then still conducts when the incoming one
+# turns on.
 test tran-run-overlap {with both enables overlapping on purpose, bbm is negative in both directions} -body {
     set file [open $schematic]
     set text [read $file]
@@ -200,6 +204,9 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
     set copy [file join [temporaryDirectory] mux2_overlap.spice]
     set changed [regsub -all -line {^(XM[PN]C0 \S+) D1 } $text {\1 VDD } text]
     incr changed [regsub -all -line {^(XM[PN]C1 \S+) D0 } $text {\1 VDD } text]
+    if {![regsub -line {^(XMD G ENB VSS VSS \S+ L=\S+) W=\S+ nf=\S+ } $text {\1 W=1 nf=1 } text]} {
+        error "the netlist has no pull-down XMD from G to VSS"
+    }
     set file [open $copy w]
     puts -nonewline $file $text
     close $file
