@@ -29,7 +29,7 @@ Every device sits with its body at VSS unless the table says otherwise. Widths a
 | `ron_ohm_um` | nfet, W 20, one finger, L the least nfet length | VGS from half the least VC to the greatest VC, source from 0 V to the highest rail, 50 mV from drain to source | Ω·µm |
 | `charge_pc_per_um` | the same nfet | gate ramped from VSS to the highest BOOT in 1 µs, source and drain held at 0 V, the lowest rail and the highest rail | pC per µm at each gate voltage |
 | `driver_ua_per_um` | pfet, W 20, one finger, L the least pfet length, body at its source | VSG across the kit's range, drain VC minimum below the source | µA per µm |
-| `diode_v` | diode-connected nfet of the clamp's geometry | current from 10 nA to 100 µA, at each source voltage of the kit | V |
+| `diode_v` | diode-connected nfet of the diode geometry below | current from 10 nA to 100 µA, at each source voltage of the kit | V |
 | `leakage_na_per_um` | the switch nfet with its gate at its source | drain from 0 V to the highest rail | nA per µm |
 | `sheet_ohm`, `head_ohm` | the kit's resistor at each width the rules allow, L 10 and 50 | 0.1 V across, body at VSS | Ω per square of drawn width, Ω per end |
 
@@ -46,9 +46,11 @@ The figures of the sweeps come from the kit tables.
 | Source steps | 0.5 V, 10 values | 0.3 V, 12 values |
 | Gate charge steps | 0.5 V, 21 values | 0.3 V, 24 values |
 | Driver VSG | 1.0 to 5.5 V in 0.25 V | 1.0 to 3.6 V in 0.2 V |
-| Clamp diode geometry | W 5, L 1, body at its source (deep n-well) | W 5, L 0.6, body at VSS |
+| Fitted diode geometry | W 5, L 1, body at its source (deep n-well) | W 5, L 0.6, body at VSS |
 | Diode source voltages | 0 V | 0, 1.5, 3.0, 4.5 and 6.0 V |
 | Resistor widths | 0.35, 0.69, 1.41, 2.85, 5.73 (the kit's only widths) | 0.5 (rule Rhi.a), 1, 2, 4 |
+
+A diode-connected nfet of another width and length is read from the diode fit at its current scaled by the fitted W/L over its own (`bss::fit::scaled_diode_v`), which leaves out the narrow-width and short-channel differences between the geometries. A scaled current outside the fitted range fails. The clamp voltage of the SKY130 driver, BOOT less Pn, is n_clamp reference diodes at the reference current plus the follower's gate-source voltage at its own current, each read in this way (`bss::fit::clamp_v`). It needs a diode fitted with its body on its source, as each clamp device has.
 
 The head resistance is the intercept per end of a straight line through the two lengths, so it also carries the model's length offset. For the narrowest res_xhigh_po widths that offset outweighs the head, and the head is negative (-106.6 Ω at 0.35 µm, tt, 27 °C). A resistor of any length is `sheet × L / W + 2 × head`, which is exact for both kits' models at small bias. The voltage coefficient of the resistors is not in the fit.
 
