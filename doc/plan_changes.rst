@@ -109,6 +109,63 @@ A turn-off device that holds Pn for the whole off state needs a state of its own
 
 The bypass capacitor is needed because BOOT rises by up to the rail within about 10 ns when a channel turns on and COM follows the output. Through the release resistor alone Q fell 2.1 V behind BOOT in that edge, the turn-off pfet fought the divider and t90 of the EN edge grew from 15.5 ns to 94.2 ns at ss, 125 °C, VC 4.5 V and a 4.5 V rail (tran bench runs on the schematic with and without the capacitor). With a release resistor of 4 MΩ the capacitor slowed Q's return to BOOT to about 0.8 µs, so that Q was still 1.34 V below BOOT at the next SEL edge at tt, 27 °C, and that channel's turn-on took 147 ns. The release resistor of 500 kΩ brings the time constant to about 0.1 µs.
 
+Clamp follower and enable path on SKY130
+----------------------------------------
+
+The SKY130 driver limits the driver pfet's source-to-gate voltage with a follower instead of a stack of diodes across R1. A reference chain of three diode-connected nfets (W 1 µm, L 2 µm, each body on its own source in deep n-well) runs from BOOT to a node K3 and is biased by 5 MΩ of res_xhigh_po from K3 to VSS, in two segments. A follower nfet MF (W 80 µm, L 0.5 µm, body on Pn in deep n-well) has its drain on BOOT, its gate on K3 and its source on Pn. The clamp voltage BOOT less Pn is therefore three diode drops at the reference current plus the follower's gate-source voltage at the current that it carries, which is what R2 draws beyond R1's share. R1 stays across the clamp from BOOT to Pn. The statement of work's clamp count N is the number of diodes in the reference chain, and one more diode raises the clamp voltage by one drop, as before.
+
+The follower supplies the current that the bridging capacitors across R2 draw while BOOT rises. At the tran bench's end without capacitance on COM, COM and BOOT rise by up to 4.5 V in about 2.5 ns as the incoming pair turns on, while the enable path holds the bottom of R2 at VSS. With 0.4 pF of bridging capacitance in series this is about 1 mA. A stack of four diodes of W 5 µm and L 1 µm rose from 4.25 V at 10 µA to 5.79 V at 100 µA at ss and -40 °C (ngspice operating points of the stack alone), and the vsg row read 5.94 V. The follower's gate-source voltage rises by its overdrive alone, 0.26 V from the settled state at fs, -40 °C, VC 5.5 V and a 4.5 V rail (tran bench run of the netlist of this change).
+
+The follower's gate-to-body capacitance couples each step of Pn into K3. A capacitive divider holds K3, a capacitor CKB of 25 × 25 µm from BOOT to K3 and CKC of 30 × 30 µm from K3 to COM. In fast transients BOOT and COM move together, so both capacitors hold K3 against the follower. When BOOT rises from COM at power-up, the divider puts K3 about 0.59 VC below BOOT, and the chain and the bias then settle it within about 10 µs (10 mV from its final value at ss, -40 °C, VC 4.5 V, in a 60 µs run of the mux2 with EN low). The settled reference lies from 0.6 V below to 0.6 V above the divider's level across corners and BOOT, so an enable within the first microseconds after power-up sees a clamp voltage up to 0.6 V away from the settled one. Without the divider, with the capacitance to COM alone, the error at such an enable was 0.6 V in one direction at every corner, because the chain, which conducts in strong inversion, charges the capacitance slowly. The first EN edge therefore follows the power-up of BOOT by at least 10 µs, which the datasheet states.
+
+The reference draws its bias from BOOT to VSS and not to COM, because a current from BOOT into COM in the off channel is counted as off current into COM by the dc bench (1.3 µA to 2.9 µA against the ioff row's 1 µA with a bias of 1.5 MΩ to COM). The bias is (BOOT less the reference voltage) over 5 MΩ, from 0.27 µA (ss, -40 °C, BOOT at VC 4.5 V) to 1.68 µA (ff, 125 °C, BOOT 10 V) for each channel, and counts in iboot in both channels. Because the bias follows BOOT, the settled clamp voltage is highest with COM at the highest rail, which the vsg row's worst case covers. The limiter's bias pfet carries (BOOT less Pn less its own gate drive) over its 5 MΩ bias resistor while its channel is on, 0.3 µA to 0.7 µA, and nothing while it is off. The gate limiter's bias pfet now takes its gate from Pn and not from the clamp tap, because K3 is biased in the off channel too, and a limiter biased from K3 would draw from BOOT into COM while its channel is off.
+
+The enable path is two stacked nfets of W 10 µm and L 0.5 µm, both gated by EN, where the plan has a single device on SKY130. Without VDD the off channel's Pn is held at BOOT only by R1 against the leakage of the enable path. With a single enable device of W 5 µm at sf, 125 °C, VC 5.5 V, COM at 4.5 V and both outputs at 1.8 V, that leakage held Pn 0.42 V below BOOT with R1 of 1 MΩ, and 0.85 V below it with 2 MΩ, where the off channel conducted 0.18 mA to 0.33 mA. With the stacked pair Pn stays within 0.06 V of BOOT (transients of 50 µs of the mux2 at that case).
+
+The other sizes follow from t90 at the slow hot corner. The driver pfet is 120 µm in six fingers, the headroom device 800 µm in 40 fingers, the bridging capacitors 20 × 20 µm and the pull-down 80 µm in four fingers. A wider headroom device lowers the drop that it takes while it carries the gate's charging current, and it also lowers the settled drop at the gate hold's current, 0.45 V to 0.5 V. R2 is 400 kΩ. At the first enable of a converter BOOT equals VC, so the bridges' kick alone cannot bring Pn to the clamp voltage and R2 completes it, and with 600 kΩ the t90 of a SEL edge at ss, -40 °C, VC 4.5 V and a 4.5 V rail rose to 28.0 ns. The turn-off pfet is 16 µm in two fingers and the kick device W 4 µm, L 0.5 µm. With the faster pull-down the outgoing gate reads discharged about 3 ns after the edge, and the former kick device of W 1 µm and L 1 µm moved Q only 0.95 V in that time, so the outgoing driver conducted into its pull-down and boot_charge read 134 pC at ss, 125 °C, VC 4.5 V and a 1.8 V rail.
+
+The gate limiter's stack, shunt, blocking device and lift capacitor are 2.5 times as large as before (stack 500 µm, shunt 100 µm, blocking device 50 µm, lift 19 × 19 µm). Its plateau lies where the shunt's exponential rise meets the headroom device's diode law, and the headroom device grew eightfold, so the limiter held the gate 6.46 V above its output at fs, 125 °C and VC 5.5 V until it was scaled (limiter bench).
+
+The standing BOOT current of one channel on, at ff, 125 °C, VC 5.5 V and a 4.5 V rail, was 31.17 µA in the dc bench. A mux4 has four references on the same BOOT, up to 6.7 µA in all. ngspice applies no temperature coefficient to the res_xhigh_po body, and the card's coefficient makes R2, the gate hold and the bias resistors about 22 % lower at 125 °C, so the silicon draws about a quarter more from BOOT there than the simulation shows (Design review, row 5.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Case of the figure after
+   * - vsg
+     - 5.942 V
+     - 4.695 V
+     - fs, -40 °C, VC 5.5 V, rail 4.5 V
+   * - t90
+     - 30.46 ns
+     - 17.74 ns
+     - sf, 125 °C, VC 4.5 V, rail 1.8 V, SEL edge
+   * - bbm
+     - 3.182 ns
+     - 2.734 ns
+     - ff, -40 °C, VC 5.5 V, rail 1.8 V
+   * - boot_charge
+     - 53.38 pC
+     - 64.50 pC
+     - ff, 125 °C, VC 5.5 V, rail 4.5 V
+   * - iboot
+     - 31.16 µA
+     - 31.17 µA
+     - ff, 125 °C, VC 5.5 V, rail 4.5 V
+   * - limiter_gate
+     - 5.219 V
+     - 5.357 V
+     - fs, 125 °C, VC 5.5 V, rail 4.5 V
+   * - rail_step_gate
+     - 5.172 V
+     - 5.257 V
+     - ff, 125 °C, VC 5.5 V
+
+The figures after are from ``signoff sim`` of each bench on the schematic of this change at every corner and combination, without mismatch samples. The tran, step and unpowered benches ran with the trapezoidal rule damped by xmu 0.45, started with uic and a first step of 1 ns, because with the gear method runs of larger drivers stopped on a time step too small within 20 ps of the start and at enable edges.
+
 Stack bias without VDD
 ----------------------
 
