@@ -338,15 +338,21 @@ proc bss::tran::soa_vectors {circuit} {
     return $vectors
 }
 
-# The control section that runs a transient and writes VECTORS to DATA.
-proc bss::tran::control {vectors stop maximum data {first 0.1n}} {
+# The control section that runs a transient from uic and writes VECTORS to
+# DATA.
+proc bss::tran::control {vectors stop maximum data} {
     set vectors [lsort -unique $vectors]
 
-    # With the trapezoidal rule some mismatch samples rang at the step of
-    # the forced current and the time step shrank until the run crawled.
-    set lines [list "" ".option method=gear" "" ".control" "set wr_singlescale" "set wr_vecnames"]
+    # Trapezoidal integration with xmu 0.45, a little towards backward Euler
+    # from the plain rule's 0.5. Gear stopped on a time step too small with
+    # wider drivers, and plain trap stopped one mismatch sample of the mux2
+    # and rang point to point without decay after a step of the forced
+    # current in another. With xmu such ringing dies away (the note SKY130
+    # channel and mux2, section Solver of the command benches). A first step
+    # of 0.1 ns stalled at 4 ps on a body diode of the logic.
+    set lines [list "" ".option method=trap xmu=0.45" "" ".control" "set wr_singlescale" "set wr_vecnames"]
     lappend lines "save [join $vectors]"
-    lappend lines "tran $first $stop 0 $maximum uic"
+    lappend lines "tran 1n $stop 0 $maximum uic"
     lappend lines "wrdata $data [join $vectors]"
     lappend lines ".endc" ".end"
     return [list $lines $vectors]
@@ -502,9 +508,7 @@ proc bss::tran::step_deck {header netlist circuit data} {
     set down [step_time sel_down]
     lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $edge}] {{vdd}} $down {{vdd}} [expr {$down + $edge}] 0]]"
     set vectors [concat {v(com) v(out0) v(out1) i(vout0) i(vout1)} [soa_vectors $circuit]]
-    # A first step of 0.1 ns stalled at 4 ps on a body diode of the logic,
-    # so these long runs start with 1 ns.
-    lassign [control $vectors [step_time stop] [step_time maximum] $data 1n] tail vectors
+    lassign [control $vectors [step_time stop] [step_time maximum] $data] tail vectors
     lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
@@ -529,7 +533,7 @@ proc bss::tran::unpowered_deck {header netlist circuit data} {
     lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $edge}] {{vdd}} $off {{vdd}} $fall 0]]"
     lappend lines "vsel sel 0 0"
     set vectors [concat {v(com) v(vdd)} [soa_vectors $circuit]]
-    lassign [control $vectors [unpowered_time stop] [unpowered_time maximum] $data 1n] tail vectors
+    lassign [control $vectors [unpowered_time stop] [unpowered_time maximum] $data] tail vectors
     lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
