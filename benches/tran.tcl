@@ -2,23 +2,30 @@
 # The tran bench of mux2, a signoff command bench: tclsh benches/tran.tcl KIT
 #
 # It reads the netlist that signoff gives it, finds every device and the two
-# channels whatever the netlist's naming, runs the switching sequence in one
-# ngspice transient on one thread and prints vsg_v, t90_ns, bbm_ns, qboot_pc
-# and soa_margin_v, each after a case line.
+# channels whatever the netlist's naming, and runs the switching sequence at
+# both ends of the COM load, 100 ohm alone and 100 ohm with 100 nF, in one
+# ngspice transient each, one after the other on one thread. For each end it
+# prints vsg_v, t90_ns, qboot_pc and soa_margin_v, and at the end without
+# capacitance bbm_ns, each after a case line that names the end. A phase
+# whose COM has not settled stops the bench.
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require bss
 
-proc measure {circuit inputs column} {
+proc measure {end circuit inputs column} {
     dict with circuit {}
     set vdd [dict get $inputs vdd]
+    set load [bss::tran::end $end text]
     set times [{*}$column time]
     set lines {}
-    set en_on [bss::tran::time en_on]
-    set sel_up [bss::tran::time sel_up]
-    set sel_down [bss::tran::time sel_down]
-    set en_off [bss::tran::time en_off]
-    set from [bss::tran::time soa_from]
+    set en_on [bss::tran::end $end en_on]
+    set sel_up [bss::tran::end $end sel_up]
+    set sel_down [bss::tran::end $end sel_down]
+    set en_off [bss::tran::end $end en_off]
+    set from [bss::tran::end $end soa_from]
+
+    # COM settled at the end of every phase
+    bss::tran::check_phases $end $times [{*}$column v(com)] [{*}$column v(out0)]
 
     # driver source-to-gate voltage, BOOT less Pn, over the run
     foreach output {out0 out1} {
@@ -33,7 +40,7 @@ proc measure {circuit inputs column} {
                 set peak [list $value $time]
             }
         }
-        lappend lines "case: driver of [string toupper $output], BOOT less its pfet gate, peak at [format %.1f [expr {[lindex $peak 1] * 1e9}]] ns"
+        lappend lines "case: $load, driver of [string toupper $output], BOOT less its pfet gate, peak at [format %.1f [expr {[lindex $peak 1] * 1e9}]] ns"
         lappend lines "vsg_v = [format %.6g [lindex $peak 0]]"
     }
 
@@ -46,32 +53,39 @@ proc measure {circuit inputs column} {
         "EN rising, channel 0 turning on" $en $g0 rise $en_on $sel_up \
         "SEL rising, channel 1 turning on" $sel $g1 rise $sel_up $sel_down \
         "SEL falling, channel 0 turning on" $sel $g0 fall $sel_down $en_off] {
-        lappend lines "case: $text"
+        lappend lines "case: $load, $text"
         lappend lines "t90_ns = [format %.6g [bss::tran::t90 $times $control $gate $vdd $sense $edge $settled]]"
     }
 
-    # break-before-make, from the currents into OUT0 and OUT1
-    set i0 [lmap value [{*}$column i(vout0)] {expr {-$value}}]
-    set i1 [lmap value [{*}$column i(vout1)] {expr {-$value}}]
-    lappend lines "case: SEL rising, channel 0 to channel 1"
-    lappend lines "bbm_ns = [format %.6g [bss::tran::bbm $times $i0 $i1 $sel_up $sel_down]]"
-    lappend lines "case: SEL falling, channel 1 to channel 0"
-    lappend lines "bbm_ns = [format %.6g [bss::tran::bbm $times $i1 $i0 $sel_down $en_off]]"
+    # break-before-make, from the currents into OUT0 and OUT1, where no
+    # capacitor on COM stretches the break
+    if {[bss::tran::end $end farad] == 0} {
+        set i0 [lmap value [{*}$column i(vout0)] {expr {-$value}}]
+        set i1 [lmap value [{*}$column i(vout1)] {expr {-$value}}]
+        lappend lines "case: $load, SEL rising, channel 0 to channel 1"
+        lappend lines "bbm_ns = [format %.6g [bss::tran::bbm $times $i0 $i1 $sel_up $sel_down]]"
+        lappend lines "case: $load, SEL falling, channel 1 to channel 0"
+        lappend lines "bbm_ns = [format %.6g [bss::tran::bbm $times $i1 $i0 $sel_down $en_off]]"
+    }
 
     # charge from BOOT in the window of each select edge
     set boot [lmap value [{*}$column i(vboot)] {expr {-$value}}]
     set edges [list [list $en_on en] [list $sel_up sel] [list $sel_down sel] [list $en_off en]]
     foreach window [bss::tran::windows $edges 200e-9] {
-        lassign $window start end
-        lappend lines "case: BOOT charge from [format %.0f [expr {$start * 1e9}]] to [format %.0f [expr {$end * 1e9}]] ns, one turn-off and one turn-on"
-        lappend lines "qboot_pc = [format %.6g [bss::tran::charge $times $boot $start $end]]"
+        lassign $window start until
+        lappend lines "case: $load, BOOT charge from [format %.0f [expr {$start * 1e9}]] to [format %.0f [expr {$until * 1e9}]] ns, one turn-off and one turn-on"
+        lappend lines "qboot_pc = [format %.6g [bss::tran::charge $times $boot $start $until]]"
     }
 
     # the least safe-operating-area margin of any device
     lassign [bss::tran::soa_margin $times $devices $soa $column $from] margin device model pair at
-    lappend lines "case: least margin at $device ($model), $pair, at [format %.1f [expr {$at * 1e9}]] ns"
+    lappend lines "case: $load, least margin at $device ($model), $pair, at [format %.1f [expr {$at * 1e9}]] ns"
     lappend lines "soa_margin_v = [format %.6g $margin]"
     return $lines
 }
 
-bss::tran::bench tran $argv bss::tran::tran_deck measure
+set runs {}
+foreach end {resistive capacitive} {
+    lappend runs [list tran_$end [bss::tran::end $end text] [list bss::tran::tran_deck $end] [list measure $end]]
+}
+bss::tran::bench_runs tran $argv $runs

@@ -235,4 +235,123 @@ test tran-soa-windows-short {a window of fewer than two time points fails} -body
     bss::tran::soa_windows {0 1e-9} $pair $soa [columns $values] {{0.5e-9 0.6e-9}}
 } -returnCodes error -match glob -result {the window from * holds fewer than two time points}
 
+# settling of COM at the end of a phase
+
+set steady_times {0 1e-9 2e-9 3e-9 4e-9}
+
+test tran-steady-inside {COM 0.9 % of the rail from its end value inside the window passes} -body {
+    bss::tran::check_steady $steady_times {4.0 4.0 4.0405 4.0 4.0} 4e-9 2e-9 4.5 0.01 phase
+} -result {}
+
+test tran-steady-outside {COM 1.1 % of the rail from its end value inside the window fails} -body {
+    bss::tran::check_steady $steady_times {4.0 4.0 4.0495 4.0 4.0} 4e-9 2e-9 4.5 0.01 phase
+} -returnCodes error -result {COM has not settled by the end of 'phase' at 4.0 ns: it stands at 4.0495 V at 2.0 ns, more than 1.0 % of 4.5000 V from its value at the end, 4.0000 V}
+
+test tran-steady-below {COM 1.1 % of the rail below its end value fails as well} -body {
+    bss::tran::check_steady $steady_times {4.0 4.0 4.0 3.9505 4.0} 4e-9 2e-9 4.5 0.01 phase
+} -returnCodes error -match glob -result {COM has not settled by the end of 'phase' at 4.0 ns: it stands at 3.9505 V at 3.0 ns,*}
+
+test tran-steady-before-window {a departure at the last time point before the window is not judged} -body {
+    bss::tran::check_steady $steady_times {4.0 4.5 4.0 4.0 4.0} 4e-9 2e-9 4.5 0.01 phase
+} -result {}
+
+test tran-steady-window-edge {a departure that the window's start interpolates into fails} -body {
+    bss::tran::check_steady $steady_times {4.0 4.5 4.0 4.0 4.0} 4e-9 3.2e-9 4.5 0.01 phase
+} -returnCodes error -match glob -result {*it stands at 4.4000 V at 0.8 ns*}
+
+test tran-steady-target-inside {COM 0.9 % of the rail above a 0 V target passes} -body {
+    bss::tran::check_steady $steady_times {1 1 0.0405 0.0405 0.0405} 4e-9 2e-9 4.5 0.01 phase 0
+} -result {}
+
+test tran-steady-target-outside {COM that has stopped 1.1 % of the rail above a 0 V target fails} -body {
+    bss::tran::check_steady $steady_times {1 1 0.0495 0.0495 0.0495} 4e-9 2e-9 4.5 0.01 phase 0
+} -returnCodes error -result {COM has not settled by the end of 'phase' at 4.0 ns: it stands at 0.0495 V at 2.0 ns, more than 1.0 % of 4.5000 V from 0 V, 0.0000 V}
+
+test tran-steady-short {a COM vector shorter than the time vector fails} -body {
+    bss::tran::check_steady $steady_times {4.0 4.0 4.0} 4e-9 2e-9 4.5 0.01 phase
+} -returnCodes error -result {COM has 3 values where the run has 5 time points}
+
+test tran-steady-outside-run {a phase that ends after the run fails} -body {
+    bss::tran::check_steady $steady_times {4.0 4.0 4.0 4.0 4.0} 6e-9 2e-9 4.5 0.01 phase
+} -returnCodes error -match glob -result {no value at 6.0* ns, outside the run}
+
+# the sequences of the two ends
+
+test tran-phases-resistive {the end without capacitance has eleven phases, the first and last with COM at 0 V} -body {
+    set phases [bss::tran::phases resistive]
+    list [llength $phases] [lindex $phases 0] [lindex $phases end] \
+        [lmap phase $phases {format %.0f [expr {[lindex $phase 1] * 1e9}]}]
+} -result {11 {{before EN rises} 2.0e-6 0} {{EN falling, COM pulled to 0 V} 3.6e-6 0} {2000 2200 2300 2400 2500 2700 2800 2900 3000 3300 3600}}
+
+test tran-phases-capacitive {the capacitive end has the same eleven phases on its own times} -body {
+    lmap phase [bss::tran::phases capacitive] {
+        list [lindex $phase 0] [format %.1f [expr {[lindex $phase 1] * 1e6}]]
+    }
+} -result {{{before EN rises} 2.0} {{EN rising, channel 0 turning on} 5.5} {{50 mA from COM to OUT0} 7.0} {{50 mA from OUT0 to COM} 8.5} {{channel 0 on without forced current} 10.0} {{SEL rising, channel 1 turning on} 13.5} {{50 mA from COM to OUT1} 15.0} {{50 mA from OUT1 to COM} 16.5} {{channel 1 on without forced current} 18.0} {{SEL falling, channel 0 turning on} 19.0} {{EN falling, COM pulled to 0 V} 20.5}}
+
+test tran-phases-order {a sequence whose forced current outlasts the channel's on phase fails} -setup {
+    set saved $bss::tran::ends
+    dict set bss::tran::ends resistive current {200e-9 300e-9 600e-9}
+} -body {
+    bss::tran::phases resistive
+} -cleanup {
+    set bss::tran::ends $saved
+} -returnCodes error -result {the sequence of the end 'resistive' is out of order: 'channel 0 on without forced current' ends at 2500.0 ns, not after 2600.0 ns}
+
+test tran-end-unknown {an end that the bench does not have fails} -body {
+    bss::tran::end inductive text
+} -returnCodes error -result {the tran bench has no end 'inductive'; its ends are resistive, capacitive}
+
+# COM of a whole run at the end without capacitance: 0 V until EN rises,
+# 4.4 V from 20 ns after it, and 0 V again 10 ns after EN falls
+proc com_run {times} {
+    lmap time $times {
+        expr {$time < 2.0e-6 ? 0.0 : ($time < 2.02e-6 ? 4.4 * ($time - 2.0e-6) / 20e-9 : ($time < 3.3e-6 ? 4.4 : ($time < 3.31e-6 ? 4.4 * (3.31e-6 - $time) / 10e-9 : 0.0)))}
+    }
+}
+
+set run_times {}
+for {set step 0} {$step <= 3600} {incr step} {
+    lappend run_times [expr {$step * 1e-9}]
+}
+set run_rail [lrepeat [llength $run_times] 4.5]
+
+test tran-phases-settled {a run whose COM settles in every phase passes} -body {
+    bss::tran::check_phases resistive $run_times [com_run $run_times] $run_rail
+} -result {}
+
+test tran-phases-unsettled {COM still falling 60 mV over the last 20 ns of the forced current into OUT0 stops the run} -body {
+    set com [lmap time $run_times value [com_run $run_times] {
+        expr {$time > 2.28e-6 && $time <= 2.3e-6 ? $value - 3e-3 * ($time - 2.28e-6) / 1e-9 : $value}
+    }]
+    bss::tran::check_phases resistive $run_times $com $run_rail
+} -returnCodes error -match glob -result {COM has not settled by the end of 'COM load 100 ohm, 50 mA from COM to OUT0' at 2300.0 ns: it stands at 4.4* V at 2250.0 ns,*}
+
+# decks of the two ends
+
+proc end_deck {end} {
+    set devices [list [dict create path xdut.m1 model sky130_fd_pr__nfet_g5v0d10v5 nodes {com g s 0} params {}]]
+    lindex [bss::tran::deck header.spice mux2.spice mux2 {com out0 out1 boot en sel vdd 0} $devices $::soa {} tran.dat $end] 0
+}
+
+test tran-deck-resistive {the end without capacitance has the load alone and no low-side switch} -body {
+    set deck [end_deck resistive]
+    list [regexp -all -line {^rload com 0 100$} $deck] [regexp -all -line {^ccom } $deck] [regexp -all -line {^blowside } $deck]
+} -result {1 0 0}
+
+test tran-deck-capacitive {the capacitive end has 100 nF on COM and a switch that closes 100 ns after EN falls} -body {
+    set deck [end_deck capacitive]
+    list [regexp -all -line {^rload com 0 100$} $deck] [regexp -all -line {^ccom com 0 100e-9$} $deck] \
+        [regexp -line {^vlowside lowside 0 pwl\(0 0 (\S+) 0 (\S+) 1.0\)$} $deck -> close closed] \
+        [format %.1f [expr {$close * 1e9}]] [format %.1f [expr {$closed * 1e9}]] \
+        [regexp -all -line {^blowside com 0 i=v\(com\)\*v\(lowside\)$} $deck]
+} -result {1 1 1 19100.0 19101.0 1}
+
+test tran-deck-solver {both ends run trap with xmu 0.45 from uic, with a first step of 1 ns and each end's step limit} -body {
+    lmap end {resistive capacitive} {
+        set deck [end_deck $end]
+        list [regexp -all -line {^\.option method=trap xmu=0\.45$} $deck] [regexp -inline -line {^tran .*$} $deck]
+    }
+} -result {{1 {{tran 1n 3.6e-6 0 1e-9 uic}}} {1 {{tran 1n 20.5e-6 0 5e-9 uic}}}}
+
 cleanupTests

@@ -47,10 +47,68 @@ if {![file readable $schematic]} {
 }
 lassign [bench normal $schematic] status output folder
 
-test tran-run-figures {the bench prints two vsg, three t90, two bbm, two qboot and one soa figure} -body {
-    list $status [llength [figures $output vsg_v]] [llength [figures $output t90_ns]] \
-        [llength [figures $output bbm_ns]] [llength [figures $output qboot_pc]] [llength [figures $output soa_margin_v]]
-} -result {0 2 3 2 2 1}
+# the two ends of the COM load as their case lines name them
+set resistive "COM load 100 ohm"
+set capacitive "COM load 100 ohm and 100 nF"
+
+# The values of figure NAME that OUTPUT prints under case lines of LOAD. A
+# figure line before any case line, or a case line that names no load,
+# stops the caller.
+proc end_figures {output load name} {
+    set current ""
+    set values {}
+    foreach line [split $output \n] {
+        if {[string match "case: *" $line]} {
+            if {![regexp {^case: (COM load [^,]+), } $line -> current]} {
+                error "a case line names no load: $line"
+            }
+        } elseif {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            if {$current eq ""} {
+                error "$name is printed before any case line"
+            }
+            if {$current eq $load} {
+                lappend values $value
+            }
+        }
+    }
+    return $values
+}
+
+test tran-run-figures {at each end the bench prints two vsg, three t90, two qboot and one soa figure, and two bbm figures at the end without capacitance} -body {
+    set counts [list $status]
+    foreach load [list $resistive $capacitive] {
+        lappend counts [lmap name {vsg_v t90_ns bbm_ns qboot_pc soa_margin_v} {llength [end_figures $output $load $name]}]
+    }
+    set counts
+} -result {0 {2 3 2 2 1} {2 3 0 2 1}}
+
+test tran-run-bbm-resistive {every bbm figure follows a case line of the end without capacitance} -body {
+    set loads {}
+    set current ""
+    foreach line [split $output \n] {
+        regexp {^case: (COM load [^,]+), } $line -> current
+        if {[string match "bbm_ns = *" $line]} {
+            lappend loads $current
+        }
+    }
+    set loads
+} -result [list $resistive $resistive]
+
+test tran-run-case-lines {every case line names its end, and each end reports its own ngspice run, the end without capacitance first} -body {
+    set unnamed {}
+    set runs {}
+    foreach line [split $output \n] {
+        if {![string match "case: *" $line]} {
+            continue
+        }
+        if {![regexp {^case: (COM load 100 ohm|COM load 100 ohm and 100 nF), } $line -> load]} {
+            lappend unnamed $line
+        } elseif {[regexp {, one ngspice run, \S+ s on one thread$} $line]} {
+            lappend runs $load
+        }
+    }
+    list $unnamed $runs
+} -result [list {} [list $resistive $capacitive]]
 
 # The hand value of the BOOT charge of a select window, in pC: the charge of
 # the incoming switch gates from 0 V to their settled level, from the fits,
@@ -74,7 +132,7 @@ proc qboot_hand {} {
 # only adds, so it expects the bench between 1 and 2 times the hand value.
 test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 1 and 2 times the gate and Pn charges} -body {
     set hand [qboot_hand]
-    set ratio [expr {[lindex [figures $output qboot_pc] 0] / $hand}]
+    set ratio [expr {[lindex [end_figures $output $resistive qboot_pc] 0] / $hand}]
     expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to $hand pC"}
 } -result within
 
@@ -84,7 +142,7 @@ test tran-run-qboot-hand {the BOOT charge of the SEL rising window lies between 
 # ends, so the bench lies near the hand value, within 0.8 to 1.25 times it.
 test tran-run-qboot-hand-turnoff {the BOOT charge of the SEL rising window lies within 0.8 to 1.25 times the gate and Pn charges} -body {
     set hand [qboot_hand]
-    set ratio [expr {[lindex [figures $output qboot_pc] 0] / $hand}]
+    set ratio [expr {[lindex [end_figures $output $resistive qboot_pc] 0] / $hand}]
     expr {$ratio >= 0.8 && $ratio <= 1.25 ? "within" : "ratio $ratio to $hand pC"}
 } -result within
 
@@ -131,16 +189,16 @@ test tran-run-t90-hand {t90 of EN rising lies between 1 and 2 times the constant
     set charge [expr {2 * [dict get $sizes w_switch_um] * [bss::fit::charge_pc_per_um $fits tt 27 [expr {0.9 * $settled}] 4.5] * 1e-12}]
     set estimate [expr {$charge / $current * 1e9}]
 
-    set ratio [expr {[lindex [figures $output t90_ns] 0] / $estimate}]
+    set ratio [expr {[lindex [end_figures $output $resistive t90_ns] 0] / $estimate}]
     expr {$ratio >= 1.0 && $ratio <= 2.0 ? "within" : "ratio $ratio to $estimate ns"}
 } -result within
 
 # The worst device's terminals printed by ngspice itself at the worst
 # instant, and the margin of the reported pair worked out from them.
 test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal voltages that ngspice prints} -body {
-    regexp -line {^case: least margin at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at
-    set margin [lindex [figures $output soa_margin_v] 0]
-    set file [open [file join $folder tran.spice]]
+    regexp -line {^case: COM load 100 ohm, least margin at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at
+    set margin [lindex [end_figures $output $resistive soa_margin_v] 0]
+    set file [open [file join $folder tran_resistive.spice]]
     set deck [read $file]
     close $file
 
@@ -212,6 +270,25 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
     file delete $copy
     list $changed $status [lmap value [figures $output bbm_ns] {expr {$value < 0}}]
 } -result {4 0 {1 1}}
+
+# A copy of the netlist whose switch devices are an eighth as wide, about
+# 25 ohm for the pair, so that 100 nF on COM charges with a time constant
+# near 2 us and COM is still rising when the enable phase of the capacitive
+# end ends. The bench must fail there and print no figures.
+test tran-run-unsettled {a pair too weak to charge 100 nF within the enable phase stops the bench at the capacitive end} -body {
+    set file [open $schematic]
+    set text [read $file]
+    close $file
+    set copy [file join [temporaryDirectory] mux2_narrow_pair.spice]
+    set changed [regsub -all -line {^(XM[12] \S+ G S VSS sky130_fd_pr__nfet_g5v0d10v5 L=0\.5) W=2200 nf=22 } $text {\1 W=275 nf=11 } text]
+    set file [open $copy w]
+    puts -nonewline $file $text
+    close $file
+    lassign [bench unsettled $copy] status output
+    file delete $copy
+    list $changed $status [string match "*tran bench: COM load 100 ohm and 100 nF, the run at * could not be measured: COM has not settled by the end of 'COM load 100 ohm and 100 nF, EN rising, channel 0 turning on'*" $output] \
+        [llength [figures $output vsg_v]]
+} -result {2 1 1 0}
 
 # Writes DECK as NAME in FOLDER, runs ngspice on it there and returns the
 # values that its meas lines print for MEASURES, as a dict. A measure that
@@ -332,7 +409,7 @@ test tran-run-failed-measure {gates that never rise leave t90 unmeasured, which 
     list $status [string match "*could not be measured*gate rises by only*" $output]
 } -result {1 1}
 
-foreach name {normal overlap unknown garbled nokit stuck step unpowered} {
+foreach name {normal overlap unsettled unknown garbled nokit stuck step unpowered} {
     file delete -force [file join [temporaryDirectory] tran_$name]
 }
 cleanupTests

@@ -1,22 +1,59 @@
 namespace eval bss::tran {
-    # The switching sequence, in seconds. Every source rises from 0 V in the
-    # first microsecond, so the transient starts with uic from every node at
-    # 0 V and needs no operating point (Design review, row 5.3).
-    variable times {
-        ramp 1e-6
-        soa_from 1.5e-6
-        en_on 2.0e-6
-        sel_up 2.5e-6
-        sel_down 3.0e-6
-        en_off 3.3e-6
-        stop 3.6e-6
-        edge 1e-9
-        current_ramp 10e-9
+    # The switching sequence at each end of the COM load, in seconds. Every
+    # source rises from 0 V in the first microsecond, so the transient starts
+    # with uic from every node at 0 V and needs no operating point (Design
+    # review, row 5.3). The forced current steps at the offsets in current,
+    # after EN rises and again after SEL rises. Each phase ends only once COM
+    # has stayed within 1 % of the rail over its last settle.
+    #
+    # With 100 nF, COM takes up to about 2 us to charge through the pair
+    # after EN rises, and 100 ohm alone would take about 50 us to discharge
+    # it after EN falls. A bench-side switch of 1 ohm therefore pulls COM to
+    # 0 V from lowside after EN falls, as the converter's low-side switch
+    # does. A step limit of 1 ns took 33 to 36 s of ngspice at this end,
+    # against about 8 s with 5 ns.
+    variable ends {
+        resistive {
+            text "COM load 100 ohm"
+            farad 0
+            ramp 1e-6
+            soa_from 1.5e-6
+            en_on 2.0e-6
+            sel_up 2.5e-6
+            sel_down 3.0e-6
+            en_off 3.3e-6
+            stop 3.6e-6
+            current {200e-9 300e-9 400e-9}
+            lowside ""
+            maximum 1e-9
+            settle 50e-9
+        }
+        capacitive {
+            text "COM load 100 ohm and 100 nF"
+            farad 100e-9
+            ramp 1e-6
+            soa_from 1.5e-6
+            en_on 2.0e-6
+            sel_up 10.0e-6
+            sel_down 18.0e-6
+            en_off 19.0e-6
+            stop 20.5e-6
+            current {3.5e-6 5.0e-6 6.5e-6}
+            lowside 100e-9
+            maximum 5e-9
+            settle 500e-9
+        }
     }
+    variable edge 1e-9
+    variable current_ramp 10e-9
 
     # 50 mA through the selected channel, each way, inside its on phase
     variable load_ohm 100
     variable pair_current_a 0.05
+
+    # the bench-side low-side switch and the settling bound of every phase
+    variable lowside_ohm 1.0
+    variable settle_fraction 0.01
 }
 
 # The channels of a mux2, found from the netlist's devices whatever their
@@ -64,9 +101,12 @@ proc bss::tran::roles {devices soa outputs} {
     return $roles
 }
 
-proc bss::tran::time {name} {
-    variable times
-    return [dict get $times $name]
+proc bss::tran::end {end name} {
+    variable ends
+    if {![dict exists $ends $end]} {
+        error "the tran bench has no end '$end'; its ends are [join [dict keys $ends] {, }]"
+    }
+    return [dict get $ends $end $name]
 }
 
 # piecewise-linear text from a list of time and value pairs
@@ -74,47 +114,91 @@ proc bss::tran::pwl {points} {
     return "pwl([join $points { }])"
 }
 
-# The deck of the switching sequence. Returns {text vectors}, where vectors
-# are the names that the deck writes, in the order of the data file's
-# columns after time.
-proc bss::tran::deck {header netlist top ports devices soa roles data} {
+# The phases of an end's sequence in order, as a list of {text until target}:
+# each phase ends at until, and target is the voltage that COM must reach by
+# then, or empty where COM need only have stopped moving.
+proc bss::tran::phases {end} {
+    set on [end $end en_on]
+    set up [end $end sel_up]
+    lassign [end $end current] into back off
+    set phases [list [list "before EN rises" $on 0]]
+    foreach {start output text} [list $on OUT0 "EN rising, channel 0 turning on" $up OUT1 "SEL rising, channel 1 turning on"] {
+        lappend phases [list $text [expr {$start + $into}] ""]
+        lappend phases [list "50 mA from COM to $output" [expr {$start + $back}] ""]
+        lappend phases [list "50 mA from $output to COM" [expr {$start + $off}] ""]
+        set next [expr {$output eq "OUT0" ? $up : [end $end sel_down]}]
+        lappend phases [list "[string map {OUT channel\ } $output] on without forced current" $next ""]
+    }
+    lappend phases [list "SEL falling, channel 0 turning on" [end $end en_off] ""]
+    lappend phases [list "EN falling, COM pulled to 0 V" [end $end stop] 0]
+
+    # each phase must end after the one before it
+    set previous [end $end soa_from]
+    foreach phase $phases {
+        lassign $phase text until
+        if {$until <= $previous} {
+            error "the sequence of the end '$end' is out of order: '$text' ends at [format %.1f [expr {$until * 1e9}]] ns, not after [format %.1f [expr {$previous * 1e9}]] ns"
+        }
+        set previous $until
+    }
+    return $phases
+}
+
+# The deck of the switching sequence at END. Returns {text vectors}, where
+# vectors are the names that the deck writes, in the order of the data
+# file's columns after time.
+proc bss::tran::deck {header netlist top ports devices soa roles data end} {
     variable load_ohm
     variable pair_current_a
-    set edge [time edge]
-    set ramp [time ramp]
-    set step [time current_ramp]
+    variable lowside_ohm
+    variable edge
+    variable current_ramp
+    set ramp [end $end ramp]
+    set farad [end $end farad]
 
-    set lines [list "* tran bench of $top" ".include $header" ".include $netlist" ""]
+    set lines [list "* tran bench of $top, [end $end text]" ".include $header" ".include $netlist" ""]
     lappend lines "xdut [join $ports] $top"
     lappend lines "vboot boot com [pwl [list 0 0 $ramp {{vc}}]]"
     lappend lines "rload com 0 $load_ohm"
+    if {$farad > 0} {
+        lappend lines "ccom com 0 $farad"
+    }
     lappend lines "vout0 out0 0 [pwl [list 0 0 $ramp {{vrail}}]]"
     lappend lines "vout1 out1 0 [pwl [list 0 0 $ramp {{vrail}}]]"
     lappend lines "vvdd vdd 0 [pwl [list 0 0 $ramp {{vdd}}]]"
 
-    set on [time en_on]
-    set off [time en_off]
+    set on [end $end en_on]
+    set off [end $end en_off]
     lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $edge}] {{vdd}} $off {{vdd}} [expr {$off + $edge}] 0]]"
-    set up [time sel_up]
-    set down [time sel_down]
+    set up [end $end sel_up]
+    set down [end $end sel_down]
     lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $edge}] {{vdd}} $down {{vdd}} [expr {$down + $edge}] 0]]"
+
+    # the converter's low-side switch, a conductance from COM to VSS
+    set delay [end $end lowside]
+    if {$delay ne ""} {
+        set close [expr {$off + $delay}]
+        set siemens [expr {1.0 / $lowside_ohm}]
+        lappend lines "vlowside lowside 0 [pwl [list 0 0 $close 0 [expr {$close + $edge}] $siemens]]"
+        lappend lines "blowside com 0 i=v(com)*v(lowside)"
+    }
 
     # 50 mA from COM to OUTn and then back, on top of what the load draws
     set points [list 0 0]
     foreach start [list $on $up] {
         set into "{vrail / $load_ohm + $pair_current_a}"
         set back "{vrail / $load_ohm - $pair_current_a}"
-        foreach {offset value} [list 200e-9 $into 300e-9 $back 400e-9 0] {
+        foreach offset [end $end current] value [list $into $back 0] {
             set at [expr {$start + $offset}]
-            lappend points $at [lindex $points end] [expr {$at + $step}] $value
+            lappend points $at [lindex $points end] [expr {$at + $current_ramp}] $value
         }
     }
     lappend lines "icom 0 com [pwl $points]"
 
     # every terminal of every device, and the currents that the table limits
     set circuit [dict create soa $soa devices $devices]
-    set vectors [concat {v(com) v(boot) v(en) v(sel) i(vout0) i(vout1) i(vboot)} [soa_vectors $circuit]]
-    lassign [control $vectors [time stop] 1n $data] tail vectors
+    set vectors [concat {v(com) v(boot) v(en) v(sel) v(out0) i(vout0) i(vout1) i(vboot)} [soa_vectors $circuit]]
+    lassign [control $vectors [end $end stop] [end $end maximum] $data] tail vectors
     lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
@@ -343,8 +427,8 @@ proc bss::tran::soa_vectors {circuit} {
 proc bss::tran::control {vectors stop maximum data} {
     set vectors [lsort -unique $vectors]
 
-    # Trapezoidal integration with xmu 0.45, a little towards backward Euler
-    # from the plain rule's 0.5. Gear stopped on a time step too small with
+    # Trapezoidal integration with xmu 0.45, a little below the plain rule's
+    # 0.5, which damps it. Gear stopped on a time step too small with
     # wider drivers, and plain trap stopped one mismatch sample of the mux2
     # and rang point to point without decay after a step of the forced
     # current in another. With xmu such ringing dies away (the note SKY130
@@ -625,33 +709,88 @@ proc bss::tran::check_settled {times com rail until fraction text} {
     }
 }
 
+# Refuses a phase whose COM has not settled by UNTIL: over the last WINDOW
+# of the phase COM must stay within FRACTION of SPAN of TARGET, or of its own
+# value at UNTIL where TARGET is empty.
+proc bss::tran::check_steady {times com until window span fraction text {target ""}} {
+    if {[llength $com] != [llength $times]} {
+        error "COM has [llength $com] values where the run has [llength $times] time points"
+    }
+    set from [expr {$until - $window}]
+    set reference [expr {$target eq "" ? [value_at $times $com $until] : $target}]
+    set limit [expr {$fraction * abs($span)}]
+    set values [list [list $from [value_at $times $com $from]]]
+    foreach time $times value $com {
+        if {$time > $from && $time < $until} {
+            lappend values [list $time $value]
+        }
+    }
+    lappend values [list $until [value_at $times $com $until]]
+    foreach pair $values {
+        lassign $pair time value
+        if {abs($value - $reference) > $limit} {
+            set what [expr {$target eq "" ? "its value at the end" : "[format %.4g $target] V"}]
+            error "COM has not settled by the end of '$text' at [format %.1f [expr {$until * 1e9}]] ns: it stands at [format %.4f $value] V at [format %.1f [expr {$time * 1e9}]] ns, more than [expr {$fraction * 100}] % of [format %.4f $span] V from $what, [format %.4f $reference] V"
+        }
+    }
+}
+
+# Refuses an end whose COM has not settled in any of its phases, judged
+# against the rail as OUT0 holds it at the end of each phase.
+proc bss::tran::check_phases {end times com rail} {
+    variable settle_fraction
+    set window [end $end settle]
+    foreach phase [phases $end] {
+        lassign $phase text until target
+        check_steady $times $com $until $window [value_at $times $rail $until] $settle_fraction "[end $end text], $text" $target
+    }
+}
+
 # The frame of a command bench: read what signoff hands it, build the deck
 # with DECK (called with header, netlist, circuit and the data file's name,
 # returning {deck vectors}), run it, and print the lines that MEASURE returns
 # (called with the circuit, the inputs and a lookup of the data). A failure
 # prints its cause and exits with status 1.
 proc bss::tran::bench {name argv deck measure} {
+    bench_runs $name $argv [list [list $name "" $deck $measure]]
+}
+
+# The same frame for several ngspice runs in turn, each of RUNS a list of
+# {file text deck measure}. Each run prints a case line that starts with its
+# text and then its own lines, and the first failure ends the bench.
+proc bss::tran::bench_runs {name argv runs} {
     if {[catch {
         set inputs [inputs $argv "tclsh benches/$name.tcl KIT"]
         set circuit [circuit [dict get $inputs kit] [dict get $inputs netlist]]
-        lassign [{*}$deck [dict get $inputs header] [dict get $inputs netlist] $circuit $name.dat] text vectors
-        set seconds [simulate [dict get $inputs folder] $name $text]
     } message]} {
         puts stderr "$name bench: $message"
         exit 1
     }
-    if {[catch {
-        set column [columns [file join [dict get $inputs folder] $name.dat] $vectors]
-        set lines [{*}$measure $circuit $inputs $column]
-    } message]} {
-        puts stderr "$name bench: the run at [dict get $inputs folder] could not be measured: $message"
-        exit 1
+    set folder [dict get $inputs folder]
+    set printed {}
+    foreach run $runs {
+        lassign $run file text deck measure
+        set prefix [expr {$text eq "" ? "" : "$text, "}]
+        if {[catch {
+            lassign [{*}$deck [dict get $inputs header] [dict get $inputs netlist] $circuit $file.dat] deck_text vectors
+            set seconds [simulate $folder $file $deck_text]
+        } message]} {
+            puts stderr "$name bench: $prefix$message"
+            exit 1
+        }
+        if {[catch {
+            set column [columns [file join $folder $file.dat] $vectors]
+            set lines [{*}$measure $circuit $inputs $column]
+        } message]} {
+            puts stderr "$name bench: ${prefix}the run at $folder could not be measured: $message"
+            exit 1
+        }
+        lappend printed "case: ${prefix}one ngspice run, [format %.1f $seconds] s on one thread" {*}$lines
     }
-    puts "case: one ngspice run, [format %.1f $seconds] s on one thread"
-    puts [join $lines \n]
+    puts [join $printed \n]
 }
 
-proc bss::tran::tran_deck {header netlist circuit data} {
+proc bss::tran::tran_deck {end header netlist circuit data} {
     dict with circuit {}
-    return [deck $header $netlist $top $nets $devices $soa $roles $data]
+    return [deck $header $netlist $top $nets $devices $soa $roles $data $end]
 }
