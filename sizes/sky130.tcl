@@ -3,9 +3,9 @@ set size(w_switch_um) 2200
 set size(l_switch_um) 0.5
 set size(fingers_switch) 22
 
-set size(w_driver_um) 120
+set size(w_driver_um) 160
 set size(l_driver_um) 0.5
-set size(fingers_driver) 6
+set size(fingers_driver) 8
 set size(w_headroom_um) 800
 set size(l_headroom_um) 1
 set size(fingers_headroom) 40
@@ -16,8 +16,8 @@ set size(l_clamp_um) 2
 set size(w_follower_um) 80
 set size(l_follower_um) 0.5
 set size(fingers_follower) 4
-set size(r_reference_ohm) 5000000
-set size(l_reference_segment_um) 339.025
+set size(r_reference_ohm) 6500000
+set size(l_reference_segment_um) 440.73
 set size(w_reference_cap_boot_um) 25
 set size(l_reference_cap_boot_um) 25
 set size(w_reference_cap_com_um) 30
@@ -30,8 +30,8 @@ set size(r_hold_ohm) 1000000
 set size(l_r1_segment_um) 67.805
 set size(l_r2_segment_um) 27.147
 set size(l_hold_segment_um) 67.805
-set size(w_bridge_um) 20
-set size(l_bridge_um) 20
+set size(w_bridge_um) 22
+set size(l_bridge_um) 22
 
 set size(w_turnoff_um) 16
 set size(l_turnoff_um) 0.5
@@ -68,14 +68,14 @@ set size(w_limiter_bias_um) 1
 set size(l_limiter_bias_um) 1
 set size(r_limiter_bias_ohm) 5000000
 set size(l_limiter_bias_resistor_um) 678.05
-set size(w_limiter_lift_um) 19
-set size(l_limiter_lift_um) 19
-set size(w_limiter_stack_um) 500
+set size(w_limiter_lift_um) 22.5
+set size(l_limiter_lift_um) 22.5
+set size(w_limiter_stack_um) 700
 set size(l_limiter_stack_um) 0.5
-set size(fingers_limiter_stack) 20
-set size(w_limiter_shunt_um) 100
+set size(fingers_limiter_stack) 28
+set size(w_limiter_shunt_um) 140
 set size(l_limiter_shunt_um) 1
-set size(fingers_limiter_shunt) 5
-set size(w_limiter_block_um) 50
+set size(fingers_limiter_shunt) 7
+set size(w_limiter_block_um) 72
 set size(l_limiter_block_um) 0.5
-set size(fingers_limiter_block) 2
+set size(fingers_limiter_block) 3

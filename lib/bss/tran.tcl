@@ -6,39 +6,44 @@ namespace eval bss::tran {
     # after EN rises and again after SEL rises. Each phase ends only once COM
     # has stayed within 1 % of the rail over its last settle.
     #
-    # With 100 nF, COM takes up to about 2 us to charge through the pair
-    # after EN rises, and 100 ohm alone would take about 50 us to discharge
-    # it after EN falls. A bench-side switch of 1 ohm therefore pulls COM to
-    # 0 V from lowside after EN falls, as the converter's low-side switch
-    # does. A step limit of 1 ns took 33 to 36 s of ngspice at this end,
+    # EN rises 11 us after the supplies, once the driver's clamp reference
+    # has settled, as the datasheet requires. With 100 nF, a bench-side
+    # switch of 1 ohm holds COM at the rail until 2 ns before EN rises,
+    # because an enable into a discharged capacitor is a rail step, whose
+    # length the capacitor sets and the step bench judges. 100 ohm alone
+    # would take about 50 us to discharge COM after EN falls, so a second
+    # switch of 1 ohm pulls COM to 0 V from lowside after EN falls, as the
+    # converter's low-side switch does. A step limit of 1 ns took 33 to 36 s of ngspice at this end,
     # against about 8 s with 5 ns.
     variable ends {
         resistive {
             text "COM load 100 ohm"
             farad 0
             ramp 1e-6
-            soa_from 1.5e-6
-            en_on 2.0e-6
-            sel_up 2.5e-6
-            sel_down 3.0e-6
-            en_off 3.3e-6
-            stop 3.6e-6
+            soa_from 11.5e-6
+            en_on 12.0e-6
+            sel_up 12.5e-6
+            sel_down 13.0e-6
+            en_off 13.3e-6
+            stop 13.6e-6
             current {200e-9 300e-9 400e-9}
+            precharge ""
             lowside ""
-            maximum 1e-9
+            maximum 5e-9
             settle 50e-9
         }
         capacitive {
             text "COM load 100 ohm and 100 nF"
             farad 100e-9
             ramp 1e-6
-            soa_from 1.5e-6
-            en_on 2.0e-6
-            sel_up 10.0e-6
-            sel_down 18.0e-6
-            en_off 19.0e-6
-            stop 20.5e-6
+            soa_from 11.5e-6
+            en_on 12.0e-6
+            sel_up 20.0e-6
+            sel_down 28.0e-6
+            en_off 29.0e-6
+            stop 30.5e-6
             current {3.5e-6 5.0e-6 6.5e-6}
+            precharge 2e-9
             lowside 100e-9
             maximum 5e-9
             settle 500e-9
@@ -121,7 +126,7 @@ proc bss::tran::phases {end} {
     set on [end $end en_on]
     set up [end $end sel_up]
     lassign [end $end current] into back off
-    set phases [list [list "before EN rises" $on 0]]
+    set phases [list [list "before EN rises" $on [expr {[end $end precharge] eq "" ? 0 : ""}]]]
     foreach {start output text} [list $on OUT0 "EN rising, channel 0 turning on" $up OUT1 "SEL rising, channel 1 turning on"] {
         lappend phases [list $text [expr {$start + $into}] ""]
         lappend phases [list "50 mA from COM to $output" [expr {$start + $back}] ""]
@@ -174,6 +179,15 @@ proc bss::tran::deck {header netlist top ports devices soa roles data end} {
     set down [end $end sel_down]
     lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $edge}] {{vdd}} $down {{vdd}} [expr {$down + $edge}] 0]]"
 
+    # the precharge of COM to the rail through OUT0's source
+    set lead [end $end precharge]
+    if {$lead ne ""} {
+        set open [expr {$on - $lead}]
+        set siemens [expr {1.0 / $lowside_ohm}]
+        lappend lines "vprecharge precharge 0 [pwl [list 0 $siemens $open $siemens [expr {$open + $edge}] 0]]"
+        lappend lines "bprecharge com out0 i=(v(com)-v(out0))*v(precharge)"
+    }
+
     # the converter's low-side switch, a conductance from COM to VSS
     set delay [end $end lowside]
     if {$delay ne ""} {
@@ -198,7 +212,7 @@ proc bss::tran::deck {header netlist top ports devices soa roles data end} {
     # every terminal of every device, and the currents that the table limits
     set circuit [dict create soa $soa devices $devices]
     set vectors [concat {v(com) v(boot) v(en) v(sel) v(out0) i(vout0) i(vout1) i(vboot)} [soa_vectors $circuit]]
-    lassign [control $vectors [end $end stop] [end $end maximum] $data] tail vectors
+    lassign [control $vectors [end $end stop] [end $end maximum] $data [expr {[end $end soa_from] - 0.5e-6}]] tail vectors
     lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
@@ -424,7 +438,7 @@ proc bss::tran::soa_vectors {circuit} {
 
 # The control section that runs a transient from uic and writes VECTORS to
 # DATA.
-proc bss::tran::control {vectors stop maximum data} {
+proc bss::tran::control {vectors stop maximum data {start 0}} {
     set vectors [lsort -unique $vectors]
 
     # Trapezoidal integration with xmu 0.45, a little below the plain rule's
@@ -436,7 +450,7 @@ proc bss::tran::control {vectors stop maximum data} {
     # of 0.1 ns stalled at 4 ps on a body diode of the logic.
     set lines [list "" ".option method=trap xmu=0.45" "" ".control" "set wr_singlescale" "set wr_vecnames"]
     lappend lines "save [join $vectors]"
-    lappend lines "tran 1n $stop 0 $maximum uic"
+    lappend lines "tran 1n $stop $start $maximum uic"
     lappend lines "wrdata $data [join $vectors]"
     lappend lines ".endc" ".end"
     return [list $lines $vectors]
