@@ -79,7 +79,7 @@ proc measure {end circuit inputs column} {
 
     # the least safe-operating-area margin of any device
     lassign [bss::tran::soa_margin $times $devices $soa $column $from] margin device model pair at
-    lappend lines "case: $load, least margin at $device ($model), $pair, at [format %.1f [expr {$at * 1e9}]] ns"
+    lappend lines "case: $load, least margin at $device ($model), $pair, at [format %.3f [expr {$at * 1e9}]] ns"
     lappend lines "soa_margin_v = [format %.6g $margin]"
     return $lines
 }

@@ -281,13 +281,13 @@ test tran-phases-resistive {the end without capacitance has eleven phases, the f
     set phases [bss::tran::phases resistive]
     list [llength $phases] [lindex $phases 0] [lindex $phases end] \
         [lmap phase $phases {format %.0f [expr {[lindex $phase 1] * 1e9}]}]
-} -result {11 {{before EN rises} 2.0e-6 0} {{EN falling, COM pulled to 0 V} 3.6e-6 0} {2000 2200 2300 2400 2500 2700 2800 2900 3000 3300 3600}}
+} -result {11 {{before EN rises} 12.0e-6 0} {{EN falling, COM pulled to 0 V} 13.6e-6 0} {12000 12200 12300 12400 12500 12700 12800 12900 13000 13300 13600}}
 
-test tran-phases-capacitive {the capacitive end has the same eleven phases on its own times} -body {
+test tran-phases-capacitive {the capacitive end has the same eleven phases on its own times, with COM held at the rail, not 0 V, before EN rises} -body {
     lmap phase [bss::tran::phases capacitive] {
-        list [lindex $phase 0] [format %.1f [expr {[lindex $phase 1] * 1e6}]]
+        list [lindex $phase 0] [format %.1f [expr {[lindex $phase 1] * 1e6}]] [lindex $phase 2]
     }
-} -result {{{before EN rises} 2.0} {{EN rising, channel 0 turning on} 5.5} {{50 mA from COM to OUT0} 7.0} {{50 mA from OUT0 to COM} 8.5} {{channel 0 on without forced current} 10.0} {{SEL rising, channel 1 turning on} 13.5} {{50 mA from COM to OUT1} 15.0} {{50 mA from OUT1 to COM} 16.5} {{channel 1 on without forced current} 18.0} {{SEL falling, channel 0 turning on} 19.0} {{EN falling, COM pulled to 0 V} 20.5}}
+} -result {{{before EN rises} 12.0 {}} {{EN rising, channel 0 turning on} 15.5 {}} {{50 mA from COM to OUT0} 17.0 {}} {{50 mA from OUT0 to COM} 18.5 {}} {{channel 0 on without forced current} 20.0 {}} {{SEL rising, channel 1 turning on} 23.5 {}} {{50 mA from COM to OUT1} 25.0 {}} {{50 mA from OUT1 to COM} 26.5 {}} {{channel 1 on without forced current} 28.0 {}} {{SEL falling, channel 0 turning on} 29.0 {}} {{EN falling, COM pulled to 0 V} 30.5 0}}
 
 test tran-phases-order {a sequence whose forced current outlasts the channel's on phase fails} -setup {
     set saved $bss::tran::ends
@@ -296,7 +296,7 @@ test tran-phases-order {a sequence whose forced current outlasts the channel's o
     bss::tran::phases resistive
 } -cleanup {
     set bss::tran::ends $saved
-} -returnCodes error -result {the sequence of the end 'resistive' is out of order: 'channel 0 on without forced current' ends at 2500.0 ns, not after 2600.0 ns}
+} -returnCodes error -result {the sequence of the end 'resistive' is out of order: 'channel 0 on without forced current' ends at 12500.0 ns, not after 12600.0 ns}
 
 test tran-end-unknown {an end that the bench does not have fails} -body {
     bss::tran::end inductive text
@@ -306,12 +306,12 @@ test tran-end-unknown {an end that the bench does not have fails} -body {
 # 4.4 V from 20 ns after it, and 0 V again 10 ns after EN falls
 proc com_run {times} {
     lmap time $times {
-        expr {$time < 2.0e-6 ? 0.0 : ($time < 2.02e-6 ? 4.4 * ($time - 2.0e-6) / 20e-9 : ($time < 3.3e-6 ? 4.4 : ($time < 3.31e-6 ? 4.4 * (3.31e-6 - $time) / 10e-9 : 0.0)))}
+        expr {$time < 12.0e-6 ? 0.0 : ($time < 12.02e-6 ? 4.4 * ($time - 12.0e-6) / 20e-9 : ($time < 13.3e-6 ? 4.4 : ($time < 13.31e-6 ? 4.4 * (13.31e-6 - $time) / 10e-9 : 0.0)))}
     }
 }
 
 set run_times {}
-for {set step 0} {$step <= 3600} {incr step} {
+for {set step 11000} {$step <= 13600} {incr step} {
     lappend run_times [expr {$step * 1e-9}]
 }
 set run_rail [lrepeat [llength $run_times] 4.5]
@@ -322,10 +322,10 @@ test tran-phases-settled {a run whose COM settles in every phase passes} -body {
 
 test tran-phases-unsettled {COM still falling 60 mV over the last 20 ns of the forced current into OUT0 stops the run} -body {
     set com [lmap time $run_times value [com_run $run_times] {
-        expr {$time > 2.28e-6 && $time <= 2.3e-6 ? $value - 3e-3 * ($time - 2.28e-6) / 1e-9 : $value}
+        expr {$time > 12.28e-6 && $time <= 12.3e-6 ? $value - 3e-3 * ($time - 12.28e-6) / 1e-9 : $value}
     }]
     bss::tran::check_phases resistive $run_times $com $run_rail
-} -returnCodes error -match glob -result {COM has not settled by the end of 'COM load 100 ohm, 50 mA from COM to OUT0' at 2300.0 ns: it stands at 4.4* V at 2250.0 ns,*}
+} -returnCodes error -match glob -result {COM has not settled by the end of 'COM load 100 ohm, 50 mA from COM to OUT0' at 12300.0 ns: it stands at 4.4* V at 12250.0 ns,*}
 
 # decks of the two ends
 
@@ -334,10 +334,10 @@ proc end_deck {end} {
     lindex [bss::tran::deck header.spice mux2.spice mux2 {com out0 out1 boot en sel vdd 0} $devices $::soa {} tran.dat $end] 0
 }
 
-test tran-deck-resistive {the end without capacitance has the load alone and no low-side switch} -body {
+test tran-deck-resistive {the end without capacitance has the load alone, no precharge and no low-side switch} -body {
     set deck [end_deck resistive]
-    list [regexp -all -line {^rload com 0 100$} $deck] [regexp -all -line {^ccom } $deck] [regexp -all -line {^blowside } $deck]
-} -result {1 0 0}
+    list [regexp -all -line {^rload com 0 100$} $deck] [regexp -all -line {^ccom } $deck] [regexp -all -line {^bprecharge } $deck] [regexp -all -line {^blowside } $deck]
+} -result {1 0 0 0}
 
 test tran-deck-capacitive {the capacitive end has 100 nF on COM and a switch that closes 100 ns after EN falls} -body {
     set deck [end_deck capacitive]
@@ -345,13 +345,20 @@ test tran-deck-capacitive {the capacitive end has 100 nF on COM and a switch tha
         [regexp -line {^vlowside lowside 0 pwl\(0 0 (\S+) 0 (\S+) 1.0\)$} $deck -> close closed] \
         [format %.1f [expr {$close * 1e9}]] [format %.1f [expr {$closed * 1e9}]] \
         [regexp -all -line {^blowside com 0 i=v\(com\)\*v\(lowside\)$} $deck]
-} -result {1 1 1 19100.0 19101.0 1}
+} -result {1 1 1 29100.0 29101.0 1}
 
-test tran-deck-solver {both ends run trap with xmu 0.45 from uic, with a first step of 1 ns and each end's step limit} -body {
+test tran-deck-precharge {the capacitive end holds COM at OUT0's rail through 1 ohm until 2 ns before EN rises} -body {
+    set deck [end_deck capacitive]
+    list [regexp -line {^vprecharge precharge 0 pwl\(0 1.0 (\S+) 1.0 (\S+) 0\)$} $deck -> open opened] \
+        [format %.1f [expr {$open * 1e9}]] [format %.1f [expr {$opened * 1e9}]] \
+        [regexp -all -line {^bprecharge com out0 i=\(v\(com\)-v\(out0\)\)\*v\(precharge\)$} $deck]
+} -result {1 11998.0 11999.0 1}
+
+test tran-deck-solver {both ends run trap with xmu 0.45 from uic, with a first step of 1 ns, each end's step limit, and output from 11 us} -body {
     lmap end {resistive capacitive} {
         set deck [end_deck $end]
         list [regexp -all -line {^\.option method=trap xmu=0\.45$} $deck] [regexp -inline -line {^tran .*$} $deck]
     }
-} -result {{1 {{tran 1n 3.6e-6 0 1e-9 uic}}} {1 {{tran 1n 20.5e-6 0 5e-9 uic}}}}
+} -result {{1 {{tran 1n 13.6e-6 1.1e-5 5e-9 uic}}} {1 {{tran 1n 30.5e-6 1.1e-5 5e-9 uic}}}}
 
 cleanupTests

@@ -277,7 +277,7 @@ test tran-run-overlap {with both enables overlapping on purpose, bbm is negative
 # 25 ohm for the pair, so that 100 nF on COM charges with a time constant
 # near 2 us and COM is still rising when the enable phase of the capacitive
 # end ends. The bench must fail there and print no figures.
-test tran-run-unsettled {a pair too weak to charge 100 nF within the enable phase stops the bench at the capacitive end} -body {
+test tran-run-unsettled {a pair too weak to settle 100 nF within the phase of the forced current stops the bench at the capacitive end} -body {
     set file [open $schematic]
     set text [read $file]
     close $file
@@ -288,7 +288,7 @@ test tran-run-unsettled {a pair too weak to charge 100 nF within the enable phas
     close $file
     lassign [bench unsettled $copy] status output
     file delete $copy
-    list $changed $status [string match "*tran bench: COM load 100 ohm and 100 nF, the run at * could not be measured: COM has not settled by the end of 'COM load 100 ohm and 100 nF, EN rising, channel 0 turning on'*" $output] \
+    list $changed $status [string match "*tran bench: COM load 100 ohm and 100 nF, the run at * could not be measured: COM has not settled by the end of 'COM load 100 ohm and 100 nF, 50 mA from COM to OUT0'*" $output] \
         [llength [figures $output vsg_v]]
 } -result {2 1 1 0}
 
