@@ -10,26 +10,30 @@ dc bench of mux2: on-resistance, off current and BOOT current
 * range, and on an off channel's divider, which carries only leakage, the
 * solver can settle on a state with nodes hundreds of volts away.
 
+* Every supply ramps in ten steps of 100 ns. With a single ramp of 1 us the
+* run took steps of about 70 ns while VDD crossed the pull-down's threshold,
+* and one copy at sf, -40 C with both channels off settled with Sn 0.5 V
+* below VSS and 240 uA into COM, a state that the finer ramp does not reach.
 .subckt roncase vsel=0 direction=1
 xdut com out0 out1 boot en sel vdd 0 mux2
-vboot boot com pwl(0 0 1u {vc})
-vout0 out0 0 pwl(0 0 1u {vrail})
-vout1 out1 0 pwl(0 0 1u {vrail})
-ven en 0 pwl(0 0 1u {vdd})
-vsel sel 0 pwl(0 0 1u {vsel})
-vvdd vdd 0 pwl(0 0 1u {vdd})
+vboot boot com pwl(0 0 0.1u {0.1 * vc} 0.2u {0.2 * vc} 0.3u {0.3 * vc} 0.4u {0.4 * vc} 0.5u {0.5 * vc} 0.6u {0.6 * vc} 0.7u {0.7 * vc} 0.8u {0.8 * vc} 0.9u {0.9 * vc} 1u {1 * vc})
+vout0 out0 0 pwl(0 0 0.1u {0.1 * vrail} 0.2u {0.2 * vrail} 0.3u {0.3 * vrail} 0.4u {0.4 * vrail} 0.5u {0.5 * vrail} 0.6u {0.6 * vrail} 0.7u {0.7 * vrail} 0.8u {0.8 * vrail} 0.9u {0.9 * vrail} 1u {1 * vrail})
+vout1 out1 0 pwl(0 0 0.1u {0.1 * vrail} 0.2u {0.2 * vrail} 0.3u {0.3 * vrail} 0.4u {0.4 * vrail} 0.5u {0.5 * vrail} 0.6u {0.6 * vrail} 0.7u {0.7 * vrail} 0.8u {0.8 * vrail} 0.9u {0.9 * vrail} 1u {1 * vrail})
+ven en 0 pwl(0 0 0.1u {0.1 * vdd} 0.2u {0.2 * vdd} 0.3u {0.3 * vdd} 0.4u {0.4 * vdd} 0.5u {0.5 * vdd} 0.6u {0.6 * vdd} 0.7u {0.7 * vdd} 0.8u {0.8 * vdd} 0.9u {0.9 * vdd} 1u {1 * vdd})
+vsel sel 0 pwl(0 0 0.1u {0.1 * vsel} 0.2u {0.2 * vsel} 0.3u {0.3 * vsel} 0.4u {0.4 * vsel} 0.5u {0.5 * vsel} 0.6u {0.6 * vsel} 0.7u {0.7 * vsel} 0.8u {0.8 * vsel} 0.9u {0.9 * vsel} 1u {1 * vsel})
+vvdd vdd 0 pwl(0 0 0.1u {0.1 * vdd} 0.2u {0.2 * vdd} 0.3u {0.3 * vdd} 0.4u {0.4 * vdd} 0.5u {0.5 * vdd} 0.6u {0.6 * vdd} 0.7u {0.7 * vdd} 0.8u {0.8 * vdd} 0.9u {0.9 * vdd} 1u {1 * vdd})
 iforce 0 com pwl(0 0 2u 0 3u {0.05 * direction})
 .ends
 
 .subckt heldcase vcom=0 vout0=0 vout1=0 vsel=0 ven=0 vsupply=0
 xdut com out0 out1 boot en sel vdd 0 mux2
-vcom com 0 pwl(0 0 1u {vcom})
-vboot boot com pwl(0 0 1u {vc})
-vout0 out0 0 pwl(0 0 1u {vout0})
-vout1 out1 0 pwl(0 0 1u {vout1})
-ven en 0 pwl(0 0 1u {ven})
-vsel sel 0 pwl(0 0 1u {vsel})
-vvdd vdd 0 pwl(0 0 1u {vsupply})
+vcom com 0 pwl(0 0 0.1u {0.1 * vcom} 0.2u {0.2 * vcom} 0.3u {0.3 * vcom} 0.4u {0.4 * vcom} 0.5u {0.5 * vcom} 0.6u {0.6 * vcom} 0.7u {0.7 * vcom} 0.8u {0.8 * vcom} 0.9u {0.9 * vcom} 1u {1 * vcom})
+vboot boot com pwl(0 0 0.1u {0.1 * vc} 0.2u {0.2 * vc} 0.3u {0.3 * vc} 0.4u {0.4 * vc} 0.5u {0.5 * vc} 0.6u {0.6 * vc} 0.7u {0.7 * vc} 0.8u {0.8 * vc} 0.9u {0.9 * vc} 1u {1 * vc})
+vout0 out0 0 pwl(0 0 0.1u {0.1 * vout0} 0.2u {0.2 * vout0} 0.3u {0.3 * vout0} 0.4u {0.4 * vout0} 0.5u {0.5 * vout0} 0.6u {0.6 * vout0} 0.7u {0.7 * vout0} 0.8u {0.8 * vout0} 0.9u {0.9 * vout0} 1u {1 * vout0})
+vout1 out1 0 pwl(0 0 0.1u {0.1 * vout1} 0.2u {0.2 * vout1} 0.3u {0.3 * vout1} 0.4u {0.4 * vout1} 0.5u {0.5 * vout1} 0.6u {0.6 * vout1} 0.7u {0.7 * vout1} 0.8u {0.8 * vout1} 0.9u {0.9 * vout1} 1u {1 * vout1})
+ven en 0 pwl(0 0 0.1u {0.1 * ven} 0.2u {0.2 * ven} 0.3u {0.3 * ven} 0.4u {0.4 * ven} 0.5u {0.5 * ven} 0.6u {0.6 * ven} 0.7u {0.7 * ven} 0.8u {0.8 * ven} 0.9u {0.9 * ven} 1u {1 * ven})
+vsel sel 0 pwl(0 0 0.1u {0.1 * vsel} 0.2u {0.2 * vsel} 0.3u {0.3 * vsel} 0.4u {0.4 * vsel} 0.5u {0.5 * vsel} 0.6u {0.6 * vsel} 0.7u {0.7 * vsel} 0.8u {0.8 * vsel} 0.9u {0.9 * vsel} 1u {1 * vsel})
+vvdd vdd 0 pwl(0 0 0.1u {0.1 * vsupply} 0.2u {0.2 * vsupply} 0.3u {0.3 * vsupply} 0.4u {0.4 * vsupply} 0.5u {0.5 * vsupply} 0.6u {0.6 * vsupply} 0.7u {0.7 * vsupply} 0.8u {0.8 * vsupply} 0.9u {0.9 * vsupply} 1u {1 * vsupply})
 .ends
 
 * on-resistance, each channel and direction
