@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs. Rows 9.1 to 9.4 are findings 14 to 17 of Design review of the plan, section Findings from the drawn SKY130 mux2. Rows 10.1 to 10.7 are the findings of a review of the change Clamp follower and enable path on SKY130 (Changes to the plan), which read only the statement of work, the locked specification, the plan and the change, and checked its cases with stand-in decks of its own, which the project does not keep.
 
 .. list-table::
    :header-rows: 1
@@ -292,22 +292,22 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 8.2
      - Fast steps smaller than the full rail difference are not in the rows. A small mismatch gives the shunt little bias, so the lift capacitor alone must catch a gate slewing at about 1.6 V/ns at ff, -40 °C and VC 5.5 V, and the slow sweep of the limiter bench never exercises the lift capacitor. The sweep also stops 0.2 V short of the full difference at the low rail, and at the high rail it drives BOOT above 10 V.
      - High
-     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V (the note Gate limiter of the SKY130 driver, section Run record) gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. Further copies at ff, -40 °C and tt, -40 °C, VC 5.5 V, with OUT1 at 3.3 V, 3.7 V and 4.0 V, gave at most 4.843 V, and COM settled at each new rail (runs not kept). The step bench itself does not sweep the step size.
+     - Measured in part. Copies of the step deck with OUT1 at 3.3 V, 3.7 V and 4.0 V (the note Gate limiter of the SKY130 driver as it stood at commit 0c7d147, section Run record) gave at most 5.180 V at sf, 125 °C and 4.767 V at fs, -40 °C, both at VC 5.5 V, where the mux2 without the limiter reached 5.732 V at sf, 125 °C for a step of 0.8 V. Further copies at ff, -40 °C and tt, -40 °C, VC 5.5 V, with OUT1 at 3.3 V, 3.7 V and 4.0 V, gave at most 4.843 V, and COM settled at each new rail (runs not kept). The step bench itself does not sweep the step size.
      - Not built yet: a step bench case swept over the step size at ff, -40 °C, and a limiter sweep held inside the BOOT range.
    * - 8.3
      - The limiter does not withhold the driver, so a rail step from 4.5 V to 1.8 V draws about 10 nC from BOOT, a hundred times the boot_charge limit of a select change, and on the later on-chip capacitor it would be a droop.
      - High
-     - Held. Copies of the step deck (the note Gate limiter of the SKY130 driver, section Run record) read 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C against 0.6 nC without the limiter. Two ways of withholding the driver were tried and dropped (the note Gate limiter of the SKY130 driver, section What the limiter does not do). boot_charge judges the tran bench's select changes between equal rails, where the limiter does not act.
+     - Held. Copies of the step deck (the note Gate limiter of the SKY130 driver as it stood at commit 0c7d147, section Run record) read 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C against 0.6 nC without the limiter. Two ways of withholding the driver were tried and dropped (the note Gate limiter of the SKY130 driver as it stood at commit 0c7d147, section What the limiter does not do). boot_charge judges the tran bench's select changes between equal rails, where the limiter does not act.
      - Not built yet: a row of the BOOT charge of a rail step. The pending row of the MiM option, a later release, names it.
    * - 8.4
      - The rows rail_step_gate and limiter_gate have no mismatch samples, and the reference diode, the shunt and the three stack diodes add offsets in series.
      - Medium
-     - Measured in part. Five mismatch samples of the falling step at tt, 125 °C and VC 5.5 V gave 5.099 V to 5.103 V against 5.101 V without mismatch (the note Gate limiter of the SKY130 driver, section Run record). The locked mismatch rows sample ron, ioff, iboot, vsg, t90 and bbm.
+     - Measured in part. Five mismatch samples of the falling step at tt, 125 °C and VC 5.5 V gave 5.099 V to 5.103 V against 5.101 V without mismatch (the note Gate limiter of the SKY130 driver as it stood at commit 0c7d147, section Run record). The locked mismatch rows sample ron, ioff, iboot, vsg, t90 and bbm.
      - Not built yet: mismatch rows of the gate rows.
    * - 8.5
      - The reference bias from the clamp stack may flow from BOOT to COM in an off channel, also without VDD, and add to ioff and to the iboot sum of mux4.
      - Medium
-     - The bias pfet's gate is the clamp tap, which sits at BOOT while the channel is off, so the pfet is off. ioff is met with 0.951 µA against 0.945 µA before the limiter, and iboot with 31.16 µA against 30.58 µA (signoff runs on the schematic before and after the merge).
+     - The bias pfet's gate was the clamp tap and is now Pn (Changes to the plan, section Clamp follower and enable path on SKY130). Both sit at BOOT while the channel is off, so the pfet is off. ioff is met with 0.951 µA against 0.945 µA before the limiter, and iboot with 31.16 µA against 30.58 µA (signoff runs on the schematic before and after the merge).
      - The ioff and iboot rows of mux2_sky130. Not built yet: mux4.
    * - 8.6
      - The lift capacitor acts at every enable and disable. At an enable the lifted shunt conducts once Gn passes about three diode drops above OUTn, which slows t90 and adds to the BOOT charge, and at a disable it drives the shunt's gate below COM and possibly below VSS.
@@ -329,3 +329,58 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Medium
      - The SG13G2 driver is drawn in its own issue, with the off-gate reference of Changes to the plan.
      - Not built yet: the SG13G2 mux2 and its gate rows.
+   * - 9.1
+     - The enable kick pulls Pn below the clamp while BOOT rises (Design review of the plan, finding 14). At ss, -40 °C, VC 5.5 V and a 4.5 V rail, BOOT less Pn peaked at 5.94 V 6.6 ns after EN, while COM and BOOT rose by 4.35 V in about 2 ns and the bridging capacitors held Pn to ED at VSS. Four diodes of W 5 µm and L 1 µm hold 5.0 V only up to about 40 µA there.
+     - High
+     - The diode stack across R1 is replaced by a follower whose gate sits on a biased reference chain, so that the follower supplies the bridges' current and BOOT less Pn rises only by its gate drive (Changes to the plan, section Clamp follower and enable path on SKY130).
+     - The vsg and vsg_mc rows of mux2_sky130 at both ends of the COM load. See the Results of the note SKY130 channel and mux2.
+   * - 9.2
+     - No sizing of the drawn driver met vsg and t90 together (Design review of the plan, finding 15). Thirteen points of sizes, a capacitor from BOOT to Pn and a follower clamp met both at none, and pull-downs of 40 µm or more stopped runs on a time step too small.
+     - High
+     - The topology is changed as in row 9.1, with a stacked enable path, and the driver pfet, headroom device, bridges, pull-down and turn-off kick are widened. The benches run with the trapezoidal rule damped by xmu 0.45 from a first step of 1 ns. Every stop on a time step too small that was traced lay at a junction that forward-biases in that instant under gear integration, the body network of the non-overlap stage's input nfet as SELB undershoots VSS by 40 mV at a SEL edge, and the pair's shared source 0.5 V below VSS at a turn-off with COM at 0 V. With the damped trapezoidal rule those runs go through.
+     - The vsg and t90 rows and their mismatch rows at both ends of the COM load. tests/tran.test, case tran-deck-solver.
+   * - 9.3
+     - Body nodes of the limiter forward-bias (Design review of the plan, finding 16). The limiter's bias pfet read -0.871 V on its body 14 ns after an enable at ss, 125 °C, VC 4.5 V and a 4.5 V rail, and its stack held its taps 0.50 V above the gate of the off channel.
+     - High
+     - See the note Body placement of the SKY130 mux2.
+     - The soa, rail_step_soa and unpowered_soa rows of mux2_sky130, which stand in the pending list with their worst device.
+   * - 9.4
+     - The tran bench had no capacitance on COM (Design review of the plan, finding 17). With a resistor alone COM and BOOT fall to 0 V within 6.4 ns of each select edge, and at ss, 125 °C, VC 4.5 V and a 4.5 V rail vsg rose from 5.00 V without a capacitor to 5.70 V with 1 nF and 5.88 V with 10 nF on COM.
+     - Medium
+     - The COM load of mux2 is 50 mA with a capacitance from none to 100 nF, and the tran bench runs both ends in every run. Every phase starts and ends with COM settled within 1 %, checked by the bench. At 100 nF a bench-side switch holds COM at the rail until 2 ns before EN rises, because an enable into a discharged capacitor is a rail step, and another pulls COM to 0 V after EN falls, as the converter's low-side switch does. bbm is read at the end without capacitance only.
+     - tests/tran.test, the tran-phases and tran-deck cases, and tests/tran_run.test, cases tran-run-figures, tran-run-bbm-resistive and tran-run-unsettled. The rows of the tran bench judge both ends.
+   * - 10.1
+     - The benches under-read vsg when the first enable follows power-up by 1 µs, because the clamp reference has not settled. At fs, -40 °C, VC 5.5 V, a 4.5 V rail and 100 nF on COM, a stand-in read 4.67 V with EN 100 ns after power-up, 4.81 V at 1 µs and 4.92 V at 30 µs.
+     - Medium
+     - The tran bench raises EN 11 µs after the supplies, when the reference has come within 10 mV of its settled level at every corner tried (60 µs runs of the mux2 with EN low at ss and fs, -40 °C, sf and ff, 125 °C and tt, 27 °C), and the datasheet states that wait. The reference resistor was raised to 6.5 MΩ to keep vsg below 5.0 V with the settled reference.
+     - The vsg row of mux2_sky130 at the capacitive end, where COM stays at the rail and the reference settles with BOOT at its highest.
+   * - 10.2
+     - An enable soon after power-up sees a reference up to 0.6 V from its settled level, low or high depending on corner and BOOT, and at ss, -40 °C, VC 4.5 V and a 4.5 V rail a stand-in read a clamp of 3.96 V against 4.53 V settled, 20 % less driver current.
+     - Medium
+     - The datasheet requires the wait of row 10.1 before the first enable. An earlier enable is outside it.
+     - None beyond the tran bench's sequence.
+   * - 10.3
+     - ngspice applies no temperature coefficient to res_xhigh_po, so R2, the gate hold and the reference bias draw about 28 % more in silicon at 125 °C than the simulation shows. The stand-in's arithmetic puts the mux2 iboot near 39 µA and the mux4 one above 40 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail.
+     - Medium
+     - Not fixed here. The sizing carries the card's coefficient in its BOOT budget (row 5.1), and a reference shared by the channels of one BOOT is left to it.
+     - Not built yet: the BOOT budget of bieswitchsizer size. The pending row bss:fit:resistor_temperature names it.
+   * - 10.4
+     - The sizing could not compute the new clamp from its fits, whose diode table started at 100 nA, and the follower carried up to 3.1 mA in the stand-in.
+     - Medium
+     - The diode fit now runs from 10 nA, and bss::fit::clamp_v reads the reference chain and the follower from the fitted diode scaled by W over L. At tt, 27 °C it gives 3.73 V against 3.50 V in the tran bench, because the scaling leaves out narrow-width and short-channel effects.
+     - tests/fit.test, the scaled-diode and clamp cases, and tests/dc.test, case dc-iboot-hand. Not built yet: the clamp step of the sizing.
+   * - 10.5
+     - The change misstated the reference current and left out the mux4 sum.
+     - Low
+     - Changes to the plan gives 0.27 µA to 1.68 µA for each channel with 5 MΩ, and up to 6.7 µA for four channels. With the final 6.5 MΩ both scale by about 0.77.
+     - None.
+   * - 10.6
+     - The limiter's bias current with its gate on Pn was not stated, the change quoted no soa figure for the devices whose bodies sit on Pn, and at a turn-off with BOOT falling 4.5 V in 2.5 ns a stand-in put Pn 28 mV above BOOT.
+     - Low
+     - Changes to the plan states the bias, 0.3 µA to 0.7 µA with the channel on and nothing with it off. The soa rows judge every body.
+     - The soa row of mux2_sky130.
+   * - 10.7
+     - The change claimed a smaller temperature coefficient for the new clamp. At fs with BOOT at 10 V it moves 0.52 V from -40 °C to 125 °C, the same as four diodes of W 5 µm and L 1 µm at 10 µA (0.53 V).
+     - Low
+     - The claim was dropped.
+     - None.

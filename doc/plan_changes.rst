@@ -52,7 +52,7 @@ Gate limiter on SKY130
 
 On SKY130 the limiter is a stack of three diode-connected nfets from Gn towards OUTn, in series with a shunt nfet and a blocking nfet, and it has no comparator. The shunt's gate sits one weak-inversion gate drive above COM, set by a reference diode of the same kind that a small bias current from the driver's clamp stack feeds. The shunt current therefore grows exponentially with COM less OUTn, so that the stack holds Gn about three diode drops above OUTn while COM stands far above it, and the gate stands on a plateau below the gate limit in between. The blocking nfet's gate is Gn, so the limiter draws nothing from OUTn while the channel is off or VDD is absent. The note Gate limiter of the SKY130 driver gives its devices, its hand calculation and its runs.
 
-It departs from the rule above in four ways. A comparator with an offset window is not needed, because the shunt's exponential law and the headroom device's diode law meet on a plateau that tracks temperature and process. The burst of bias after each enable edge is replaced by a lift capacitor from Gn to the shunt's gate, which makes the shunt strong while the gate first rises and draws its charge from the gate, not from BOOT. The shunt goes to OUTn only, because when COM is the lower terminal Gn is referred to BOOT and so to COM already. The limiter does not withhold the driver, which pours its full current into the stack until COM has come near OUTn. A rail step from 4.5 V to 1.8 V therefore draws about 10 nC from BOOT, 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C in copies of the step deck (the note Gate limiter of the SKY130 driver, section Run record), which no row judges.
+It departs from the rule above in four ways. A comparator with an offset window is not needed, because the shunt's exponential law and the headroom device's diode law meet on a plateau that tracks temperature and process. The burst of bias after each enable edge is replaced by a lift capacitor from Gn to the shunt's gate, which makes the shunt strong while the gate first rises and draws its charge from the gate, not from BOOT. The shunt goes to OUTn only, because when COM is the lower terminal Gn is referred to BOOT and so to COM already. The limiter does not withhold the driver, which pours its full current into the stack until COM has come near OUTn. A rail step from 4.5 V to 1.8 V therefore draws about 10 nC from BOOT, 9.8 nC at sf, 125 °C and 11.4 nC at ff, -40 °C in copies of the step deck (the note Gate limiter of the SKY130 driver as it stood at commit 0c7d147, section Run record), which no row judges.
 
 Two rows of the project's own judge the gate itself, because the row rail_step_soa also counts every transient forward bias of a body junction (Design review, row 5.6) and cannot show the limiter at work.
 
