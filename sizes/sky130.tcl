@@ -51,8 +51,8 @@ set size(w_pulldown_um) 80
 set size(l_pulldown_um) 0.5
 set size(fingers_pulldown) 4
 
-set size(w_logic_n_um) 1
-set size(w_logic_p_um) 2
+set size(w_logic_n_um) 2
+set size(w_logic_p_um) 3
 set size(l_logic_um) 0.5
 set size(w_detector_n_um) 4
 set size(w_detector_p_um) 1
