@@ -292,6 +292,49 @@ test tran-run-unsettled {a pair too weak to settle 100 nF within the phase of th
         [llength [figures $output vsg_v]]
 } -result {2 1 1 0}
 
+# The least of REF less COM of either limiter over one end's run, from the
+# data file that the bench left in FOLDER.
+proc reference_dip {folder end} {
+    set path [file join $folder tran_$end.dat]
+    set file [open $path]
+    gets $file head
+    close $file
+    set column [bss::tran::columns $path [lrange [regexp -all -inline {\S+} $head] 1 end]]
+    set com [{*}$column v(com)]
+    set least ""
+    foreach channel {0 1} {
+        foreach reference [{*}$column v(xdut.xchannel$channel.xdriver.xlimiter.ref)] value $com {
+            set dip [expr {$reference - $value}]
+            if {$least eq "" || $dip < $least} {
+                set least $dip
+            }
+        }
+    }
+    return $least
+}
+
+# The keeper MK of each limiter holds REF near COM when the lift capacitor
+# drags it down at a turn-off. No row reads REF, so this case stands for the
+# keeper's role: with it REF falls 3.48 V and 3.80 V below COM at the two
+# ends, and without it 4.94 V and 4.93 V (runs of this case at commit
+# 687db1c).
+test limiter-keeper-dip {the keeper holds REF within 4.2 V below COM at both ends, and a copy without the keeper does not} -body {
+    set with [lmap end {resistive capacitive} {reference_dip $folder $end}]
+    set file [open $schematic]
+    set text [read $file]
+    close $file
+    set changed [regsub -line {^XMK COM COM REF VSS .*$} $text {* keeper removed} text]
+    set copy [file join [temporaryDirectory] mux2_without_keeper.spice]
+    set file [open $copy w]
+    puts -nonewline $file $text
+    close $file
+    lassign [bench without_keeper $copy] status output keeperless
+    file delete $copy
+    set without [lmap end {resistive capacitive} {reference_dip $keeperless $end}]
+    file delete -force $keeperless
+    list $changed $status [lmap dip $with {expr {$dip > -4.2}}] [lmap dip $without {expr {$dip > -4.2}}]
+} -result {1 0 {1 1} {0 0}}
+
 # Writes DECK as NAME in FOLDER, runs ngspice on it there and returns the
 # values that its meas lines print for MEASURES, as a dict. A measure that
 # ngspice does not print stops the caller.
