@@ -41,8 +41,9 @@ set soa(sky130_fd_pr__res_xhigh_po) {
 }
 
 # No document on this machine gives a voltage limit for the MiM capacitor.
-# The table takes 5.0 V, the most that a res_xhigh_po segment may hold,
-# because the capacitors only bridge such segments.
+# The table takes 5.0 V, the most that a res_xhigh_po segment may hold. The
+# first capacitors bridged such segments, and every capacitor drawn since is
+# held to the same figure.
 set soa(sky130_fd_pr__cap_mim_m3_1) {
     kind capacitor
     terminals {c0 c1}
