@@ -207,7 +207,7 @@ All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of comm
 | qinj, stretch | 15.38 pC | ≤ 5 pC | missed by 10.38 pC | ff |
 | rail_step_current, stretch | 0.931 A | ≤ 0.05 A | missed by 0.881 A | sf, -40 °C, VC 5.5 V |
 
-MR is the reference nfet of a channel's limiter. The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Device bodies of the SKY130 mux2.
+MR is the reference nfet of a channel's limiter. The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2.
 
 | Fault | Change | Caught by |
 |---|---|---|
