@@ -13,8 +13,8 @@ namespace eval bss::tran {
     # length the capacitor sets and the step bench judges. 100 ohm alone
     # would take about 50 us to discharge COM after EN falls, so a second
     # switch of 1 ohm pulls COM to 0 V from lowside after EN falls, as the
-    # converter's low-side switch does. A step limit of 1 ns took 33 to 36 s of ngspice at this end,
-    # against about 8 s with 5 ns.
+    # converter's low-side switch does. At the capacitive end a step limit of
+    # 1 ns took 33 to 36 s of ngspice, against about 8 s with 5 ns.
     variable ends {
         resistive {
             text "COM load 100 ohm"
