@@ -62,8 +62,9 @@ set size(w_sense_um) 1
 set size(w_limiter_reference_um) 250
 set size(l_limiter_reference_um) 1
 set size(fingers_limiter_reference) 10
-set size(w_limiter_keeper_um) 10
-set size(l_limiter_keeper_um) 1
+set size(w_limiter_keeper_um) 100
+set size(l_limiter_keeper_um) 0.5
+set size(fingers_limiter_keeper) 5
 set size(w_limiter_bias_um) 1
 set size(l_limiter_bias_um) 1
 set size(r_limiter_bias_ohm) 5000000

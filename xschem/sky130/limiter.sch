@@ -23,7 +23,7 @@ T {keeper} 170 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MK
 L="tcleval([bss_size l_limiter_keeper_um])"
 W="tcleval([bss_size w_limiter_keeper_um])"
-nf=1
+nf="tcleval([bss_size fingers_limiter_keeper])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
