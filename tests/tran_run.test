@@ -313,27 +313,45 @@ proc reference_dip {folder end} {
     return $least
 }
 
+# The least REF less COM of a copy of the schematic whose keeper card is
+# replaced by REPLACEMENT, at both ends, with the status of its bench run.
+proc keeper_copy {name replacement} {
+    set file [open $::schematic]
+    set text [read $file]
+    close $file
+    if {![regsub -line {^XMK COM COM REF VSS .*$} $text $replacement text]} {
+        error "the mux2 netlist has no keeper card"
+    }
+    set copy [file join [temporaryDirectory] mux2_$name.spice]
+    set file [open $copy w]
+    puts -nonewline $file $text
+    close $file
+    lassign [bench $name $copy] status output copied
+    file delete $copy
+    set dips [lmap end {resistive capacitive} {reference_dip $copied $end}]
+    file delete -force $copied
+    return [list $status $dips]
+}
+
 # The keeper MK of each limiter holds REF near COM when the lift capacitor
 # drags it down at a turn-off. No row reads REF, so this case stands for the
-# keeper's role: with it REF falls 3.48 V and 3.80 V below COM at the two
-# ends, and without it 4.94 V and 4.93 V (runs of this case at commit
-# 687db1c).
-test limiter-keeper-dip {the keeper holds REF within 4.2 V below COM at both ends, and a copy without the keeper does not} -body {
+# keeper's role. With the keeper of W 100 and L 0.5 REF falls 1.66 V and
+# 1.85 V below COM at the two ends, with its length doubled 2.07 V and
+# 2.38 V, and without it 4.94 V and 4.93 V (single runs of the tran bench at
+# this case on copies of the netlist, before this case was written).
+test limiter-keeper-dip {the keeper holds REF within 1.95 V below COM at both ends, and copies with its length doubled or without it do not} -body {
     set with [lmap end {resistive capacitive} {reference_dip $folder $end}]
     set file [open $schematic]
     set text [read $file]
     close $file
-    set changed [regsub -line {^XMK COM COM REF VSS .*$} $text {* keeper removed} text]
-    set copy [file join [temporaryDirectory] mux2_without_keeper.spice]
-    set file [open $copy w]
-    puts -nonewline $file $text
-    close $file
-    lassign [bench without_keeper $copy] status output keeperless
-    file delete $copy
-    set without [lmap end {resistive capacitive} {reference_dip $keeperless $end}]
-    file delete -force $keeperless
-    list $changed $status [lmap dip $with {expr {$dip > -4.2}}] [lmap dip $without {expr {$dip > -4.2}}]
-} -result {1 0 {1 1} {0 0}}
+    if {![regexp -line {^XMK COM COM REF VSS (\S+) L=(\S+) (.*)$} $text -> model length rest]} {
+        error "the mux2 netlist has no keeper card"
+    }
+    set longer [keeper_copy keeper_longer "XMK COM COM REF VSS $model L=[expr {2 * $length}] $rest"]
+    set without [keeper_copy keeper_removed {* keeper removed}]
+    list [lmap dip $with {expr {$dip > -1.95}}] \
+        {*}[lmap result [list $longer $without] {list [lindex $result 0] [lmap dip [lindex $result 1] {expr {$dip > -1.95}}]}]
+} -result {{1 1} {0 {0 0}} {0 {0 0}}}
 
 # Writes DECK as NAME in FOLDER, runs ngspice on it there and returns the
 # values that its meas lines print for MEASURES, as a dict. A measure that

@@ -10,3 +10,5 @@ Each fault is a patch here, applied by signoff to a copy of the project through 
 | halve_switch_width.patch | the switch width and its fingers halved in the size file, from 2200 µm in 22 fingers to 1100 µm in 11 | ron on the mux2 schematic |
 
 halve_switch_width is the first of the statement of work's faults. Its build remakes the netlists only, because the pair's layout generator finds no whole number of strips for 11 fingers. The other faults of the statement of work are not written yet.
+
+short_limiter_burst has not been caught since the limiter's keeper was widened to W 100 µm, because the keeper then holds REF close enough to COM that a tenth of the lift keeps the incoming gate within 13 mV of the clean figure. It stays an entry and stands in the pending list.
