@@ -39,7 +39,7 @@ Sizes are W/L in µm, every res_xhigh_po is 0.35 wide, and resistances are at th
 | | MQC1 to MQC3 | diodes from BOOT to Q, bodies on sources, DNW | 5/1 each | turn-off clamp |
 | | RQU, CQ | each BOOT to Q | 500 kΩ, 10 × 10 | release, bypass |
 | | MK | nfet, drain Q, gate CHARGED, source EN | 4/0.5 | kick |
-| limiter | xlimiter | BOOT, G, COM, OUT, P, VSS | stack 700, shunt 140, blocking 72 | gate limiter |
+| limiter | xlimiter | BOOT, G, COM, OUT, P, VSS | stack 700, shunt 140, blocking 72, keeper 100/0.5 | gate limiter |
 
 While a channel is off, MD holds its gate at VSS, R1 holds P at BOOT and RQU holds Q at BOOT, so the follower and MT are off.
 
@@ -173,50 +173,52 @@ tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail. tests
 | tran-run-t90-hand | 1 to 2 times a constant-current estimate |
 | tran-run-soa-print | margin within 5 mV of ngspice's printed terminals |
 | tran-run-overlap, tran-run-unsettled | negative bbm without the wait, a stop with weak switches |
-| limiter-keeper-dip | REF stays above COM less 4.2 V with the keeper and not without |
+| limiter-keeper-dip | REF stays above COM less 1.95 V with the keeper, and not with its length doubled or without it |
 | step-run-current-hand, step-run-current-hand-rising | 0.5 to 1 times 2.7 V over the pair at VGS 5.5 V |
 | unpowered-com-step | below the specification's 1 µA for ioff into each output after a COM step without VDD |
 
-The pending list at commit 5fc80f3 records four misses on the present driver. tran-run-t90-hand reads 6.24 ns, 2.25 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 53.1 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In runs of limiter-keeper-dip at commit 687db1c, REF fell 3.48 V and 3.80 V below COM with the keeper and 4.94 V and 4.93 V without it.
+Four cases fail on the present driver and stand in the pending list as listed misses, with the figures of a run of tests/tran_run.test on the tree of commit 124c74c. tran-run-t90-hand reads 6.23 ns, 2.25 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 55.6 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In single runs of the tran bench at the case of limiter-keeper-dip on copies of the netlist, REF fell 1.66 V and 1.85 V below COM with the keeper, 2.07 V and 2.38 V with its length doubled, and 4.94 V and 4.93 V without it.
 
 ## Results
 
-All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit 687db1c, 1734 s on 8 cores (spec group 1104 s, faults 628 s). Limits are the specification's. A later run may refresh this table, which then names that run.
+All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit 3421a24, 28 min 2 s on 8 cores, with the keeper MK of W 100 µm and L 0.5 µm. Limits are the specification's.
 
 | Row | Figure | Limit | Margin | Case |
 |---|---|---|---|---|
 | ron | 3.086 Ω | ≤ 4 Ω | 0.914 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V |
 | ron_mc | 2.901 Ω | ≤ 4 Ω | 1.099 Ω | tt, 125 °C, sample 21 |
-| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the pair alone |
+| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the extracted pair alone, from the signoff run on commit 687db1c, whose pair is the same |
 | vsg | 4.822 V | ≤ 5.0 V | 0.178 V | fs, -40 °C, VC 5.5 V, rail 4.5 V |
-| vsg_mc | 4.456 V | ≤ 5.0 V | 0.544 V | tt, -40 °C, sample 31 |
-| t90 | 17.23 ns | ≤ 20 ns | 2.77 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V, 100 nF, SEL edge |
-| t90_mc | 12.88 ns | ≤ 20 ns | 7.12 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 39 |
-| bbm | 1.943 ns | ≥ 1 ns | 0.943 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
-| bbm_mc | 2.576 ns | ≥ 1 ns | 1.576 ns | tt, -40 °C, sample 28 |
-| ioff | 0.888 µA | ≤ 1 µA | 0.112 µA | sf, 125 °C, VC 5.5 V, rail 4.5 V |
-| ioff_mc | 0.210 µA | ≤ 1 µA | 0.790 µA | sample 27 |
+| vsg_mc | 4.460 V | ≤ 5.0 V | 0.540 V | tt, -40 °C, sample 37 |
+| t90 | 17.27 ns | ≤ 20 ns | 2.73 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V |
+| t90_mc | 12.89 ns | ≤ 20 ns | 7.11 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 39 |
+| bbm | 1.970 ns | ≥ 1 ns | 0.970 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
+| bbm_mc | 2.576 ns | ≥ 1 ns | 1.576 ns | tt, -40 °C, sample 11 |
+| ioff | 0.884 µA | ≤ 1 µA | 0.116 µA | sf, 125 °C, VC 5.5 V, rail 4.5 V |
+| ioff_mc | 0.209 µA | ≤ 1 µA | 0.791 µA | tt, 125 °C, sample 27 |
 | iboot | 31.06 µA | ≤ 40 µA | 8.94 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V |
-| iboot_mc | 26.33 µA | ≤ 40 µA | 13.67 µA | sample 33 |
-| boot_charge | 74.25 pC | ≤ 100 pC | 25.75 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V |
+| iboot_mc | 26.33 µA | ≤ 40 µA | 13.67 µA | tt, 125 °C, sample 33 |
+| boot_charge | 74.79 pC | ≤ 100 pC | 25.21 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V |
 | limiter_gate | 5.280 V | ≤ 5.5 V | 0.220 V | sf, 125 °C, VC 5.5 V, rail 1.8 V |
 | rail_step_gate | 5.232 V | ≤ 5.5 V | 0.268 V | sf, 125 °C, VC 5.5 V |
-| soa | -1.054 V | ≥ 0 V | missed by 1.054 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, MR of channel 0, 100 Ω, 3.8 ns after EN falls, and -1.005 V with 100 nF |
-| rail_step_soa | -0.994 V | ≥ 0 V | missed by 0.994 V | sf, 125 °C, VC 5.5 V, MR of channel 1, 4.1 ns after SEL falls |
+| soa | -1.035 V | ≥ 0 V | missed by 1.035 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, limiter bias pfet MI of channel 1, 100 Ω, 10 ns after SEL rises, and -0.663 V with 100 nF |
+| rail_step_soa | -0.654 V | ≥ 0 V | missed by 0.654 V | sf, 125 °C, VC 5.5 V, limiter stack MD3 of channel 0, 6.3 ns after SEL rises |
 | unpowered_soa | -0.612 V | ≥ 0 V | missed by 0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, non-overlap pfet MPA1, 0.1 µs after VDD falls |
-| qinj, stretch | 15.38 pC | ≤ 5 pC | missed by 10.38 pC | ff |
+| qinj, stretch | 15.37 pC | ≤ 5 pC | missed by 10.37 pC | ff |
 | rail_step_current, stretch | 0.931 A | ≤ 0.05 A | missed by 0.881 A | sf, -40 °C, VC 5.5 V |
 
-MR is the reference nfet of a channel's limiter. The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2.
+The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2.
 
 | Fault | Change | Caught by |
 |---|---|---|
-| no_turnoff_device | MT's gate on BOOT | boot_charge, 2497 pC against 100 pC |
+| no_turnoff_device | MT's gate on BOOT | boot_charge, 2499 pC against 100 pC |
 | no_gate_limiter | the limiter's shunt drain cut | rail_step_gate, 7.690 V against 5.5 V |
-| short_limiter_burst | the lift capacitor cut to a tenth | rail_step_gate, 5.542 V against 5.5 V |
+| short_limiter_burst | the lift capacitor cut to a tenth | not caught, rail_step_gate 5.245 V against 5.5 V |
 | halve_switch_width | switch width and fingers halved | ron, 6.402 Ω against 4 Ω |
 
-Two size draws of issue 19 were rerun on the present driver. w_driver_um halved gave t90 24.9 ns, caught by the t90 row. The limiter keeper's length doubled moved no row. No row reads REF. The case limiter-keeper-dip of tests/tran_run.test checks the keeper by removing it, and whether it fails on the doubled length is not recorded.
+short_limiter_burst was caught at 5.542 V with the keeper of W 10 µm and L 1 µm (signoff run on commit 687db1c). The wide keeper holds REF so close to COM that a tenth of the lift now keeps the gate within 13 mV of the clean figure. The keeper is not narrowed to have the fault caught, and the fault stands in the pending list.
+
+Two size draws of issue 19 were rerun on the present driver. With w_driver_um halved, a single run of the tran bench at sf, 125 °C, VC 5.5 V and a 1.8 V rail on a copy of the netlist of commit 3421a24 read t90 24.84 ns, which the t90 row catches. No row reads REF, so the keeper's length doubled is caught by the case limiter-keeper-dip of tests/tran_run.test (section Checks).
 
 ## Earlier attempts
 
@@ -227,5 +229,6 @@ Two size draws of issue 19 were rerun on the present driver. w_driver_um halved 
 | turn-off kick timed by the non-overlap stage | the signoff run of the commit that drew it | boot_charge 51.85 pC against 147.2 pC before, merged |
 | turn-off device holding Pn without VDD | turnoff-hold, its signoff run | missed ioff and iboot, not kept |
 | gate limiter, third attempt | limiter-attempt-3, bench runs before the merge | merged |
+| limiter keeper of W 10 µm and L 1 µm | driver-19 at 687db1c, its signoff run | soa -1.054 V and rail_step_soa -0.994 V, widened in 3421a24 |
 | four clamp diodes across R1 | main at 0c7d147, signoff run of the limiter merge | vsg 5.942 V and t90 30.46 ns, replaced in 5af629b |
 | body placement of the non-overlap wells, NAND keepers, R1 from the headroom node, enable keeper and pull-down | soa-bodies at 8ba5684, signoff runs of tran, step and unpowered | met no soa row, t90 1.1 ns higher, not merged |
