@@ -88,7 +88,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The gate limiter of row 2.1 acted only through the driver's turn-off device, so it could stop the driver but not pull the gate down. On SKY130 in the rail step from 4.5 V to 1.8 V with 1 µF on COM, a limiter of 3 µA let the gate reach 7.21 V above OUT1 at tt with an 8 µm driver (deck limiter_slew), close to the unlimited 7.31 V. The 32 µm driver that meets t90 at ss and 125 °C (15.3 ns, deck driver_t90_slow_hot) slews the gate so fast that even an instantaneous comparator acting through the 4/0.5 µm turn-off device let it reach 5.68 V at ff and -40 °C (deck limiter_slew_fast_cold_wide_driver).
      - High
      - The limiter drives a shunt device of its own from Gn to the lower of COM and OUTn, is biased by a burst after each enable edge, and has its response time specified against the gate slew at ff, -40 °C and VC 5.5 V. The rail step bench runs a transistor-level limiter (Changes to the plan, section Gate limit during a rail step).
-     - The SKY130 limiter shunts Gn directly through a diode stack to OUTn and needs no comparator, so it has no response time of its own, and a lift capacitor takes the place of the burst (Changes to the plan, section Gate limiter on SKY130). The rows rail_step_gate and limiter_gate are met on the schematic, and the fault short_limiter_burst, the lift capacitor cut to a tenth, is caught at fs, -40 °C and VC 5.5 V with 6.416 V.
+     - The SKY130 limiter shunts Gn directly through a diode stack to OUTn and needs no comparator, so it has no response time of its own, and a lift capacitor takes the place of the burst (Changes to the plan, section Gate limiter on SKY130). The rows rail_step_gate and limiter_gate are met on the schematic. The fault short_limiter_burst, the lift capacitor cut to a tenth, was caught until commit 3421a24 widened the limiter's keeper, which holds REF close enough to COM that the fault then read 5.245 V against 5.232 V clean at sf, 125 °C and VC 5.5 V in the signoff run on that commit. It stands in the pending list as a fault not caught.
    * - 3.2
      - On SG13G2 the off channel fails the locked soa row at the top rail. Its gate is held at VSS and the gate hold pulls its Sn to VSS too, so while 50 mA flows from COM to the selected output at a rail of 3.3 V, the COM-side device of the off channel holds the whole of COM from drain to source and from gate to drain. A stand-in read 3.49 V at tt and 27 °C with an on pair of 3.87 Ω, and 3.60 V at ss and 125 °C (decks off_channel_50ma and off_channel_50ma_slow_hot), against 3.3 V.
      - High
