@@ -23,6 +23,13 @@ set size(l_reference_cap_boot_um) 25
 set size(w_reference_cap_com_um) 30
 set size(l_reference_cap_com_um) 30
 
+# Bridges across the two reference bias segments. Without them K3 follows a
+# fast rise of BOOT through CKB and CKC while KR stays, and RKA held 5.68 V
+# against the 5.0 V of a segment 4.6 ns after the first enable of the
+# resistive end at sf, -40 C, VC 5.5 V.
+set size(w_reference_bridge_um) 10
+set size(l_reference_bridge_um) 10
+
 set size(w_resistor_um) 0.35
 set size(r1_ohm) 1000000
 set size(r2_ohm) 400000

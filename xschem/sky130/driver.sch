@@ -341,3 +341,22 @@ C {iopin.sym} -200 -80 0 0 {name=p3 lab=S}
 C {ipin.sym} -200 -50 0 0 {name=p4 lab=EN}
 C {ipin.sym} -200 -20 0 0 {name=p5 lab=ENB}
 C {iopin.sym} -200 10 0 0 {name=p6 lab=VSS}
+T {reference bridges} 4770 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 0 0 0 {name=CRA
+model=cap_mim_m3_1
+W="tcleval([bss_size w_reference_bridge_um])"
+L="tcleval([bss_size l_reference_bridge_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4800 -30 0 1 {name=l100 lab=K3}
+C {lab_pin.sym} 4800 30 0 1 {name=l101 lab=KR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 0 0 0 {name=CRB
+model=cap_mim_m3_1
+W="tcleval([bss_size w_reference_bridge_um])"
+L="tcleval([bss_size l_reference_bridge_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4900 -30 0 1 {name=l102 lab=KR}
+C {lab_pin.sym} 4900 30 0 1 {name=l103 lab=VSS}
