@@ -1,6 +1,6 @@
 # Gate limiter of the SKY130 driver
 
-The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as commit 5af629b of the branch driver-19 draws it. The driver is described in the note SKY130 channel and mux2.
+The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as the tree of commit 8d3a22c of the branch driver-19 draws it, whose limiter is that of commit 3421a24. The driver is described in the note SKY130 channel and mux2, and the bodies of the limiter's devices in the note Body placement of the SKY130 mux2.
 
 ## Design
 
@@ -19,28 +19,26 @@ No comparator decides when the limiter acts, so it needs no offset window and no
 | PN | in | P, the gate Pn of the driver pfet MP |
 | VSS | inout | VSS |
 
-PN replaces the port CLAMP on the driver's clamp tap K3. K3 is now the foot of the driver's reference chain, which a 5 MΩ resistor biases towards VSS in every state, so it no longer rises to BOOT when the channel turns off. Pn does.
-
 ### Devices
 
 | Device | Kind | Connection | Body | W | L |
 |---|---|---|---|---|---|
 | MR, reference | nfet_g5v0d10v5 | drain and gate on REF, source COM | VSS | 250 in 10 fingers | 1 |
-| MK, keeper | nfet_g5v0d10v5 | drain and gate on COM, source REF | VSS | 10 | 1 |
-| RB, bias resistor | res_xhigh_po | BOOT to BS, one segment, 5 MΩ at the typical corner | VSS | 0.35 | 678.05 |
+| MK, keeper | nfet_g5v0d10v5 | drain and gate on COM, source REF | VSS | 100 in 5 fingers | 0.5 |
+| RB, bias resistor | res_xhigh_po | BOOT to BS, one segment, 5 MΩ at the typical corner | substrate | 0.35 | 678.05 |
 | MI, bias pfet | pfet_g5v0d10v5 | source BS, gate PN, drain REF | BS, in its own n-well | 1 | 1 |
-| CL, lift capacitor | cap_mim_m3_1 | G to REF | none | 19 | 19 |
-| MD1 to MD3, stack | nfet_g5v0d10v5 | diode-connected from G through K1 and K2 to K3 | each on its own source, in deep n-well | 500 in 20 fingers each | 0.5 |
-| MS, shunt | nfet_g5v0d10v5 | drain K3, gate REF, source KB | VSS | 100 in 5 fingers | 1 |
-| MB, blocking | nfet_g5v0d10v5 | drain KB, gate G, source OUT | VSS | 50 in 2 fingers | 0.5 |
+| CL, lift capacitor | cap_mim_m3_1 | G to REF | none | 22.5 | 22.5 |
+| MD1 to MD3, stack | nfet_g5v0d10v5 | diode-connected from G through K1 and K2 to K3 | each on its own source, in deep n-well | 700 in 28 fingers each | 0.5 |
+| MS, shunt | nfet_g5v0d10v5 | drain K3, gate REF, source KB | VSS | 140 in 7 fingers | 1 |
+| MB, blocking | nfet_g5v0d10v5 | drain KB, gate G, source OUT | VSS | 72 in 3 fingers | 0.5 |
 
-Widths and lengths are in µm. The sizes are in `sizes/sky130.tcl` under the names `*_limiter_*`. K1 to K3 are nodes of the limiter cell, not the driver's clamp nodes of the same names.
+Widths and lengths are in µm. The sizes are in `sizes/sky130.tcl` under the names `*_limiter_*`, and `xschem/sky130/limiter.sch` draws the cell. K1 to K3 are nodes of the limiter cell, not the driver's clamp nodes of the same names.
 
 ## Settled on state
 
-While the channel is on, the driver's clamp holds Pn the clamp voltage below BOOT. BS sits one gate drive of MI above Pn, so RB carries the clamp voltage less that drive into REF, and MR carries it on into COM. MR holds REF one gate drive above COM. MS has the same gate drive over its source KB, which MB ties to OUTn while the gate is high. With COM equal to OUTn, MS carries the bias times the width ratio of MS to MR, 100 over 250, through the stack from Gn, and BOOT supplies it through MH and MP.
+While the channel is on, the driver's follower clamp holds Pn the clamp voltage below BOOT. BS sits one gate drive of MI above Pn, so RB carries the clamp voltage less that drive into REF, and MR carries it on into COM. MR holds REF one gate drive above COM. MS has the same gate drive over its source KB, which MB ties to OUTn while the gate is high. With COM equal to OUTn, MS carries the bias times the width ratio of MS to MR, 140 over 250, through the stack from Gn, and BOOT supplies it through MH and MP.
 
-The limiter's standing current from BOOT is therefore the bias pfet's 0.35 µA to 0.79 µA plus the shunt's 0.14 µA to 0.32 µA (hand calculation). It counts in iboot.
+The limiter's standing current from BOOT is the bias plus the shunt current (section Hand calculation). It counts in iboot.
 
 Load current through the pair lifts COM above OUTn by the pair's drop, 0.16 V at 50 mA at ff and 125 °C. MS then carries more current, and the gate falls by the rise of MH's drop at that current.
 
@@ -56,51 +54,71 @@ The step in the other direction needs no limiting. OUTn then lies above COM, MS 
 
 At turn-on the gate rises from VSS within a few nanoseconds, and CL lifts REF with it, so that MS is strong before the gate passes the gate limit. REF then relaxes through MR to its standing level. The charge that CL moves comes from the gate, not from BOOT, and it takes the place of the plan's timed burst of bias after each enable edge.
 
-At each turn-off the falling gate pushes REF down through CL, and MK catches it below COM. No row reads REF (section Results).
+At each turn-off the falling gate pushes REF down through CL, and MK catches it below COM.
+
+## Keeper and lift
+
+MK is a diode from COM to REF. It holds REF near COM after each turn-off and while the channel is off, so that REF does not stand far below COM when the next turn-on or rail step begins. No row reads REF. The case limiter-keeper-dip of `tests/tran_run.test` checks that REF stays within 1.95 V below COM at both ends of the COM load, and that it does not on copies of the netlist with the keeper's length doubled or without the keeper. Section Results gives the dips of REF with each keeper.
+
+The keeper was widened from W 10 µm, L 1 µm to W 100 µm, L 0.5 µm in commit 3421a24. The wide keeper holds REF close enough to COM that the lift has less to do. In the run of record the fault short_limiter_burst, which cuts CL to a tenth of its area, moved the incoming gate of the rail step by only 13 mV, and the row rail_step_gate no longer catches it. The fault stands in the pending list. The keeper was not narrowed to have the fault caught.
+
+The lift is still needed. With the wide keeper and without CL the incoming gate of the rail step passes the gate limit (section Results).
 
 ## Off state and VDD absent
 
-While the channel is off, the pull-down holds Gn at VSS, or the gate hold ties it to S when VDD is absent. MB is then off and blocks the path from OUTn into the stack. The stack's bodies sit on their own sources, so without MB their junctions would conduct from OUTn back into Gn whenever MS is on. The third attempt's first prototype had no MB and drew 740 µA from OUT1 with channel 1 off at ff and -40 °C (step bench, prototype a1 on the branch limiter-attempt-3).
+While the channel is off, the pull-down holds Gn at VSS, or the gate hold ties it to S when VDD is absent. MB is then off and blocks the path from OUTn into the stack. The stack's bodies sit on their own sources, so without MB their junctions would conduct from OUTn back into Gn whenever MS is on. The first prototype of the third attempt had no MB and drew 740 µA from OUT1 with channel 1 off at ff and -40 °C (step bench, prototype a1 on the branch limiter-attempt-3).
 
 MI's gate is Pn, which sits at BOOT while the channel is off, held by the turn-off device and then by R1, and by R1 alone while VDD is absent. MI is then off and RB carries nothing. MK carries only the leakage of REF. The limiter therefore draws nothing while its channel is off or VDD is absent, apart from junction leakage.
 
 ## Hand calculation
 
-`tclsh doc/limiter_hand.tcl` prints the operating point at ten corner and temperature pairs, each at both ends of VC with a 4.5 V rail, from the committed fits and sizes. The settled gate is VC less MH's drop at the gate hold current. The bias is the clamp voltage less MI's gate drive, over RB. MI's drive is read from the driver fit, which starts at 1.0 V, so a smaller drive reads as 1.0 V and the bias is then a lower bound. The plateau is the settled gate plus the fitted diode's rise per decade times log10 of the hold current over the shunt current. The stack level is three fitted diodes at MP's full current, at most 100 µA per fitted unit. The shunt's body effect is left out.
+`tclsh doc/limiter_hand.tcl` prints the operating point at ten corner and temperature pairs, each at both ends of VC with a 4.5 V rail, from the committed fits and sizes. The settled gate is VC less MH's drop at the gate hold current. The bias is the clamp voltage less MI's gate drive, over RB. MI's drive is read from the driver fit, which starts at 1.0 V, so a smaller drive reads as 1.0 V and the bias is then a lower bound. The shunt current is the bias times 140 over 250. The plateau is the settled gate plus the fitted diode's rise per decade times log10 of the hold current over the shunt current. The column at 0.16 V gives the shunt current at that mismatch. The stack level is three fitted diodes at MP's full current, at most 100 µA per fitted unit. The shunt's body effect is left out.
+
+The table below was printed by that script on the tree of commit 8d3a22c.
 
 | Corner | Temp | VC | Clamp | Settled gate | Bias | Shunt | Plateau | At 0.16 V | MP current | Stack |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff | 125 °C | 5.5 V | 3.395 V | 5.098 V | 0.563 µA | 0.225 µA | 5.338 V | 2.01 µA | 7.43 mA | 3.948 V |
-| sf | 125 °C | 5.5 V | 3.092 V | 5.162 V | 0.364 µA | 0.146 µA | 5.413 V | 1.29 µA | 3.81 mA | 3.218 V |
-| fs | 125 °C | 5.5 V | 3.833 V | 4.986 V | 0.666 µA | 0.267 µA | 5.212 V | 2.37 µA | 10.10 mA | 4.653 V |
-| fs | -40 °C | 5.5 V | 4.367 V | 4.675 V | 0.789 µA | 0.315 µA | 4.798 V | 13.07 µA | 18.71 mA | 4.449 V |
-| sf | 125 °C | 4.5 V | 3.018 V | 4.177 V | 0.351 µA | 0.140 µA | 4.417 V | 1.23 µA | 3.33 mA | 3.123 V |
+| ff | 125 °C | 5.5 V | 3.284 V | 5.098 V | 0.537 µA | 0.301 µA | 5.317 V | 2.69 µA | 8.69 mA | 3.753 V |
+| sf | 125 °C | 5.5 V | 2.980 V | 5.162 V | 0.344 µA | 0.193 µA | 5.393 V | 1.70 µA | 4.12 mA | 3.036 V |
+| fs | 125 °C | 5.5 V | 3.720 V | 4.986 V | 0.640 µA | 0.358 µA | 5.190 V | 3.19 µA | 12.17 mA | 4.498 V |
+| fs | -40 °C | 5.5 V | 4.293 V | 4.675 V | 0.772 µA | 0.432 µA | 4.784 V | 17.90 µA | 23.73 mA | 4.449 V |
+| sf | 125 °C | 4.5 V | 2.920 V | 4.177 V | 0.334 µA | 0.187 µA | 4.396 V | 1.64 µA | 3.61 mA | 2.943 V |
 
-The sf, 125 °C, VC 5.5 V row holds the highest plateau. The standing current runs from 0.491 µA at sf, 125 °C and VC 4.5 V to 1.104 µA at fs, -40 °C and VC 5.5 V. At fs, 125 °C and VC 5.5 V the limiter bench reads 0.145 V above the hand plateau.
+The sf, 125 °C, VC 5.5 V row holds the highest plateau. The standing current runs from 0.521 µA at sf, 125 °C and VC 4.5 V to 1.204 µA at fs, -40 °C and VC 5.5 V. With a 4.5 V rail and VC 5.5 V, the limiter bench of the run of record (section Results) reads 0.124 V below the hand plateau at sf, 125 °C, 0.066 V below it at ff, 125 °C and 0.019 V above it at fs, 125 °C.
 
 ## Results
 
-The bench figures come from runs of `signoff sim signoff/mux2_sky130.toml BENCH --schematic --samples 0` at every corner and combination, on the schematic of commit 5af629b of the branch driver-19. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, as that commit sets it. The limiter deck sets the gear method itself.
+The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit 3421a24, whose limiter and driver are those of commit 8d3a22c. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, and the limiter deck sets the gear method itself. Limits are the specification's, and figures are read from the logs of that run unless the last column names another.
 
-| Figure | Value | Case | Specification's limit | Run |
+| Figure | Value | Case | Limit | Run |
 |---|---|---|---|---|
-| limiter.limiter_gate_v, row limiter_gate | 5.357 V | fs, 125 °C, VC 5.5 V, rail 4.5 V | at most 5.5 V | limiter bench |
-| step.gate_v, row rail_step_gate | 5.257 V | ff, 125 °C, VC 5.5 V | at most 5.5 V | step bench |
-| step.ipair_peak_a, row rail_step_current (stretch) | 0.937 A | fs, -40 °C, VC 5.5 V | at most 0.05 A, missed | step bench |
-| REF below COM at each turn-off | 1.52 V | ff, -40 °C, VC 5.5 V, rail 4.5 V | no row | tran bench |
-| the same without MK | 4.73 V | the same | no row | tran bench on a netlist copy, not kept |
-| the same with MK twice as long | 1.585 V | the same | no row | tran bench on a netlist copy, not kept |
-| limiter_gate_v before the scaling | 6.46 V | fs, 125 °C, VC 5.5 V | at most 5.5 V, missed | limiter bench on the schematic with the stack of 200 µm and the shunt of 40 µm |
+| limiter_gate | 5.280 V | sf, 125 °C, VC 5.5 V, rail 1.8 V | at most 5.5 V | limiter bench |
+| rail_step_gate | 5.232 V | sf, 125 °C, VC 5.5 V | at most 5.5 V | step bench |
+| limiter_drop_v, the gate's fall below its settled level plus a mismatch of 0.16 V | 0.108 V at most | fs, -40 °C, VC 4.5 V, rail 1.8 V | no row | limiter bench |
+| limiter_load_ua, the BOOT current added at that mismatch | 60.66 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
+| rail_step_current, stretch | 0.931 A | sf, -40 °C, VC 5.5 V | at most 0.05 A, missed | step bench |
+| soa | -1.035 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of MI of channel 1, 100 Ω on COM, 10 ns after SEL rises | at least 0 V, missed | tran bench |
+| the same at the capacitive end | -0.663 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of MD3 of channel 0, 100 Ω and 100 nF on COM, 6.1 ns after SEL rises | at least 0 V, missed | tran bench |
+| rail_step_soa | -0.654 V | sf, 125 °C, VC 5.5 V, body of MD3 of channel 0, 6.3 ns after SEL rises | at least 0 V, missed | step bench |
+| unpowered_soa | -0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, body of the non-overlap pfet MPA1, 0.1 µs after VDD falls | at least 0 V, missed | unpowered bench |
+| REF below COM, resistive and capacitive end | 1.66 V and 1.85 V | tt, 27 °C, VC 4.5 V, rail 4.5 V | no row | single runs of the tran bench on copies of the netlist |
+| the same with the keeper's length doubled | 2.07 V and 2.38 V | the same | no row | the same |
+| the same without the keeper | 4.94 V and 4.93 V | the same | no row | the same |
+| the same with the keeper of W 10 µm, L 1 µm | 3.48 V and 3.80 V | the same | no row | runs of limiter-keeper-dip at commit 687db1c |
+| rail_step_gate with the wide keeper and without CL | 6.34 V | fs, -40 °C, VC 5.5 V | at most 5.5 V | single runs of the step bench on a copy of the netlist |
 
-The doubled keeper length was a random size draw, and no row caught it.
+The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench now reads -0.766 V on MR of channel 0.
 
-The plateau lies where the shunt's exponential rise meets MH's diode law. Commit 5af629b widened MH from 100 µm to 800 µm, which lowers MH's drop at a given current and lifts both the settled gate and the plateau, so the earlier stack and shunt no longer held the gate under the limit. The scaling widened the stack, the shunt and MB by 2.5 times each and CL in proportion.
+The safe-operating-area rows stay missed. The note Body placement of the SKY130 mux2 gives their causes and why no body placement meets them.
 
-The rows soa and rail_step_soa are missed for forward body bias elsewhere in the mux2, which is being worked on. The body placement of the limiter's own devices is described in the note Body placement of the SKY130 mux2, which is being written.
+| Fault | Change | Result in the run of record |
+|---|---|---|
+| no_gate_limiter | MS's drain moved to a net of its own | caught by rail_step_gate, 7.690 V at sf, 125 °C, VC 5.5 V |
+| short_limiter_burst | CL cut to a tenth of its area, 7.115 µm square | not caught, 5.245 V against 5.232 V without the fault at sf, 125 °C, VC 5.5 V, and caught at 5.542 V in the run of commit 687db1c |
 
 ## Checks
 
-`tests/limiter_run.test` runs the limiter bench at ff, 125 °C, VC 5.5 V and a 4.5 V rail on the mux2 netlist and on a copy whose shunt drain is cut from K3.
+`tests/limiter_run.test` runs the limiter bench at ff, 125 °C, VC 5.5 V and a 4.5 V rail on the mux2 netlist and on a copy whose shunt drain is cut from K3. `tests/tran_run.test` runs the tran bench at tt, 27 °C, VC 4.5 V and a 4.5 V rail.
 
 | Test | What it shows |
 |---|---|
@@ -109,23 +127,24 @@ The rows soa and rail_step_soa are missed for forward body bias elsewhere in the
 | limiter-run-plateau-hand | limiter_gate_v lies within 0.9 to 1.05 times the hand plateau at the same case |
 | limiter-run-load-sense | the BOOT current at a mismatch of 0.16 V is more than 1 µA above that of the copy |
 | limiter-run-missing-netlist | a missing netlist stops the bench with an error |
-
-The configuration carries two faults of the limiter, and each must fail the row rail_step_gate. no_gate_limiter moves the drain of MS to a net of its own, and short_limiter_burst cuts CL to a tenth of its area.
+| limiter-keeper-dip | REF stays within 1.95 V below COM at both ends, and copies with the keeper's length doubled or without the keeper do not |
 
 ## Left open
 
-- limiter_drop_v and limiter_load_ua of the scaled limiter, not recorded here.
-- The BOOT charge of a rail step, which no row judges and which was not run on this branch. On the third attempt the falling step drew 9.8 nC to 11.4 nC against 0.6 nC without the limiter (copies of the step deck on the branch limiter-attempt-3).
+- The BOOT charge of a rail step, which no row judges and which was not run on the present limiter. On the third attempt the falling step drew 9.8 nC to 11.4 nC against 0.6 nC without the limiter (copies of the step deck on the branch limiter-attempt-3).
 - Rail steps between high rails and with 50 mA forced into COM, and mismatch samples of the gate rows (Design review, rows 6.3, 8.2 and 8.4).
-- A row that reads REF, the forward body bias that the soa rows count, and the layout with its extracted netlist.
-- The listed miss unpowered-com-step of `tests/tran_run.test`, 14.2 mA into OUT0 at the merge of the third attempt against 2.77 mA without the limiter, for a reason not looked into (Design review, row 7.2).
+- A row that reads REF, and the layout with its extracted netlist.
+- The fault short_limiter_burst, which the row rail_step_gate no longer catches.
+- The listed miss unpowered-com-step of `tests/tran_run.test`, which stands in the pending list with its figures (Design review, row 7.2).
 - The SG13G2 driver, whose settled gate lies too close to its gate limit of 3.3 V for a plateau (Design review, row 8.9).
 
 ## Earlier attempts
 
-| Attempt | Branch | What it drew | Run and outcome |
-|---|---|---|---|
-| first | limiter-attempt-1 | a trip comparator with arming and a bias burst, beside a turn-off latch | its signoff run on the schematic missed ron with 154 Ω and left seven of twenty rail steps unsettled, not merged |
-| second | not recorded | the turn-off latch alone, no limiter | signoff sim of the dc and tran benches at fs and ff read a channel of 8.47 Ω, not merged |
-| third | limiter-attempt-3 | this limiter with a stack of 200 µm, a shunt of 40 µm, MB of 20 µm, CL of 12 × 12 µm and MI's gate on the clamp tap K3 | bench runs on the mux2 schematic before the merge gave step.gate_v 5.172 V and limiter_gate_v 5.219 V at sf, 125 °C, VC 5.5 V, merged |
-| scaling | driver-19, commit 5af629b | MI's gate on Pn, the stack, shunt, MB and CL 2.5 times larger, against MH of 800 µm | the runs of the section Results |
+| Attempt | Branch, commit or run | Outcome |
+|---|---|---|
+| trip comparator and bias burst, beside a turn-off latch | limiter-attempt-1, its signoff run on the schematic | ron 154 Ω and seven of twenty rail steps unsettled, not merged |
+| turn-off latch alone | branch not recorded, signoff sim of the dc and tran benches at fs and ff | a mismatch sample read a channel of 8.47 Ω, not merged |
+| present topology, stack 200 µm, shunt 40 µm, MI's gate on the clamp tap | limiter-attempt-3, bench runs on the mux2 schematic before the merge | limiter_gate 5.219 V at sf, 125 °C, VC 5.5 V, merged |
+| MI's gate on Pn, limiter 2.5 times larger | driver-19, commit 5af629b, signoff sim of the limiter bench | limiter_gate 5.357 V at fs, 125 °C, VC 5.5 V against 6.46 V unscaled, kept |
+| limiter about 1.4 times larger, driver pfet of 160 µm | driver-19, commit 6cba794, signoff run of commit 687db1c | limiter_gate 5.280 V, kept |
+| keeper W 100 µm, L 0.5 µm | keeper-wide, commit 3421a24, the run of record | rail_step_soa -0.654 V against -0.994 V, short_limiter_burst no longer caught, merged at 8d3a22c |
