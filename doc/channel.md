@@ -29,6 +29,7 @@ Sizes are W/L in µm, every res_xhigh_po is 0.35 wide, and resistances are at th
 | | MC1 to MC3 | diodes from BOOT to K3, bodies on sources, DNW | 1/2 each | clamp reference |
 | | RKA, RKB | K3 to VSS | 6.5 MΩ in two segments | reference bias |
 | | CKB, CKC | BOOT to K3, K3 to COM | 25 × 25, 30 × 30 | hold K3 |
+| | CRA, CRB | across RKA and RKB | 10 × 10 each | share a fast step of K3 between the segments |
 | | MF | nfet, drain BOOT, gate K3, source and body P, DNW | 80/0.5 in 4 fingers | clamp follower |
 | | R2A, R2B | P to ED | 400 kΩ in two segments | divider |
 | | C2A, C2B | across each R2 segment | 22 × 22 each | bridges |
@@ -49,7 +50,7 @@ At a select change the outgoing enable falls first, and the incoming one rises o
 
 At a turn-off MD discharges the gate. Until the gate reads discharged, CHARGED holds MK on, and MK, whose source is the channel's EN, now low, pulls Q onto the turn-off clamp. MT lifts P to BOOT within a few nanoseconds, so MP stops conducting into MD. Then MK lets go, and RQU returns Q to BOOT. CQ makes Q follow a fast rise of BOOT, so that MT does not fight the divider.
 
-At power-up CKB and CKC put K3 about 0.59 VC below BOOT, and the chain and its bias then settle it (Design review, row 10.1). The datasheet therefore requires EN to rise at least 10 µs after BOOT has reached VC (Changes to the plan, section Clamp follower and enable path on SKY130). At the first enable of a converter BOOT equals VC, so the bridges alone cannot bring P to the clamp and R2 completes it.
+At power-up CKB and CKC put K3 about 0.59 VC below BOOT, and the chain and its bias then settle it (Design review, row 10.1). The datasheet therefore requires EN to rise at least 10 µs after BOOT has reached VC (Changes to the plan, section Clamp follower and enable path on SKY130). At the first enable of a converter BOOT equals VC, so the bridges alone cannot bring P to the clamp and R2 completes it. When COM and BOOT then rise by the rail within nanoseconds, CKB and CKC carry K3 with them, and CRA and CRB share the step between the two bias segments. Without them RKA alone took it and held 5.68 V against the 5.0 V of a segment, at sf, -40 °C, VC 5.5 V and a 4.5 V rail in the signoff run on commit 3421a24.
 
 Without VDD, MD, MK and the enable path are off. R1 holds P at BOOT against the leakage of the stacked enable path, and the gate hold ties G to S, so the pair stays off.
 
