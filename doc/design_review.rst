@@ -133,7 +133,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The settled gate drives the limiter's shunt and breaks iboot. The headroom device carries only the gate hold's few µA once the channel settles, so its drop is least at ff and 125 °C. On SKY130 at ff, 125 °C, VC 5.5 V and a 4.5 V rail, a 200 µm headroom device left the gate at 5.19 V, and a shunt set at 5.0 V drew 72 µA from BOOT (41.5 µA at tt). On SG13G2 at ff, 125 °C, VC 3.6 V, a 3.3 V rail and 50 mA, the gate settled 3.21 V above OUT0 against a shunt at 3.0 V, and the BOOT current rose from 3.2 µA to 48 µA.
      - High
      - The limiter's set point lies above the highest settled gate (ff, 125 °C, VC maximum, 50 mA) by at least its offset and below the gate limit, and the headroom device is sized so that this window exists. The dc bench's iboot includes the shunt's current, and a settled regulation on SG13G2 acts on Pn, never by shunting the gate.
-     - The SKY130 limiter has no offset window. Its shunt current grows exponentially with COM less OUTn, and the gate stands on a plateau of at most 5.348 V by its hand calculation and 5.219 V in the limiter bench. With 0.16 V across the pair, the drop of 50 mA at ff and 125 °C, it lowers the gate by 0.020 V and takes 2.61 µA more from BOOT at ff, 125 °C and VC 5.5 V, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The dc bench's iboot includes the limiter's standing current, 31.16 µA at its worst, and no row reads the current under load.
+     - The SKY130 limiter has no offset window. Its shunt current grows exponentially with COM less OUTn, and the gate stands on a plateau of at most 5.393 V by its hand calculation and 5.280 V in the limiter bench. With 0.16 V across the pair, the drop of 50 mA at ff and 125 °C, it lowers the gate by 0.050 V and takes 7.46 µA more from BOOT at ff, 125 °C and VC 5.5 V, and up to 0.108 V and 60.68 µA at fs and -40 °C (limiter bench of the signoff run on commit c8a9533). The dc bench's iboot includes the limiter's standing current, 31.06 µA at its worst, and no row reads the current under load.
    * - 4.2
      - A bias at a fixed drop below BOOT cannot serve the SG13G2 enable stack. With its channel off, R2 pulls the top of the stack to BOOT, so the lowest cascode gate must sit at least 3.1 V below a BOOT of 6.9 V. At the first enable of a converter, with COM at 0 V and BOOT at VC, that gate lies below VSS at VC 3.0 V, and the enable path cannot pull Pn down. A gate biased from VDD fails unpowered_soa.
      - High
@@ -287,7 +287,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 8.1
      - With 50 mA from COM to OUTn, COM stands the pair's drop above OUTn, which adds to the shunt's gate drive, so the shunt shares the settled gate with the driver, draws from BOOT and lowers the gate, which raises ron. The iboot rows carry no load current.
      - High
-     - Measured in part. The limiter bench reads 0.020 V of gate and 2.61 µA of BOOT current at a mismatch of 0.16 V at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and up to 0.058 V and 14.78 µA at -40 °C (the note Gate limiter of the SKY130 driver, section Results). The ron rows carry 50 mA and are met on the schematic with 3.198 Ω, as before the limiter (signoff runs of the turn-off device and of the merge). No row reads the BOOT current under load.
+     - Measured in part. The limiter bench reads 0.050 V of gate and 7.46 µA of BOOT current at a mismatch of 0.16 V at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and up to 0.108 V and 60.68 µA at fs and -40 °C (signoff run on commit c8a9533). The ron rows carry 50 mA and are met on the schematic with 3.086 Ω in the same run. No row reads the BOOT current under load.
      - The ron rows of mux2_sky130. Not built yet: a row of BOOT current under load, which the sizing's BOOT budget is to carry.
    * - 8.2
      - Fast steps smaller than the full rail difference are not in the rows. A small mismatch gives the shunt little bias, so the lift capacitor alone must catch a gate slewing at about 1.6 V/ns at ff, -40 °C and VC 5.5 V, and the slow sweep of the limiter bench never exercises the lift capacitor. The sweep also stops 0.2 V short of the full difference at the low rail, and at the high rail it drives BOOT above 10 V.

@@ -178,7 +178,7 @@ tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail. tests
 | step-run-current-hand, step-run-current-hand-rising | 0.5 to 1 times 2.7 V over the pair at VGS 5.5 V |
 | unpowered-com-step | below the specification's 1 µA for ioff into each output after a COM step without VDD |
 
-Four cases fail on the present driver and stand in the pending list as listed misses, with the figures of a run of tests/tran_run.test on the tree of commit 124c74c. tran-run-t90-hand reads 6.23 ns, 2.25 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 55.6 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In single runs of the tran bench at the case of limiter-keeper-dip on copies of the netlist, REF fell 1.66 V and 1.85 V below COM with the keeper, 2.07 V and 2.38 V with its length doubled, and 4.94 V and 4.93 V without it.
+Four cases fail on the present driver and stand in the pending list as listed misses, with the figures of a run of tests/tran_run.test on the tree of commit c92e453. tran-run-t90-hand reads 6.05 ns, 2.18 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 55.6 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In single runs of the tran bench at the case of limiter-keeper-dip on copies of the netlist, REF fell 1.66 V and 1.85 V below COM with the keeper, 2.07 V and 2.38 V with its length doubled, and 4.94 V and 4.93 V without it.
 
 ## Results
 
