@@ -182,27 +182,27 @@ Four cases fail on the present driver and stand in the pending list as listed mi
 
 ## Results
 
-All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit 3421a24, 28 min 2 s on 8 cores, with the keeper MK of W 100 µm and L 0.5 µm. Limits are the specification's.
+All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533 on 8 cores, with the keeper MK of W 100 µm and L 0.5 µm and the bridges CRA and CRB. Limits are the specification's.
 
 | Row | Figure | Limit | Margin | Case |
 |---|---|---|---|---|
 | ron | 3.086 Ω | ≤ 4 Ω | 0.914 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V |
-| ron_mc | 2.901 Ω | ≤ 4 Ω | 1.099 Ω | tt, 125 °C, sample 21 |
-| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the extracted pair alone, from the signoff run on commit 687db1c, whose pair is the same |
-| vsg | 4.822 V | ≤ 5.0 V | 0.178 V | fs, -40 °C, VC 5.5 V, rail 4.5 V |
-| vsg_mc | 4.460 V | ≤ 5.0 V | 0.540 V | tt, -40 °C, sample 37 |
-| t90 | 17.27 ns | ≤ 20 ns | 2.73 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V |
-| t90_mc | 12.89 ns | ≤ 20 ns | 7.11 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 39 |
-| bbm | 1.970 ns | ≥ 1 ns | 0.970 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
-| bbm_mc | 2.576 ns | ≥ 1 ns | 1.576 ns | tt, -40 °C, sample 11 |
-| ioff | 0.884 µA | ≤ 1 µA | 0.116 µA | sf, 125 °C, VC 5.5 V, rail 4.5 V |
-| ioff_mc | 0.209 µA | ≤ 1 µA | 0.791 µA | tt, 125 °C, sample 27 |
+| ron_mc | 2.901 Ω | ≤ 4 Ω | 1.099 Ω | tt, 125 °C, sample 19 |
+| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the extracted pair alone, ss, 125 °C, VC 4.5 V, rail 4.5 V |
+| vsg | 4.818 V | ≤ 5.0 V | 0.182 V | fs, -40 °C, VC 5.5 V, rail 4.5 V, 100 nF, 2.1 ns after EN rises |
+| vsg_mc | 4.456 V | ≤ 5.0 V | 0.544 V | tt, -40 °C, sample 11 |
+| t90 | 17.33 ns | ≤ 20 ns | 2.67 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V |
+| t90_mc | 12.83 ns | ≤ 20 ns | 7.17 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 1 |
+| bbm | 1.936 ns | ≥ 1 ns | 0.936 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
+| bbm_mc | 2.562 ns | ≥ 1 ns | 1.562 ns | tt, -40 °C, sample 21 |
+| ioff | 0.884 µA | ≤ 1 µA | 0.116 µA | sf, 125 °C, VC 5.5 V, rail 1.8 V |
+| ioff_mc | 0.209 µA | ≤ 1 µA | 0.791 µA | tt, 125 °C, sample 34 |
 | iboot | 31.06 µA | ≤ 40 µA | 8.94 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V |
-| iboot_mc | 26.33 µA | ≤ 40 µA | 13.67 µA | tt, 125 °C, sample 33 |
+| iboot_mc | 26.31 µA | ≤ 40 µA | 13.69 µA | tt, 125 °C, sample 25 |
 | boot_charge | 74.79 pC | ≤ 100 pC | 25.21 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V |
 | limiter_gate | 5.280 V | ≤ 5.5 V | 0.220 V | sf, 125 °C, VC 5.5 V, rail 1.8 V |
 | rail_step_gate | 5.232 V | ≤ 5.5 V | 0.268 V | sf, 125 °C, VC 5.5 V |
-| soa | -1.035 V | ≥ 0 V | missed by 1.035 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, limiter bias pfet MI of channel 1, 100 Ω, 10 ns after SEL rises, and -0.663 V with 100 nF |
+| soa | -1.043 V | ≥ 0 V | missed by 1.043 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, limiter bias pfet MI of channel 0, 100 Ω, 6.2 ns after EN rises, and -0.663 V with 100 nF |
 | rail_step_soa | -0.654 V | ≥ 0 V | missed by 0.654 V | sf, 125 °C, VC 5.5 V, limiter stack MD3 of channel 0, 6.3 ns after SEL rises |
 | unpowered_soa | -0.612 V | ≥ 0 V | missed by 0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, non-overlap pfet MPA1, 0.1 µs after VDD falls |
 | qinj, stretch | 15.37 pC | ≤ 5 pC | missed by 10.37 pC | ff |

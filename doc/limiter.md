@@ -1,6 +1,6 @@
 # Gate limiter of the SKY130 driver
 
-The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as the tree of commit 8d3a22c of the branch driver-19 draws it, whose limiter is that of commit 3421a24. The driver is described in the note SKY130 channel and mux2, and the bodies of the limiter's devices in the note Body placement of the SKY130 mux2.
+The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as the tree of commit c8a9533 draws it, whose limiter is that of commit 3421a24. The driver is described in the note SKY130 channel and mux2, and the bodies of the limiter's devices in the note Body placement of the SKY130 mux2.
 
 ## Design
 
@@ -88,7 +88,7 @@ The sf, 125 °C, VC 5.5 V row holds the highest plateau. The standing current ru
 
 ## Results
 
-The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit 3421a24, whose limiter and driver are those of commit 8d3a22c. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, and the limiter deck sets the gear method itself. Limits are the specification's, and figures are read from the logs of that run unless the last column names another.
+The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533, whose limiter is that of commit 3421a24 and whose driver adds the bridges of the clamp reference's bias. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, and the limiter deck sets the gear method itself. Limits are the specification's, and figures are read from the logs of that run unless the last column names another.
 
 | Figure | Value | Case | Limit | Run |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commi
 | limiter_drop_v, the gate's fall below its settled level plus a mismatch of 0.16 V | 0.108 V at most | fs, -40 °C, VC 4.5 V, rail 1.8 V | no row | limiter bench |
 | limiter_load_ua, the BOOT current added at that mismatch | 60.66 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
 | rail_step_current, stretch | 0.931 A | sf, -40 °C, VC 5.5 V | at most 0.05 A, missed | step bench |
-| soa | -1.035 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of MI of channel 1, 100 Ω on COM, 10 ns after SEL rises | at least 0 V, missed | tran bench |
+| soa | -1.043 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of MI of channel 0, 100 Ω on COM, 6.2 ns after EN rises | at least 0 V, missed | tran bench |
 | the same at the capacitive end | -0.663 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of MD3 of channel 0, 100 Ω and 100 nF on COM, 6.1 ns after SEL rises | at least 0 V, missed | tran bench |
 | rail_step_soa | -0.654 V | sf, 125 °C, VC 5.5 V, body of MD3 of channel 0, 6.3 ns after SEL rises | at least 0 V, missed | step bench |
 | unpowered_soa | -0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, body of the non-overlap pfet MPA1, 0.1 µs after VDD falls | at least 0 V, missed | unpowered bench |
@@ -107,7 +107,7 @@ The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commi
 | the same with the keeper of W 10 µm, L 1 µm | 3.48 V and 3.80 V | the same | no row | runs of limiter-keeper-dip at commit 687db1c |
 | rail_step_gate with the wide keeper and without CL | 6.34 V | fs, -40 °C, VC 5.5 V | at most 5.5 V | single runs of the step bench on a copy of the netlist |
 
-The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench now reads -0.766 V on MR of channel 0.
+The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench read -0.766 V on MR of channel 0 in the run on commit 3421a24 and -0.758 V in the run of record.
 
 The safe-operating-area rows stay missed. The note Body placement of the SKY130 mux2 gives their causes and why no body placement meets them.
 
@@ -147,4 +147,4 @@ The safe-operating-area rows stay missed. The note Body placement of the SKY130 
 | present topology, stack 200 µm, shunt 40 µm, MI's gate on the clamp tap | limiter-attempt-3, bench runs on the mux2 schematic before the merge | limiter_gate 5.219 V at sf, 125 °C, VC 5.5 V, merged |
 | MI's gate on Pn, limiter 2.5 times larger | driver-19, commit 5af629b, signoff sim of the limiter bench | limiter_gate 5.357 V at fs, 125 °C, VC 5.5 V against 6.46 V unscaled, kept |
 | limiter about 1.4 times larger, driver pfet of 160 µm | driver-19, commit 6cba794, signoff run of commit 687db1c | limiter_gate 5.280 V, kept |
-| keeper W 100 µm, L 0.5 µm | keeper-wide, commit 3421a24, the run of record | rail_step_soa -0.654 V against -0.994 V, short_limiter_burst no longer caught, merged at 8d3a22c |
+| keeper W 100 µm, L 0.5 µm | keeper-wide, commit 3421a24, its signoff run | rail_step_soa -0.654 V against -0.994 V, short_limiter_burst no longer caught, merged at 8d3a22c |

@@ -1,6 +1,6 @@
 # Body placement of the SKY130 mux2
 
-This note gives the body of every device of the SKY130 mux2 as commit 8d3a22c draws it, the junctions that still forward-bias, and the attempts made on them. The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit 3421a24, whose circuit is that of 8d3a22c. Nothing was simulated for this note. Its figures were read from the logs of that run, from the note SKY130 channel and mux2 for the run of commit 687db1c, and from the note Device bodies of the SKY130 mux2 on the unmerged branch soa-bodies (commit 2d0b3e3), called the branch note below.
+This note gives the body of every device of the SKY130 mux2 as commit c8a9533 draws it, the junctions that still forward-bias, and the attempts made on them. The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533. Nothing was simulated for this note. Its figures were read from the logs of that run and of the run on commit 3421a24, which lacked the bridges CRA and CRB of the reference bias, from the note SKY130 channel and mux2 for the run of commit 687db1c, and from the note Device bodies of the SKY130 mux2 on the unmerged branch soa-bodies (commit 2d0b3e3), called the branch note below.
 
 ## Body rule
 
@@ -35,14 +35,15 @@ The table counts the least device that each run of the run of record prints, ove
 
 | Junction | Least in | Worst figure | Cause |
 |---|---|---|---|
-| MI of the incoming channel, REF to BS | 19 tran runs at 100 Ω, all at a 4.5 V rail | -1.035 V, ss, 125 °C, VC 4.5 V, channel 1, 10 ns after SEL rises | With 100 Ω alone, COM and BOOT fall by the rail in the break-before-make gap and rise again. BS hangs from BOOT through RB, while CL lifts REF with the rising gate, so REF passes BS |
-| MR and MK of the outgoing channel, REF to VSS | 18 tran runs at 100 Ω, all at a 1.8 V rail | -0.923 V, fs, 125 °C, VC 5.5 V, channel 1, 3.4 ns after SEL falls | The falling gate pushes REF down through CL, and the keeper catches it only below COM, so REF passes VSS when COM is low |
+| MI of the incoming channel, REF to BS | 20 tran runs at 100 Ω, all at a 4.5 V rail | -1.043 V, ss, 125 °C, VC 4.5 V, channel 0, 6.2 ns after EN rises | With 100 Ω alone, COM and BOOT rise by the rail within nanoseconds at the enable and after the break-before-make gap. BS hangs from BOOT through RB, while CL lifts REF with the rising gate, so REF passes BS |
+| MR and MK of the outgoing channel, REF to VSS | 18 tran runs at 100 Ω, all at a 1.8 V rail | -0.920 V, fs, 125 °C, VC 5.5 V, channel 0, 3.4 ns after EN falls | The falling gate pushes REF down through CL, and the keeper catches it only below COM, so REF passes VSS when COM is low |
 | MS of channel 0, KB to VSS | 2 tran runs at 100 Ω, at a 1.8 V rail | -0.613 V, fs, -40 °C, VC 4.5 V, 2.4 ns after EN falls | The stack drags K3 and KB below VSS after EN falls |
 | MD1 to MD3 of the outgoing channel | 11 tran runs with 100 nF, all at a 4.5 V rail, and 10 step runs with SEL rising | -0.663 V, tran, sf, 125 °C, VC 5.5 V, rail 4.5 V, MD3 of channel 0, 6.1 ns after SEL rises. -0.654 V, step, sf, 125 °C, VC 5.5 V, MD3 of channel 0, 6.3 ns after SEL rises | The outgoing gate falls faster than K1 to K3, which follow it only through the stack's junctions |
 | M1 of the outgoing pair, S to VSS | 17 tran runs with 100 nF and 16 step runs | -0.560 V, tran, fs, -40 °C, VC 4.5 V, rail 1.8 V, 2.6 ns after SEL rises | After the cut-off the gate's fall couples S below VSS through the pair's gate capacitance |
 | MEA of the outgoing channel, ED or EM to VSS | 12 tran runs with 100 nF, 11 of them at a 1.8 V rail, and 14 step runs | -0.541 V, tran, fs, 125 °C, VC 5.5 V, rail 1.8 V, 3.8 ns after SEL rises | As the gate falls, MP's gate-drain capacitance pulls P down, and the bridges pass that step to ED |
 | MPA1 of the non-overlap stage, ENB1 to VDD | all 20 unpowered runs | -0.612 V, sf, 125 °C, VC 5.5 V, rail 1.8 V, 0.1 µs after VDD falls | The bodies on VDD fall below charged outputs that have no path to follow VDD |
-| RKA of channel 1, across the segment | 1 tran run at 100 Ω | -0.675 V, sf, -40 °C, VC 5.5 V, rail 4.5 V, 4.6 ns after EN rises | The segment held 5.675 V against the table's 5.0 V. It is no body, and its cause was not looked into |
+
+In the run on commit 3421a24 the reference bias segment RKA of channel 1 held 5.675 V against the table's 5.0 V, 4.6 ns after EN rose at sf, -40 °C, VC 5.5 V and a 4.5 V rail with 100 Ω on COM. COM and BOOT rose by the rail, CKB and CKC carried K3 with them, and KR stayed. Commit 22ecd3c bridges each segment with 10 µm square of MiM, CRA and CRB, and no run of the run of record names a resistor.
 
 ## Attempts
 
