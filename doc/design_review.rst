@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs. Rows 9.1 to 9.4 are findings 14 to 17 of Design review of the plan, section Findings from the drawn SKY130 mux2. Rows 10.1 to 10.7 are the findings of a review of the change Clamp follower and enable path on SKY130 (Changes to the plan), which read only the statement of work, the locked specification, the plan and the change, and checked its cases with stand-in decks of its own, which the project does not keep.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs. Rows 9.1 to 9.4 are findings 14 to 17 of Design review of the plan, section Findings from the drawn SKY130 mux2. Rows 10.1 to 10.7 are the findings of a review of the change Clamp follower and enable path on SKY130 (Changes to the plan), which read only the statement of work, the locked specification, the plan and the change, and checked its cases with stand-in decks of its own, which the project does not keep. Rows 11.1 to 11.8 are the findings of a review of two later changes to the SKY130 driver, the limiter keeper widened to W 100 µm and L 0.5 µm (commit 3421a24) and the bridges CRA and CRB across the reference bias segments (commit 22ecd3c). That review read only the statement of work, the locked specification, the plan and the two diffs, and ran nothing. Its third and fifth columns quote the signoff run on commit c8a9533.
 
 .. list-table::
    :header-rows: 1
@@ -384,3 +384,43 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Low
      - The claim was dropped.
      - None.
+   * - 11.1
+     - The two changes edit the size file by hand, the sizing command does not yet size the keeper or the reference bridges, and the driver's layout generator does not draw them.
+     - Low
+     - The size file is still hand-chosen, as its first comment line says, until the sizing command of issue 12 writes it. No size file is generated yet, and the mux2 has no layout or layout generator. The keeper, the lift and the reference chain are described in Changes to the plan, sections Gate limiter on SKY130 and Clamp follower and enable path on SKY130.
+     - Not built yet: the sizing command, which must size the keeper and the reference bridges, and the mux2 layout, whose LVS will compare them.
+   * - 11.2
+     - The fault short_limiter_burst, CL cut to a tenth, escapes, which leaves CL's purpose unmeasured.
+     - Medium
+     - CL is still needed. With the wide keeper and without CL a single run of the step bench on a copy of the netlist read 6.34 V at fs, -40 °C and VC 5.5 V against 5.5 V. Only its size has margin now. The fault stays an entry and stands in the pending list as not caught, and the keeper is not narrowed to have it caught.
+     - The pending row mux2_sky130:faults:short_limiter_burst and tests/tran_run.test, case limiter-keeper-dip.
+   * - 11.3
+     - The wider keeper may raise ioff, iboot or boot_charge by its subthreshold current from COM, or shift REF's settled level.
+     - Medium
+     - Measured. The run on commit c8a9533 reads ron 3.086 Ω, ioff 0.884 µA, iboot 31.06 µA and boot_charge 74.79 pC, against 3.086 Ω, 0.888 µA, 31.06 µA and 74.25 pC in the run on commit 687db1c with the narrow keeper, and ioff_mc 0.209 µA and iboot_mc 26.31 µA against 0.210 µA and 26.33 µA.
+     - The ron, ioff, iboot, boot_charge and mismatch rows of mux2_sky130.
+   * - 11.4
+     - A keeper on COM holds REF only within one gate-source voltage below COM, so REF passes VSS at a turn-off while COM is near 0 V at any keeper width.
+     - Medium
+     - Agreed. The run on commit c8a9533 names MR of channel 0 with -0.920 V at fs, 125 °C, VC 5.5 V and a 1.8 V rail, 3.4 ns after EN falls. The soa row stays missed, and the widening is recorded as one of its attempts (the note Body placement of the SKY130 mux2, sections Remaining items and Attempts).
+     - The soa row of mux2_sky130, which stands in the pending list.
+   * - 11.5
+     - The bridges were judged on the rising edge only, and KR may be driven below VSS, reversing both segments, when COM and BOOT fall.
+     - Medium
+     - The safe-operating-area procedure judges a resistor segment by the magnitude of the voltage across it, so a reversed segment is judged too. Single runs of the tran bench on a copy of the netlist with the bridges, at sf and fs, -40 °C, VC 5.5 V and a 4.5 V rail, at sf, 125 °C, VC 5.5 V and a 1.8 V rail, and at ss, 125 °C, VC 4.5 V and a 4.5 V rail, read at most 3.66 V across RKA and 3.59 V across RKB at either sign over both ends. No run of the signoff run on commit c8a9533 names a resistor as its least device.
+     - The soa row of mux2_sky130.
+   * - 11.6
+     - The safe-operating-area table seemed to have no entry for the MiM capacitor, so CRA, CRB, CKB and CKC would go unjudged.
+     - Low
+     - The table has one. cap_mim_m3_1 is held to 5.0 V across its plates, the project's choice, because no document on this machine rates it (the note SKY130 channel and mux2, section Safe-operating-area rule). A device without an entry stops the tran bench.
+     - The soa row of mux2_sky130.
+   * - 11.7
+     - The bridges are equal whatever the segments, so the divider is compensated only while RKA·CRA equals RKB·CRB, and the parasitic capacitance at KR hands part of a step back to RKA.
+     - Low
+     - The two segments are equal in size and corner, so the equal bridges compensate them on the schematic. The parasitics are extraction's to show.
+     - Not built yet: the mux2 layout and its extracted tran runs.
+   * - 11.8
+     - The effect of the bridges on the rows was not reported.
+     - Medium
+     - Measured. The run on commit c8a9533 reads vsg 4.818 V, t90 17.33 ns, bbm 1.936 ns, boot_charge 74.79 pC, soa -1.043 V and rail_step_soa -0.654 V, against 4.822 V, 17.27 ns, 1.970 ns, 74.79 pC, -1.035 V and -0.654 V on commit 3421a24 without them.
+     - The rows of the tran and step benches of mux2_sky130.
