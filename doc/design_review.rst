@@ -385,7 +385,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The claim was dropped.
      - None.
    * - 11.1
-     - The two changes edit the size file by hand, the sizing command does not yet size the keeper or the reference bridges, and the driver's layout generator does not draw them.
+     - The two changes write new sizes into the size file directly, while the sizing command does not yet size the keeper or the reference bridges, and the driver's layout generator does not draw them.
      - Low
      - The size file is still hand-chosen, as its first comment line says, until the sizing command of issue 12 writes it. No size file is generated yet, and the mux2 has no layout or layout generator. The keeper, the lift and the reference chain are described in Changes to the plan, sections Gate limiter on SKY130 and Clamp follower and enable path on SKY130.
      - Not built yet: the sizing command, which must size the keeper and the reference bridges, and the mux2 layout, whose LVS will compare them.
