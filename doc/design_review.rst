@@ -392,7 +392,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
    * - 11.2
      - The fault short_limiter_burst, CL cut to a tenth, escapes, which leaves CL's purpose unmeasured.
      - Medium
-     - CL is still needed. With the wide keeper and without CL a single run of the step bench on a copy of the netlist read 6.34 V at fs, -40 °C and VC 5.5 V against 5.5 V. Only its size has margin now. The fault stays an entry and stands in the pending list as not caught, and the keeper is not narrowed to have it caught.
+     - CL is still needed. With the wide keeper and without CL a single run of the step bench on a copy of the netlist of commit 3421a24 read 6.34 V at fs, -40 °C and VC 5.5 V against 5.5 V. Only its size has margin now. The fault stays an entry and stands in the pending list as not caught, and the keeper is not narrowed to have it caught.
      - The pending row mux2_sky130:faults:short_limiter_burst and tests/tran_run.test, case limiter-keeper-dip.
    * - 11.3
      - The wider keeper may raise ioff, iboot or boot_charge by its subthreshold current from COM, or shift REF's settled level.

@@ -26,7 +26,7 @@ set size(l_reference_cap_com_um) 30
 # Bridges across the two reference bias segments. Without them K3 follows a
 # fast rise of BOOT through CKB and CKC while KR stays, and RKA held 5.68 V
 # against the 5.0 V of a segment 4.6 ns after the first enable of the
-# resistive end at sf, -40 C, VC 5.5 V.
+# resistive end at sf, -40 C, VC 5.5 V (signoff run on commit 3421a24).
 set size(w_reference_bridge_um) 10
 set size(l_reference_bridge_um) 10
 

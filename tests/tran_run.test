@@ -313,15 +313,22 @@ proc reference_dip {folder end} {
     return $least
 }
 
-# The least REF less COM of a copy of the schematic whose keeper card is
-# replaced by REPLACEMENT, at both ends, with the status of its bench run.
-proc keeper_copy {name replacement} {
+# The schematic's text and its keeper card as {text model length rest}.
+proc keeper_card {} {
     set file [open $::schematic]
     set text [read $file]
     close $file
-    if {![regsub -line {^XMK COM COM REF VSS .*$} $text $replacement text]} {
+    if {![regexp -line {^XMK COM COM REF VSS (\S+) L=(\S+) (.*)$} $text -> model length rest]} {
         error "the mux2 netlist has no keeper card"
     }
+    return [list $text $model $length $rest]
+}
+
+# The least REF less COM of a copy of the schematic whose keeper card is
+# replaced by REPLACEMENT, at both ends, with the status of its bench run.
+proc keeper_copy {name replacement} {
+    set text [lindex [keeper_card] 0]
+    regsub -line {^XMK COM COM REF VSS .*$} $text $replacement text
     set copy [file join [temporaryDirectory] mux2_$name.spice]
     set file [open $copy w]
     puts -nonewline $file $text
@@ -336,17 +343,12 @@ proc keeper_copy {name replacement} {
 # The keeper MK of each limiter holds REF near COM when the lift capacitor
 # drags it down at a turn-off. No row reads REF, so this case stands for the
 # keeper's role. With the keeper of W 100 and L 0.5 REF falls 1.66 V and
-# 1.85 V below COM at the two ends, with its length doubled 2.07 V and
+# 1.85 V below COM at the two ends, with its length doubled 2.11 V and
 # 2.38 V, and without it 4.94 V and 4.93 V (single runs of the tran bench at
-# this case on copies of the netlist, before this case was written).
+# this case on copies of the netlist of commit c8a9533).
 test limiter-keeper-dip {the keeper holds REF within 1.95 V below COM at both ends, and copies with its length doubled or without it do not} -body {
     set with [lmap end {resistive capacitive} {reference_dip $folder $end}]
-    set file [open $schematic]
-    set text [read $file]
-    close $file
-    if {![regexp -line {^XMK COM COM REF VSS (\S+) L=(\S+) (.*)$} $text -> model length rest]} {
-        error "the mux2 netlist has no keeper card"
-    }
+    lassign [keeper_card] text model length rest
     set longer [keeper_copy keeper_longer "XMK COM COM REF VSS $model L=[expr {2 * $length}] $rest"]
     set without [keeper_copy keeper_removed {* keeper removed}]
     list [lmap dip $with {expr {$dip > -1.95}}] \

@@ -50,7 +50,7 @@ At a select change the outgoing enable falls first, and the incoming one rises o
 
 At a turn-off MD discharges the gate. Until the gate reads discharged, CHARGED holds MK on, and MK, whose source is the channel's EN, now low, pulls Q onto the turn-off clamp. MT lifts P to BOOT within a few nanoseconds, so MP stops conducting into MD. Then MK lets go, and RQU returns Q to BOOT. CQ makes Q follow a fast rise of BOOT, so that MT does not fight the divider.
 
-At power-up CKB and CKC put K3 about 0.59 VC below BOOT, and the chain and its bias then settle it (Design review, row 10.1). The datasheet therefore requires EN to rise at least 10 µs after BOOT has reached VC (Changes to the plan, section Clamp follower and enable path on SKY130). At the first enable of a converter BOOT equals VC, so the bridges alone cannot bring P to the clamp and R2 completes it. When COM and BOOT then rise by the rail within nanoseconds, CKB and CKC carry K3 with them, and CRA and CRB share the step between the two bias segments. Without them RKA alone took it and held 5.68 V against the 5.0 V of a segment, at sf, -40 °C, VC 5.5 V and a 4.5 V rail in the signoff run on commit 3421a24.
+At power-up CKB and CKC, with CRA and CRB in series to VSS, put K3 about 0.60 VC below BOOT by the ratio of their areas, and the chain and its bias then settle it (Design review, row 10.1). The datasheet therefore requires EN to rise at least 10 µs after BOOT has reached VC (Changes to the plan, section Clamp follower and enable path on SKY130). At the first enable of a converter BOOT equals VC, so the bridges alone cannot bring P to the clamp and R2 completes it. When COM and BOOT then rise by the rail within nanoseconds, CKB and CKC carry K3 with them, and CRA and CRB share the step between the two bias segments. Without them RKA alone took it and held 5.68 V against the 5.0 V of a segment, at sf, -40 °C, VC 5.5 V and a 4.5 V rail in the signoff run on commit 3421a24.
 
 Without VDD, MD, MK and the enable path are off. R1 holds P at BOOT against the leakage of the stacked enable path, and the gate hold ties G to S, so the pair stays off.
 
@@ -178,7 +178,7 @@ tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail. tests
 | step-run-current-hand, step-run-current-hand-rising | 0.5 to 1 times 2.7 V over the pair at VGS 5.5 V |
 | unpowered-com-step | below the specification's 1 µA for ioff into each output after a COM step without VDD |
 
-Four cases fail on the present driver and stand in the pending list as listed misses, with the figures of a run of tests/tran_run.test on the tree of commit c92e453. tran-run-t90-hand reads 6.05 ns, 2.18 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 55.6 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In single runs of the tran bench at the case of limiter-keeper-dip on copies of the netlist, REF fell 1.66 V and 1.85 V below COM with the keeper, 2.07 V and 2.38 V with its length doubled, and 4.94 V and 4.93 V without it.
+Four cases fail on the present driver and stand in the pending list as listed misses, with the figures of a run of tests/tran_run.test on the tree of commit c92e453. tran-run-t90-hand reads 6.05 ns, 2.18 times the estimate, which leaves out the enable path's delay. The falling and rising steps read 0.37 and 0.49 times their hand value. unpowered-com-step passes up to 55.6 mA into OUT0, because without VDD an off channel's Pn follows BOOT only through R1 (Design review, row 7.2). In single runs of the tran bench at the case of limiter-keeper-dip on copies of the netlist of commit c8a9533, REF fell 1.66 V and 1.85 V below COM with the keeper, 2.11 V and 2.38 V with its length doubled, and 4.94 V and 4.93 V without it.
 
 ## Results
 
@@ -217,7 +217,7 @@ The three safe-operating-area rows stay missed and stand in the pending list. Th
 | short_limiter_burst | the lift capacitor cut to a tenth | not caught, rail_step_gate 5.245 V against 5.5 V |
 | halve_switch_width | switch width and fingers halved | ron, 6.402 Ω against 4 Ω |
 
-short_limiter_burst was caught at 5.542 V with the keeper of W 10 µm and L 1 µm (signoff run on commit 687db1c). The wide keeper holds REF so close to COM that a tenth of the lift now keeps the gate within 13 mV of the clean figure. The keeper is not narrowed to have the fault caught, and the fault stands in the pending list.
+short_limiter_burst was caught at 5.542 V with the keeper of W 10 µm and L 1 µm (signoff run on commit 687db1c). The wide keeper holds REF so close to COM that a tenth of the lift now keeps the gate within 13 mV of the clean figure in the run of record. The keeper is not narrowed to have the fault caught, and the fault stands in the pending list.
 
 Two size draws of issue 19 were rerun on the present driver. With w_driver_um halved, a single run of the tran bench at sf, 125 °C, VC 5.5 V and a 1.8 V rail on a copy of the netlist of commit 3421a24 read t90 24.84 ns, which the t90 row catches. No row reads REF, so the keeper's length doubled is caught by the case limiter-keeper-dip of tests/tran_run.test (section Checks).
 

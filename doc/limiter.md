@@ -95,17 +95,17 @@ The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commi
 | limiter_gate | 5.280 V | sf, 125 °C, VC 5.5 V, rail 1.8 V | at most 5.5 V | limiter bench |
 | rail_step_gate | 5.232 V | sf, 125 °C, VC 5.5 V | at most 5.5 V | step bench |
 | limiter_drop_v, the gate's fall below its settled level plus a mismatch of 0.16 V | 0.108 V at most | fs, -40 °C, VC 4.5 V, rail 1.8 V | no row | limiter bench |
-| limiter_load_ua, the BOOT current added at that mismatch | 60.66 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
+| limiter_load_ua, the BOOT current added at that mismatch | 60.68 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
 | rail_step_current, stretch | 0.931 A | sf, -40 °C, VC 5.5 V | at most 0.05 A, missed | step bench |
 | soa | -1.043 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of MI of channel 0, 100 Ω on COM, 6.2 ns after EN rises | at least 0 V, missed | tran bench |
 | the same at the capacitive end | -0.663 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of MD3 of channel 0, 100 Ω and 100 nF on COM, 6.1 ns after SEL rises | at least 0 V, missed | tran bench |
 | rail_step_soa | -0.654 V | sf, 125 °C, VC 5.5 V, body of MD3 of channel 0, 6.3 ns after SEL rises | at least 0 V, missed | step bench |
 | unpowered_soa | -0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, body of the non-overlap pfet MPA1, 0.1 µs after VDD falls | at least 0 V, missed | unpowered bench |
-| REF below COM, resistive and capacitive end | 1.66 V and 1.85 V | tt, 27 °C, VC 4.5 V, rail 4.5 V | no row | single runs of the tran bench on copies of the netlist |
-| the same with the keeper's length doubled | 2.07 V and 2.38 V | the same | no row | the same |
+| REF below COM, resistive and capacitive end | 1.66 V and 1.85 V | tt, 27 °C, VC 4.5 V, rail 4.5 V | no row | single runs of the tran bench on copies of the netlist of commit c8a9533 |
+| the same with the keeper's length doubled | 2.11 V and 2.38 V | the same | no row | the same |
 | the same without the keeper | 4.94 V and 4.93 V | the same | no row | the same |
 | the same with the keeper of W 10 µm, L 1 µm | 3.48 V and 3.80 V | the same | no row | runs of limiter-keeper-dip at commit 687db1c |
-| rail_step_gate with the wide keeper and without CL | 6.34 V | fs, -40 °C, VC 5.5 V | at most 5.5 V | single runs of the step bench on a copy of the netlist |
+| rail_step_gate with the wide keeper and without CL | 6.34 V | fs, -40 °C, VC 5.5 V | at most 5.5 V | a single run of the step bench on a copy of the netlist of commit 3421a24 |
 
 The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench read -0.766 V on MR of channel 0 in the run on commit 3421a24 and -0.758 V in the run of record.
 

@@ -11,4 +11,4 @@ Each fault is a patch here, applied by signoff to a copy of the project through 
 
 halve_switch_width is the first of the statement of work's faults. Its build remakes the netlists only, because the pair's layout generator finds no whole number of strips for 11 fingers. The other faults of the statement of work are not written yet.
 
-short_limiter_burst has not been caught since the limiter's keeper was widened to W 100 µm, because the keeper then holds REF close enough to COM that a tenth of the lift keeps the incoming gate within 13 mV of the clean figure. It stays an entry and stands in the pending list.
+short_limiter_burst has not been caught since the limiter's keeper was widened to W 100 µm, because the keeper then holds REF close enough to COM that a tenth of the lift keeps the incoming gate within 13 mV of the clean figure, 5.245 V against 5.232 V at sf, 125 °C and VC 5.5 V in the signoff run on commit c8a9533. It stays an entry and stands in the pending list.
