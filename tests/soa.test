@@ -158,6 +158,81 @@ test soa-least-second {the channel limit is picked when it is the least} -body {
     least $nfet 11.3 5.4 0 0
 } -result {-0.300 VDS}
 
+# the least margin over a run
+
+# the point-by-point least of margin, as least must find it
+proc pointwise {entry series count first {current ""} {width ""}} {
+    set found ""
+    for {set index $first} {$index < $count} {incr index} {
+        set volts [dict create]
+        dict for {terminal values} $series {
+            dict set volts $terminal [expr {[llength $values] ? [lindex $values $index] : 0.0}]
+        }
+        set here [expr {$current eq "" ? "" : [lindex $current $index]}]
+        lassign [bss::soa::margin $entry $volts $here $width] value pair
+        if {$found eq "" || $value < [lindex $found 0]} {
+            set found [list $value $pair $index]
+        }
+    }
+    return $found
+}
+
+# fixed seed, so the draw repeats
+proc draws {count low high} {
+    lmap index [lrepeat $count 0] {expr {$low + ($high - $low) * rand()}}
+}
+
+test soa-run-fets {over 400 drawn points an nfet and a pfet give the same least as margin at each point} -body {
+    expr {srand(20261221)}
+    set results {}
+    foreach entry [list $nfet $pfet] {
+        set series [dict create d [draws 400 -1 8] g [draws 400 -1 8] s [draws 400 -1 8] b [draws 400 -1 8]]
+        lappend results [expr {[bss::soa::least $entry $series 400 0] eq [pointwise $entry $series 400 0]}]
+    }
+    set results
+} -result {1 1}
+
+test soa-run-resistor {over 400 drawn points a resistor with a current limit gives the same least as margin at each point} -body {
+    expr {srand(20261222)}
+    set series [dict create r0 [draws 400 -1 6] r1 [draws 400 -1 6] sub {}]
+    set current [draws 400 -2e-4 2e-4]
+    expr {[bss::soa::least $resistor $series 400 0 $current 0.35] eq [pointwise $resistor $series 400 0 $current 0.35]}
+} -result 1
+
+test soa-run-capacitor {over 400 drawn points a capacitor gives the same least as margin at each point} -body {
+    expr {srand(20261223)}
+    set series [dict create c0 [draws 400 -1 6] c1 [draws 400 -1 6]]
+    expr {[bss::soa::least $capacitor $series 400 0] eq [pointwise $capacitor $series 400 0]}
+} -result 1
+
+test soa-run-worst-early {the worse point is found when it comes first} -body {
+    bss::soa::least $nfet [dict create d {1 1 1} g {5.7 5.6 2} s {0 0 0} b {}] 3 0
+} -result {-0.20000000000000018 VGS 0}
+
+test soa-run-worst-late {the worse point is found when it comes last} -body {
+    bss::soa::least $nfet [dict create d {1 1 1} g {5.6 2 5.7} s {0 0 0} b {}] 3 0
+} -result {-0.20000000000000018 VGS 2}
+
+test soa-run-tie {of two equal points the first is kept} -body {
+    lindex [bss::soa::least $nfet [dict create d {1 1 1} g {2 5.7 5.7} s {0 0 0} b {}] 3 0] 2
+} -result 1
+
+test soa-run-window {points before the first and from the count on are left out} -body {
+    bss::soa::least $nfet [dict create d {1 1 1 1} g {9 2 2 9} s {0 0 0 0} b {}] 3 1
+} -result {0.0 VBS 1}
+
+test soa-run-short {a terminal with fewer values than the run fails} -body {
+    bss::soa::least $nfet [dict create d {1 1} g {2 2 2} s {0 0 0} b {}] 3 0
+} -returnCodes error -result {the terminal d has 2 values where the run has 3}
+
+test soa-run-garbled {a value that is not a number fails} -body {
+    bss::soa::least $nfet [dict create d {1 x 1} g {2 2 2} s {0 0 0} b {}] 3 0
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test soa-run-missing {a device without a terminal's values fails} -body {
+    bss::soa::least $nfet [dict create d {1} g {1} s {0}] 1 0
+} -returnCodes error -result {no voltage for the terminal b}
+
 # length
 
 test soa-length-short {an sg13g2 nfet of 0.59 um fails, because its gate limit holds from 0.6 um} -body {

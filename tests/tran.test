@@ -138,6 +138,22 @@ test tran-columns-short {a data row with a value too few fails} -setup {
     removeFile short.dat
 } -returnCodes error -result {short.dat:2: 2 values where 3 were expected}
 
+test tran-columns-nan {a value that ngspice wrote as nan fails} -setup {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9 nan\n" nan.dat]
+} -body {
+    bss::tran::read_columns $path 1
+} -cleanup {
+    removeFile nan.dat
+} -returnCodes error -result {nan.dat:3: 'nan' is not a number}
+
+test tran-columns-read {two rows of two vectors come back as three columns} -setup {
+    set path [makeFile " time v(a) v(b)\n 0 1 -2.5e-3\n\n 1e-9 2 4\n" read.dat]
+} -body {
+    bss::tran::read_columns $path 2
+} -cleanup {
+    removeFile read.dat
+} -result {{0 1e-9} {1 2} {-2.5e-3 4}}
+
 # charge windows
 
 test tran-windows {each select edge has a window that ends 200 ns after it or at the next edge} -body {

@@ -120,6 +120,134 @@ proc bss::soa::margin {entry volts {current ""} {width ""}} {
     return $least
 }
 
+# The least margin of one device over a run, as {margin pair index}, with
+# the arithmetic of margin at each point and the first point of the least
+# margin kept. SERIES is a dict from each terminal to its values, or to an
+# empty list for a terminal on ground, and CURRENT is the list of the
+# device's currents where the table limits it. Points before FIRST and from
+# COUNT on are left out.
+proc bss::soa::least {entry series count first {current ""} {width ""}} {
+    set kind [dict get $entry kind]
+    set columns {}
+    foreach terminal [dict get $entry terminals] {
+        if {![dict exists $series $terminal]} {
+            error "no voltage for the terminal $terminal"
+        }
+        set values [dict get $series $terminal]
+        if {[llength $values] == 0} {
+            set values [lrepeat $count 0.0]
+        }
+        if {[llength $values] < $count} {
+            error "the terminal $terminal has [llength $values] values where the run has $count"
+        }
+        lappend columns [lrange $values $first [expr {$count - 1}]]
+    }
+    if {$first >= $count} {
+        error "no point from index $first of $count"
+    }
+    set least ""
+    set index $first
+    switch -- $kind {
+        nfet - pfet {
+            foreach key {vgs vgd vds vbs_max vbs_min} {
+                set $key [dict get $entry $key]
+            }
+            # min, max and abs spelled out, as they are calls in Tcl
+            set lower [expr {$kind eq "nfet"}]
+            foreach d [lindex $columns 0] g [lindex $columns 1] s [lindex $columns 2] b [lindex $columns 3] {
+                if {($d < $s) == $lower} {
+                    set source $d
+                    set drain $s
+                } else {
+                    set source $s
+                    set drain $d
+                }
+                set vbs [expr {$b - $source}]
+                set gate [expr {$g - $source}]
+                if {$gate < 0} {
+                    set gate [expr {-$gate}]
+                }
+                set value [expr {$vgs - $gate}]
+                set pair VGS
+                set gate [expr {$g - $drain}]
+                if {$gate < 0} {
+                    set gate [expr {-$gate}]
+                }
+                set check [expr {$vgd - $gate}]
+                if {$check < $value} {
+                    set value $check
+                    set pair VGD
+                }
+                set channel [expr {$drain - $source}]
+                if {$channel < 0} {
+                    set channel [expr {-$channel}]
+                }
+                set check [expr {$vds - $channel}]
+                if {$check < $value} {
+                    set value $check
+                    set pair VDS
+                }
+                set check [expr {$vbs_max - $vbs}]
+                if {$check < $value} {
+                    set value $check
+                    set pair VBS
+                }
+                set check [expr {$vbs - $vbs_min}]
+                if {$check < $value} {
+                    set value $check
+                    set pair VBS
+                }
+                if {$least eq "" || $value < [lindex $least 0]} {
+                    set least [list $value $pair $index]
+                }
+                incr index
+            }
+        }
+        resistor - capacitor {
+            set limited [dict exists $entry current_ua_per_um]
+            if {$limited} {
+                if {$current eq "" || $width eq "" || $width <= 0} {
+                    error "a resistor with a current limit needs its current and width"
+                }
+                if {[llength $current] < $count} {
+                    error "the current has [llength $current] values where the run has $count"
+                }
+                set limit [expr {[dict get $entry current_ua_per_um] * 1e-6 * $width}]
+                set currents [lrange $current $first [expr {$count - 1}]]
+            } else {
+                set currents [lrepeat [expr {$count - $first}] 0.0]
+            }
+            set rated [dict exists $entry v]
+            if {$rated} {
+                set v [dict get $entry v]
+            }
+            foreach one [lindex $columns 0] two [lindex $columns 1] here $currents {
+                set across [expr {abs($one - $two)}]
+                set value ""
+                if {$rated} {
+                    set value [expr {$v - $across}]
+                    set pair V
+                }
+                if {$limited && abs($here) > 1e-15} {
+                    set check [expr {$across * ($limit / abs($here) - 1.0)}]
+                    if {$value eq "" || $check < $value} {
+                        set value $check
+                        set pair I
+                    }
+                }
+                if {$value eq ""} {
+                    error "the table checks nothing for a $kind"
+                }
+                if {$least eq "" || $value < [lindex $least 0]} {
+                    set least [list $value $pair $index]
+                }
+                incr index
+            }
+        }
+    }
+    return $least
+}
+
 # The width of a device in um, from its card's w and the table's scale.
 proc bss::soa::width_um {entry params} {
     if {![dict exists $params w]} {

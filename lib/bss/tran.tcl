@@ -224,28 +224,40 @@ proc bss::tran::read_columns {path count} {
         error "ngspice wrote no [file tail $path]"
     }
     set file [open $path]
-    gets $file
-    set columns [lrepeat [expr {$count + 1}] {}]
+    set text [read $file]
+    close $file
+
+    # rows of plain numbers, each a Tcl list
+    set rows {}
+    set numbers {}
     set lineno 1
-    while {[gets $file line] >= 0} {
+    foreach line [lrange [split $text \n] 1 end] {
         incr lineno
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
+        if {[string is space $line]} {
             continue
         }
-        if {[llength $words] != $count + 1} {
-            error "[file tail $path]:$lineno: [llength $words] values where [expr {$count + 1}] were expected"
+        if {[catch {llength $line} size] || $size != $count + 1} {
+            set size [llength [regexp -all -inline {\S+} $line]]
+            error "[file tail $path]:$lineno: $size values where [expr {$count + 1}] were expected"
         }
-        set index 0
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                error "[file tail $path]:$lineno: '$word' is not a number"
-            }
-            lset columns $index end+1 $word
-            incr index
-        }
+        lappend rows $line
+        lappend numbers $lineno
     }
-    close $file
+
+    # one list for each column, each checked in one sum; a word that fails
+    # the sum is then looked up for the message
+    set columns {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set column [lmap row $rows {lindex $row $index}]
+        if {[catch {::tcl::mathop::+ {*}$column}]} {
+            foreach word $column lineno $numbers {
+                if {![string is double -strict $word] || [catch {::tcl::mathop::+ $word}]} {
+                    error "[file tail $path]:$lineno: '$word' is not a number"
+                }
+            }
+        }
+        lappend columns $column
+    }
     if {[llength [lindex $columns 0]] < 2} {
         error "[file tail $path] holds no time points"
     }
@@ -347,6 +359,7 @@ proc bss::tran::soa_margin {times devices soa column from} {
     if {$first >= [llength $times]} {
         error "the run ends before [expr {$from * 1e9}] ns"
     }
+    set count [llength $times]
     set least ""
     foreach device $devices {
         set model [dict get $device model]
@@ -355,9 +368,9 @@ proc bss::tran::soa_margin {times devices soa column from} {
         set series {}
         foreach terminal [dict get $entry terminals] node [dict get $device nodes] {
             if {$node eq "0"} {
-                lappend series $terminal {}
+                dict set series $terminal {}
             } else {
-                lappend series $terminal [{*}$column v($node)]
+                dict set series $terminal [{*}$column v($node)]
             }
         }
         set current {}
@@ -366,16 +379,9 @@ proc bss::tran::soa_margin {times devices soa column from} {
             set current [{*}$column [format [dict get $entry current_probe] $path]]
             set width [bss::soa::width_um $entry [dict get $device params]]
         }
-        for {set index $first} {$index < [llength $times]} {incr index} {
-            set volts [dict create]
-            foreach {terminal values} $series {
-                dict set volts $terminal [expr {$values eq "" ? 0.0 : [lindex $values $index]}]
-            }
-            set here [expr {$current eq "" ? "" : [lindex $current $index]}]
-            lassign [bss::soa::margin $entry $volts $here $width] value pair
-            if {$least eq "" || $value < [lindex $least 0]} {
-                set least [list $value $path $model $pair [lindex $times $index]]
-            }
+        lassign [bss::soa::least $entry $series $count $first $current $width] value pair index
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value $path $model $pair [lindex $times $index]]
         }
     }
     return $least
