@@ -16,12 +16,54 @@ if {[file readable $pending]} {
     close $file
 }
 
+# Every file runs in its own tclsh, as many at once as there are cores,
+# and the outputs are read in the order of the file names.
+set cores 1
+if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    set cores $count
+}
+set queue [lsort [glob -directory $here *.test]]
+set running 0
+array set outputs {}
+
+proc start {path} {
+    set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    fconfigure $channel -blocking 0
+    set ::outputs($path) ""
+    fileevent $channel readable [list collect $channel $path]
+    incr ::running
+}
+
+proc collect {channel path} {
+    append ::outputs($path) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr ::running -1
+    if {[llength $::queue] > 0} {
+        start [lindex $::queue 0]
+        set ::queue [lrange $::queue 1 end]
+    }
+    if {$::running == 0} {
+        set ::done 1
+    }
+}
+
+set paths $queue
+while {$running < $cores && [llength $queue] > 0} {
+    start [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+}
+vwait done
+
 set passed 0
 set failed {}
 set broken {}
-foreach path [lsort [glob -directory $here *.test]] {
+foreach path $paths {
     set name [file tail $path]
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set output [string trimright $outputs($path)]
     foreach line [split $output \n] {
         # tcltest names a failed case twice, before and after its details
         if {[regexp {^==== (\S+) .*FAILED$} $line -> test] && $test ni $failed} {

@@ -13,8 +13,9 @@ proc case_file {args} {
     return [file join $::tests_dir cases {*}$args]
 }
 
-# scratch files go under build/, never into the checkout
-set scratch [file join [file dirname $tests_dir] build tests]
+# Scratch files go under build/, never into the checkout, in a folder of
+# each test file's own, because the files run at the same time.
+set scratch [file join [file dirname $tests_dir] build tests [file rootname [file tail $::argv0]]]
 file mkdir $scratch
 configure -tmpdir $scratch
 
@@ -46,6 +47,37 @@ proc run_deck {bench folder corner temp params netlist} {
         error "the $bench bench failed: [lindex [bss::fit::log_errors $text] 0] (status $status)"
     }
     return $text
+}
+
+# Runs the command bench benches/SCRIPT on NETLIST at one corner of the
+# sky130 kit as signoff runs it, with a header of the corner's models, .temp
+# TEMP and the parameter line PARAMS, in a fresh folder named FOLDER, and
+# returns {status output folder}.
+proc run_command {script folder corner temp params netlist} {
+    set kit [bss::kit::load sky130]
+    set folder [file join [temporaryDirectory] $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $folder header.spice] w]
+    puts $file "* $corner, $temp C"
+    puts $file [join [bss::fit::models $kit $corner] \n]
+    puts $file ".temp $temp\n.param $params"
+    puts $file ".include [file join $::bss::root benches rails_sky130.spice]"
+    close $file
+    set file [open [file join $folder .spiceinit] w]
+    puts -nonewline $file [bss::fit::spiceinit $kit]
+    close $file
+    regexp {vdd=(\S+)} $params -> vdd
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SPICE_USERINIT_DIR $folder]
+    try {
+        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches $script] sky130 2>@1} output]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    return [list $status $output $folder]
 }
 
 # The settled clamp of an on channel from the fits, as a dict of the clamp

@@ -2,12 +2,19 @@ source [file join [file dirname [info script]] common.tcl]
 
 # The dc bench on the mux2 schematic at ss, 125 C, VC 4.5 V and a 4.5 V rail,
 # each kind of figure against a hand calculation from the committed fits
-# (the note SKY130 channel and mux2, section Hand calculation). One ngspice run of about 10 s.
+# (the note SKY130 channel and mux2, section Hand calculation). One ngspice
+# run of about 15 s.
 
 set netlist [file join $::bss::root build sky130 netlist mux2.spice]
 
 proc dc_figures {netlist} {
-    set text [run_deck dc dc ss 125 "vdd=3.0 vc=4.5 vrail=4.5" $netlist]
+    if {![file readable $netlist]} {
+        error "the netlist $netlist is missing; run make netlists first"
+    }
+    lassign [run_command dc.tcl dc ss 125 "vdd=3.0 vc=4.5 vrail=4.5" $netlist] status text
+    if {$status != 0} {
+        error "the dc bench failed: $text"
+    }
     set figures [dict create]
     foreach {all case name value} [regexp -all -inline -line {^case: (.*)\n(\w+) = (\S+)$} $text] {
         dict set figures $case [list $name $value]

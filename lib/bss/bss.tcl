@@ -4,7 +4,7 @@ namespace eval bss {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {kit sizes layout netlist pool fit spice soa tran} {
+foreach part {kit sizes layout netlist pool fit spice soa tran dc} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
