@@ -49,30 +49,30 @@ proc run_deck {bench folder corner temp params netlist} {
     return $text
 }
 
-# Runs the command bench benches/SCRIPT on NETLIST at one corner of the
-# sky130 kit as signoff runs it, with a header of the corner's models, .temp
-# TEMP and the parameter line PARAMS, in a fresh folder named FOLDER, and
-# returns {status output folder}.
-proc run_command {script folder corner temp params netlist} {
-    set kit [bss::kit::load sky130]
+# Runs the command bench benches/SCRIPT for KIT on NETLIST at one corner of
+# the sky130 models as signoff runs it, with a header of the corner's
+# models, .temp TEMP and the parameter line PARAMS, in a fresh folder named
+# FOLDER, and returns {status output folder}.
+proc run_command {script folder corner temp params netlist {kit sky130}} {
+    set models [bss::kit::load sky130]
     set folder [file join [temporaryDirectory] $folder]
     file delete -force $folder
     file mkdir $folder
     set file [open [file join $folder header.spice] w]
     puts $file "* $corner, $temp C"
-    puts $file [join [bss::fit::models $kit $corner] \n]
+    puts $file [join [bss::fit::models $models $corner] \n]
     puts $file ".temp $temp\n.param $params"
     puts $file ".include [file join $::bss::root benches rails_sky130.spice]"
     close $file
     set file [open [file join $folder .spiceinit] w]
-    puts -nonewline $file [bss::fit::spiceinit $kit]
+    puts -nonewline $file [bss::fit::spiceinit $models]
     close $file
     regexp {vdd=(\S+)} $params -> vdd
     set saved [array get ::env]
     array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SPICE_USERINIT_DIR $folder]
     try {
-        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches $script] sky130 2>@1} output]
+        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches $script] $kit 2>@1} output]
     } finally {
         array unset ::env SIGNOFF_*
         array set ::env $saved

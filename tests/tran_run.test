@@ -4,38 +4,11 @@ source [file join [file dirname [info script]] common.tcl]
 # VC 4.5 V and a 4.5 V rail, and on netlists that must make it fail.
 
 set schematic [file join $::bss::root build sky130 netlist mux2.spice]
-set kit [bss::kit::load sky130]
 
-# a header like the one signoff writes, and a run folder
-proc prepare {name {vc 4.5}} {
-    set folder [file join [temporaryDirectory] tran_$name]
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $folder header.spice] w]
-    puts $file "* tt, 27 C"
-    puts $file [join [bss::fit::models $::kit tt] \n]
-    puts $file ".temp 27\n.param vdd=3.3 vc=$vc vrail=4.5"
-    puts $file ".include [file join $::bss::root benches rails_sky130.spice]"
-    close $file
-    set file [open [file join $folder .spiceinit] w]
-    puts -nonewline $file [bss::fit::spiceinit $::kit]
-    close $file
-    return $folder
-}
-
-# Runs a bench on NETLIST with KIT and returns {status output folder}.
+# Runs a bench on NETLIST with KIT at tt, 27 C, VC and a 4.5 V rail, and
+# returns {status output folder}.
 proc bench {name netlist {kit sky130} {script tran.tcl} {vc 4.5}} {
-    set folder [prepare $name $vc]
-    set saved [array get ::env]
-    array set ::env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER [file join $folder header.spice] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 3.3 SPICE_USERINIT_DIR $folder]
-    try {
-        set status [catch {exec [info nameofexecutable] [file join $::bss::root benches $script] $kit 2>@1} output]
-    } finally {
-        array unset ::env SIGNOFF_*
-        array set ::env $saved
-    }
-    return [list $status $output $folder]
+    run_command $script tran_$name tt 27 "vdd=3.3 vc=$vc vrail=4.5" $netlist $kit
 }
 
 proc figures {output name} {
