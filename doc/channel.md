@@ -101,7 +101,7 @@ No resistor segment reaches 5.0 V in a settled state. R2 holds at most 3.51 V an
 
 ### dc
 
-`benches/dc.tcl KIT` is a signoff command bench that runs the deck `benches/dc.spice` on the netlist in SIGNOFF_NETLIST. The deck settles one copy of mux2 for each state in one transient of 10 ms from uic, with every source rising as an exponential of 150 ns and no ceiling on the time step, so that the step grows to milliseconds once the copies have settled. One copy of each channel carries 50 mA from COM into the channel from 21 µs and back from 37 µs, and gives ron_ohm at 35 µs and 50 µs and iboot_ua at 10 ms with no forced current. Sixteen held copies give the 24 ioff_ua figures at 10 ms, over COM at 0 V or the highest rail, the off output at either rail, and VDD present or absent. Each figure is read a second time before it, 5 µs before for ron_ohm and 5 ms before for the currents, and the bench stops when a figure moved by more than 0.01 % (ron_ohm), 1 nA (iboot_ua) or 0.5 nA (ioff_ua) between the two readings. Operating points are avoided, because the res_xhigh_po body has a negative resistance far outside its range, and an operating point of all the copies took more Newton iterations than the whole transient. The note CI time, section dc bench, gives the run time and the comparison with the earlier bench.
+`benches/dc.tcl KIT` is a signoff command bench that runs the deck `benches/dc.spice` on the netlist in SIGNOFF_NETLIST. The deck settles one copy of mux2 for each case in one transient of 10 ms from uic, with every source rising as an exponential of 150 ns and no ceiling on the time step, so that the step grows to milliseconds once the copies have settled. Four copies carry 50 mA from 3 µs, one for each channel and direction, and give ron_ohm. Two held copies give iboot_ua and sixteen give the 24 ioff_ua figures, over COM at 0 V or the highest rail, the off output at either rail, and VDD present or absent. Each figure is read at 10 ms and again at 5 ms, and the bench stops when a figure moved by more than 0.01 % (ron_ohm), 1 nA (iboot_ua) or 0.5 nA (ioff_ua) between the two readings. The copies keep the names and order of the earlier bench, because a mismatch sample draws its numbers for the devices in the order of expansion. Operating points are avoided, because the res_xhigh_po body has a negative resistance far outside its range, and an operating point of all the copies took more Newton iterations than the whole transient. The note CI time, section dc bench, gives the run time and the comparison with the earlier bench.
 
 ### qinj
 
