@@ -80,6 +80,17 @@ proc run_command {script folder corner temp params netlist {kit sky130}} {
     return [list $status $output $folder]
 }
 
+# Runs a command bench on NETLIST with KIT at tt, 27 C, VC and a 4.5 V rail,
+# and returns {status output folder}.
+proc bench {name netlist {kit sky130} {script tran.tcl} {vc 4.5}} {
+    run_command $script tran_$name tt 27 "vdd=3.3 vc=$vc vrail=4.5" $netlist $kit
+}
+
+# every value that OUTPUT prints under the figure NAME
+proc figures {output name} {
+    lmap {all value} [regexp -all -inline -line "^$name = (\\S+)\$" $output] {set value}
+}
+
 # The settled clamp of an on channel from the fits, as a dict of the clamp
 # voltage and the currents of the reference chain and the follower. The
 # reference resistor carries BOOT less n_clamp diode drops, and the follower

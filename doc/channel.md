@@ -147,7 +147,7 @@ Over the last 50 ns of each phase, or 500 ns at the capacitive end, COM must sta
 
 ### Solver of the command benches
 
-The command benches and the dc deck use the trapezoidal rule damped by xmu 0.45, the command benches from uic with a first step of 1 ns and a step limit of 5 ns in the tran bench and 20 ns in the others. Gear stopped wider drivers on a time step too small (Design review, row 9.2), and the plain rule rang in one mismatch sample after a step of the forced current. With the damping that ringing died away, in a comparison run on the driver before the follower clamp.
+Every bench uses the trapezoidal rule damped by xmu 0.45 and the KLU solver, which the configuration sets for every run. The tran, step and unpowered benches start from uic with a first step of 1 ns and a step limit of 5 ns in the tran bench and 20 ns in the others, and the dc deck has no step limit and a truncation tolerance of 20. Gear stopped wider drivers on a time step too small (Design review, row 9.2), and the plain rule rang in one mismatch sample after a step of the forced current. With the damping that ringing died away, in a comparison run on the driver before the follower clamp.
 
 ## Safe-operating-area rule
 
