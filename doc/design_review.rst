@@ -53,7 +53,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - CI could not end within 60 minutes. Seven binding benches at 5 corners and 8 combinations, with qinj, the mismatch rows and the faults' reruns, implied about 1600 runs for the two kits. A SKY130 run spends about 8 s loading models, and a finger-level extracted mux2 of 692 devices took 67 s for 150 ns of transient. That is about 1000 core-minutes, more than two hours on 8 cores.
      - High
      - Two benches carry every binding row, the mismatch rows share their combinations, and qinj runs at the corners alone, which leaves 405 runs per mux configuration. Fingers are at least 20 µm wide and the extracted tran run must stay under 25 s, which gives about 35 minutes on 8 cores for mux2 on both kits. A machine with 2 cores would still need about two hours, which stays on the pending list as an open risk. Row 2.5 extends this budget to the mux4 configurations.
-     - Run ``make pairstep`` at commit e69c52b: one 100 ns transient of the extracted switch pair took 16.4 s on one thread, 7.3 s of it loading. The tran run of an extracted mux2 cannot meet the budget on finger-level extraction, so merged-finger extraction is required first (row 2.5). Not built yet: the measured CI time of the mux2 configurations.
+     - Run ``make pairstep`` at commit e69c52b: one 100 ns transient of the extracted switch pair took 16.4 s on one thread, 7.3 s of it loading. The tran run of an extracted mux2 cannot meet the budget on finger-level extraction, so merged-finger extraction is required first (row 2.5). The note CI time gives the measured CI time of mux2_sky130 on its schematic on 8 and on 2 cores. Not built yet: the mux2 layout and the other configurations, listed as bss:ci:two_cores and bss:ci:six_configurations.
    * - 1.9
      - Magic's rhigh generator defaults to ``bar 1``, so the GDS that it writes already carries bar contacts, which a later GDS step cannot remove. The kit deck then flags CntB.h1 and drc fails for mux2_sg13g2.
      - Medium
@@ -83,7 +83,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The CI budget counts only mux2, although the plan signs off mux4 on both kits as well. The locked mux4 tables have the same rows, corners and samples, so each kit adds another 405 runs. At the plan's run times the four configurations need about 590 core-minutes, or 82 minutes on 8 cores, and about 680 core-minutes if a mux4 run takes twice as long as a mux2 run (arithmetic in Changes to the plan, section CI budget).
      - High
      - The budget covers all four mux configurations and every bench. The extracted SKY130 tran run is held to 12 s for mux2 and 16 s for mux4, each including the 8 s model load, which gives about 49 minutes on 8 cores. Merged-finger extraction is required to reach it, and must be in place before the tran bench runs on an extracted mux2.
-     - Arithmetic in ``benches/review/ci_budget.tcl``. Still open and listed as bss:ci:four_configurations: the pair transient above already exceeds the 12 s target, and merged-finger extraction is not built yet.
+     - Arithmetic in ``benches/review/ci_budget.tcl``. Still open and listed as bss:ci:six_configurations: the pair transient above already exceeds the 12 s target, and merged-finger extraction is not built yet. The note CI time, section Projection of all six configurations, scales the measured run of mux2_sky130 to all six configurations.
    * - 3.1
      - The gate limiter of row 2.1 acted only through the driver's turn-off device, so it could stop the driver but not pull the gate down. On SKY130 in the rail step from 4.5 V to 1.8 V with 1 µF on COM, a limiter of 3 µA let the gate reach 7.21 V above OUT1 at tt with an 8 µm driver (deck limiter_slew), close to the unlimited 7.31 V. The 32 µm driver that meets t90 at ss and 125 °C (15.3 ns, deck driver_t90_slow_hot) slews the gate so fast that even an instantaneous comparator acting through the 4/0.5 µm turn-off device let it reach 5.68 V at ff and -40 °C (deck limiter_slew_fast_cold_wide_driver).
      - High
@@ -108,12 +108,12 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - signoff's ``extracted`` setting checks only the match with the schematic and at least half of Magic's capacitance. A merged-finger netlist that dropped the wiring resistance between fingers would pass and read ron low by that resistance.
      - Medium
      - The merged netlist is written from Magic's full extraction and keeps the summed wiring resistance of each merged device. A project check compares ron, t90 and qboot_pc with the full extraction at tt at one case and fails above 5 % (Changes to the plan, section CI budget).
-     - Not built yet: merged-finger extraction and its check, listed as bss:ci:four_configurations.
+     - Not built yet: merged-finger extraction and its check, listed as bss:ci:six_configurations.
    * - 3.6
      - The CI budget of row 2.5 costs a mux4 run as twice a mux2 run but leaves out the longer sequences that disjoint charge windows and a mux4 select pattern need, about 620 ns for mux2 and 1020 ns for mux4. Costed in proportion, CI takes about 452 core-minutes, 63 minutes on 8 cores (arithmetic in ``benches/review/ci_budget_sequences.tcl``). The SG13G2 models load in about 0.2 s against 6 to 8 s for SKY130, so the plan's SG13G2 ratio is likely pessimistic.
      - Medium
      - The tran sequences are fixed in nanoseconds before the budget is settled, and every run is costed from a measured time.
-     - Not built yet: the tran sequences and their measured run times, listed as bss:ci:four_configurations.
+     - The mux2 sequences are fixed in the tran bench, and the note CI time gives the time of each of its runs and the share of the wait before EN. Not built yet: the mux4 sequence, listed as bss:ci:six_configurations.
    * - 3.7
      - The standing currents that the changes add are not budgeted. R1 at its lower bound of 143 kΩ draws 31 µA with 4.5 V across it and the gate hold about 5 µA, which leaves about 4 µA of the 40 µA iboot row for the limiter and the level shifters, and mux4 shares the same 40 µA among four channels. A limiter that senses OUTn and COM of an off channel could also push ioff past 1 µA.
      - Low

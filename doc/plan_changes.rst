@@ -328,3 +328,5 @@ The budget above costs a mux4 run as twice a mux2 run and does not yet count the
 Pending row until merged-finger extraction exists and the budget is measured::
 
    bss:ci:four_configurations  the budget of all four mux configurations needs an extracted mux2 tran run of 12 s; one transient of the extracted pair alone takes 16.4 s, and merged-finger extraction is not built yet
+
+The row was later renamed bss:ci:six_configurations, when the note CI time projected all six configurations from the measured run of mux2_sky130.

@@ -195,8 +195,8 @@ All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of comm
 | t90_mc | 12.83 ns | ≤ 20 ns | 7.17 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 1 |
 | bbm | 1.936 ns | ≥ 1 ns | 0.936 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
 | bbm_mc | 2.562 ns | ≥ 1 ns | 1.562 ns | tt, -40 °C, sample 21 |
-| ioff | 0.884 µA | ≤ 1 µA | 0.116 µA | sf, 125 °C, VC 5.5 V, rail 1.8 V |
-| ioff_mc | 0.209 µA | ≤ 1 µA | 0.791 µA | tt, 125 °C, sample 34 |
+| ioff | 0.879 µA | ≤ 1 µA | 0.121 µA | sf, 125 °C, VC 5.5 V, rail 4.5 V, VDD at 0 V |
+| ioff_mc | 0.208 µA | ≤ 1 µA | 0.792 µA | tt, 125 °C, sample 34 |
 | iboot | 31.06 µA | ≤ 40 µA | 8.94 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V |
 | iboot_mc | 26.31 µA | ≤ 40 µA | 13.69 µA | tt, 125 °C, sample 25 |
 | boot_charge | 74.79 pC | ≤ 100 pC | 25.21 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V |
@@ -207,6 +207,8 @@ All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of comm
 | unpowered_soa | -0.612 V | ≥ 0 V | missed by 0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, non-overlap pfet MPA1, 0.1 µs after VDD falls |
 | qinj, stretch | 15.37 pC | ≤ 5 pC | missed by 10.37 pC | ff |
 | rail_step_current, stretch | 0.931 A | ≤ 0.05 A | missed by 0.881 A | sf, -40 °C, VC 5.5 V |
+
+The ioff and ioff_mc rows come from the CI run of `.ci/run` on commit d03ab7a, whose dc bench settles the held states for 10 ms (the note CI time, section dc bench). Every other row read the same figure in that run. The earlier bench read 0.884 µA and 0.209 µA before the held states without VDD had settled.
 
 The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2.
 
