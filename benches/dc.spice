@@ -77,8 +77,9 @@ xdu heldcase vcom={rail_high} vout0={rail_high} vout1={rail_high} vsel=0 ven=0 v
 * The plain trapezoidal rule rang in one copy at fs, -40 C, VC 5.5 V and a
 * 1.8 V rail, whose COM floats until its channel conducts, and settled with
 * COM at -0.83 V and the channel off. Damping the rule removes that state.
-* A truncation tolerance of 20, against 7 by default, takes 40 % fewer
-* iterations to the settled state and moved no current by more than 0.1 nA.
+* A truncation tolerance of 20, against 7 by default, took 37 to 41 % fewer
+* iterations at tt, 125 C and sf, -40 C in a trial version of this deck and
+* moved no current by more than 0.1 nA.
 .option method=trap xmu=0.45 trtol=20
 
 .control

@@ -19,6 +19,14 @@ set scratch [file join [file dirname $tests_dir] build tests [file rootname [fil
 file mkdir $scratch
 configure -tmpdir $scratch
 
+# The lines that signoff's header gives a run at one corner of the sky130
+# models: the models, .temp TEMP, the parameter line PARAMS and the rails.
+proc corner_header {corner temp params} {
+    set kit [bss::kit::load sky130]
+    return [list {*}[bss::fit::models $kit $corner] ".temp $temp" ".param $params" \
+        ".include [file join $::bss::root benches rails_sky130.spice]"]
+}
+
 # Runs the plain bench deck benches/BENCH.spice on NETLIST at one corner of
 # the sky130 kit, with .temp TEMP and the parameter line PARAMS, in a fresh
 # folder named FOLDER, and returns the ngspice log. A missing netlist, a
@@ -34,9 +42,7 @@ proc run_deck {bench folder corner temp params netlist} {
     set file [open [file join $::bss::root benches $bench.spice]]
     set body [lrange [split [read $file] \n] 1 end]
     close $file
-    set lines [list "* $bench bench at $corner, $temp C" {*}[bss::fit::models $kit $corner] ".temp $temp"]
-    lappend lines ".param $params"
-    lappend lines ".include [file join $::bss::root benches rails_sky130.spice]" ".include $netlist"
+    set lines [list "* $bench bench at $corner, $temp C" {*}[corner_header $corner $temp $params] ".include $netlist"]
     set job [dict create name $bench deck "[join [concat $lines $body] \n]\n" spiceinit [bss::fit::spiceinit $kit]]
     set runs [bss::pool::run [list $job] 1 $folder {apply {args {}}}]
     lassign [dict get $runs $bench] worker status
@@ -60,9 +66,7 @@ proc run_command {script folder corner temp params netlist {kit sky130}} {
     file mkdir $folder
     set file [open [file join $folder header.spice] w]
     puts $file "* $corner, $temp C"
-    puts $file [join [bss::fit::models $models $corner] \n]
-    puts $file ".temp $temp\n.param $params"
-    puts $file ".include [file join $::bss::root benches rails_sky130.spice]"
+    puts $file [join [corner_header $corner $temp $params] \n]
     close $file
     set file [open [file join $folder .spiceinit] w]
     puts -nonewline $file [bss::fit::spiceinit $models]

@@ -91,8 +91,7 @@ test dc-compare-ioff-operating-point {ioff with VDD absent at sf, 125 C, VC 5.5 
     }
     set jobs {}
     foreach {pairing com out rails} $pairings {
-        set lines [list "* held state $pairing of mux2 at sf, 125 C" {*}[bss::fit::models $kit sf] ".temp 125"]
-        lappend lines ".param vdd=3.0 vc=5.5 vrail=1.8" ".include [file join $::bss::root benches rails_sky130.spice]"
+        set lines [list "* held state $pairing of mux2 at sf, 125 C" {*}[corner_header sf 125 "vdd=3.0 vc=5.5 vrail=1.8"]]
         lappend lines ".param held_com={$com} held_out={$out}" ".include $netlist"
         lappend jobs [dict create name $pairing deck "[join [concat $lines $body] \n]\n" spiceinit [bss::fit::spiceinit $kit]]
     }

@@ -33,11 +33,11 @@ Every row's worst figure was the same in both runs, except ioff (0.883587 µA be
 | signoff | 1773 s | 1355 s | 6532 s | 3958 s |
 | whole `.ci/run` | 2052 s | 1501 s | 6825 s | 4160 s |
 
-The 8-core runs are `.ci/run` on a clean clone with an empty HOME, with no other work on the machine. The 2-core runs are the same under `taskset -c 0,1`. The run before shared the machine with other simulations on the other six cores, and the run after had the machine to itself but for light work on the other cores. On 2 cores signoff starts more simulations than there are cores while it runs the faults, so a fault's runs took about twice their ngspice time there.
+The 8-core runs are `.ci/run` on a clean clone with an empty HOME. The run after had the machine to itself, and the run before is the closing CI run of the previous issue. The 2-core runs are the same under `taskset -c 0,1`. The run before shared the machine with other simulations on the other six cores, and the run after had the machine to itself but for light work on the other cores. On 2 cores signoff starts more simulations than there are cores while it runs the faults, so a fault's runs took about twice their ngspice time in both 2-core runs.
 
 ## dc bench
 
-The dc bench settles 22 copies of mux2 in one transient, one copy for each state that a figure needs. Before, the supplies rose in ten steps of 100 ns, the step was limited to 2 µs, and every figure was read at 50 µs. Nearly all of the run went into the first microseconds, where the breakpoints of the ten steps and the switching of 22 copies held the step small. Now every source rises as an exponential of 150 ns, which sets no breakpoint, the step has no limit and a truncation tolerance of 20, and every figure is read at 10 ms. Once the copies have settled, the step grows to milliseconds. Each figure is read again at 5 ms, and the bench stops when a figure moved between the two readings by more than 0.01 % (ron_ohm), 1 nA (iboot_ua) or 0.5 nA (ioff_ua). The bench is now a Tcl command bench, `benches/dc.tcl`, which runs the deck and makes that check.
+The dc bench settles 22 copies of mux2 in one transient, one copy for each state that a figure needs. Before, the supplies rose in ten steps of 100 ns, the step was limited to 2 µs, and every figure was read at 50 µs. About nine tenths of the run went into the first 3 µs, where the breakpoints of the ten steps and the switching of 22 copies held the step small (23.5 s of 26.5 s at tt, 125 °C, VC 4.5 V and a 4.5 V rail, in one run of the deck stopped at 3 µs). Now every source rises as an exponential of 150 ns, which sets no breakpoint, the step has no limit and a truncation tolerance of 20, and every figure is read at 10 ms. Once the copies have settled, the step grows to milliseconds. Each figure is read again at 5 ms, and the bench stops when a figure moved between the two readings by more than 0.01 % (ron_ohm), 1 nA (iboot_ua) or 0.5 nA (ioff_ua). The bench is now a Tcl command bench, `benches/dc.tcl`, which runs the deck and makes that check.
 
 | Run of the dc deck at one case | Before | After |
 |---|---|---|
@@ -53,7 +53,7 @@ An operating point of all 22 copies took 584 Newton iterations at tt, 125 °C, t
 
 ### Comparison with the earlier bench
 
-The test file `tests/dc_compare.test` runs the new bench at the worst case of each row and compares it with the earlier bench at the same case. The earlier figures are fixtures from the 2-core signoff run before.
+The test file `tests/dc_compare.test` runs the new bench at the worst case of each row and compares it with the earlier bench at the same case. The earlier figures are fixtures from the 2-core signoff run before, and the differences below are those of the 8-core CI run after.
 
 | Row | Case | Figures | Largest difference | Limit of the comparison |
 |---|---|---|---|---|
@@ -61,13 +61,13 @@ The test file `tests/dc_compare.test` runs the new bench at the worst case of ea
 | iboot | ff, 125 °C, VC 5.5 V, 4.5 V rail | 2 | 0 nA | 1 nA |
 | ioff | sf, 125 °C, VC 5.5 V, 1.8 V rail | 24 | 31 nA | 1 nA |
 
-ioff misses the comparison, and the case stands in the pending list. With VDD absent, the held states settle over milliseconds, and the earlier bench read them at 50 µs. The worst ioff was then 0.883587 µA, and it settles at 0.878737 µA. An operating point of each held state without VDD, one deck for each pairing of COM and the off output, gives the new bench's figures within 1 nA in all twelve (case dc-compare-ioff-operating-point). In a transient of the same copies read at 45 µs and 50 µs, the same held states at tt, 125 °C, VC 4.5 V and a 4.5 V rail still moved by 1.2 nA.
+ioff misses the comparison, and the case stands in the pending list. With VDD absent, the held states settle over milliseconds, and the earlier bench read them at 50 µs. The worst ioff was then 0.883587 µA, and it settles at 0.878737 µA. An operating point of each held state without VDD, one deck for each pairing of COM and the off output, gives the new bench's figures within 1 nA in all twelve (case dc-compare-ioff-operating-point). In a trial version of the deck read at 45 µs and 50 µs, the held state without VDD with COM at 0 V and the off output at the highest rail still moved by 1.2 nA at tt, 125 °C, VC 4.5 V and a 4.5 V rail.
 
 ## Solver
 
 KLU was compared with ngspice's default sparse solver on every bench, at tt, 27 °C, VC 4.5 V and a 1.8 V rail and at the worst case of each row, with the benches of commit bab1600. Every figure agreed within 0.1 %. The largest difference was 0.046 %, on an off current below 1 nA in the dc bench, and ron, iboot, the worst ioff and every figure of the pairron, qinj, limiter, step and unpowered benches were identical. Three passes gave the same figures with each solver. KLU took 3 % less ngspice time over all the runs, within the scatter of repeated runs, and 7 % less in the dc bench. KLU is therefore set for every run in the [spice] table of the configuration.
 
-On the new dc deck at tt, 125 °C, VC 4.5 V and a 4.5 V rail and at sf, -40 °C, VC 4.5 V and a 1.8 V rail, KLU took the same 292 and 401 iterations as the default solver and about 10 % less time. Every figure agreed within 0.1 % except off currents below 0.2 nA, which moved by at most 0.5 pA, less than one part in 2000 of the 1 µA limit. They are differences of two currents of several microamperes, which ngspice's own tolerance leaves uncertain at that level, and a relative comparison of such small figures needs an absolute floor, as ngspice's tolerances join a relative and an absolute part. With a floor of 1 pA every figure agreed, and the dc bench keeps KLU too. This is the one place where the comparison departs from a plain 0.1 %.
+On the new dc deck at tt, 125 °C, VC 4.5 V and a 4.5 V rail and at sf, -40 °C, VC 4.5 V and a 1.8 V rail, KLU took the same 292 and 401 iterations as the default solver and about 10 % less time. Every figure agreed within 0.1 % except off currents below 0.2 nA, which moved by at most 0.5 pA, less than one part in 2000 of the 1 µA limit. They are differences of two currents of several microamperes, which ngspice's own tolerance leaves uncertain at that level, and a relative comparison of such small figures needs an absolute floor, as ngspice's tolerances join a relative and an absolute part. With a floor of 1 pA every figure agreed at both cases, and the dc bench keeps KLU too. This is the one place where the comparison departs from a plain 0.1 %.
 
 ## Command benches
 
@@ -75,7 +75,7 @@ The tran, step and unpowered benches spent about 10, 6 and 5 s of each run in Tc
 
 ## Sequences
 
-The tran bench waits 12 µs from the supplies to EN, with the step limited to 5 ns for the whole run. The wait is 67 % of the Newton iterations of the run without capacitance and 34 % of the run with 100 nF (tt, 27 °C, VC 4.5 V, 1.8 V rail). Starting the run from an operating point with the supplies standing, and EN 1 µs after it, cut the two runs from 6.8 and 13.5 s to 2.7 and 7.8 s of ngspice, in single runs on a loaded machine. It was not adopted, because figures moved by more than 0.1 %: at the end with 100 nF, t90 of EN rising by 3.1 %, t90 of SEL rising by 1.6 % and the BOOT charge of the first select edge by 2.6 %, and at the end without capacitance vsg by up to 0.13 % and t90 by up to 0.26 %. The driver's state 11 µs after the supplies is therefore not yet the settled state. Which of the two states the datasheet's condition for EN should name is left to the tran bench's own issue, and the sequences are unchanged.
+The tran bench waits 12 µs from the supplies to EN, with the step limited to 5 ns for the whole run. The wait is 67 % of the Newton iterations of the run without capacitance and 34 % of the run with 100 nF (tt, 27 °C, VC 4.5 V, 1.8 V rail). Starting the run from an operating point with the supplies standing, and EN 1 µs after it, cut the two runs from 6.8 and 13.5 s to 2.7 and 7.8 s of ngspice, in single runs on a loaded machine. It was not adopted, because figures moved by more than 0.1 %: at the end with 100 nF, t90 of EN rising by 3.1 %, t90 of SEL rising by 1.6 % and the BOOT charge of the first select edge by 2.6 %, and at the end without capacitance vsg by up to 0.13 % and t90 by up to 0.26 %. Either the driver's state 11 µs after the supplies has not yet settled, or the operating point finds another state. Which state the datasheet's condition for EN should name is left to the tran bench's own issue, and the sequences are unchanged.
 
 The step and unpowered benches wait 2 µs before their events, and their phases last as long as the limiter and the gate hold need.
 
@@ -97,7 +97,7 @@ The configurations are mux2, mux4 and the bootstrap pad cell, each on SKY130 and
 | bootpad_sg13g2 | 0.1 | as bootpad_sky130 |
 | Sum | 7.2 | |
 
-The extracted netlist multiplies every run. One 100 ns transient of the switch pair spent 10.0 s in analysis on the netlist of Magic's full resistance extraction (4828 resistors, the note SKY130 switch pair, section Extraction and run time) and 0.025 s on its schematic (`benches/pairstep.spice` on build/sky130/netlist/pair.spice at tt, 27 °C, one core). The full extraction is therefore out of the question in CI, and the layout step needs a merged-finger netlist whose run costs a small multiple X of the schematic's.
+The extracted netlist multiplies every run. One 100 ns transient of the switch pair spent 8.8 s in its transient on the netlist of Magic's full resistance extraction (4828 resistors, the note SKY130 switch pair, section Extraction and run time) and 0.025 s on its schematic (`benches/pairstep.spice` on build/sky130/netlist/pair.spice at tt, 27 °C, one core). The full extraction is therefore out of the question in CI, and the layout step needs a merged-finger netlist whose run costs a small multiple X of the schematic's.
 
 | Machine | Budget | Six configurations after this note | Largest X that fits |
 |---|---|---|---|
