@@ -5,7 +5,8 @@
 # channels whatever the netlist's naming, and runs the switching sequence at
 # both ends of the COM load, 100 ohm alone and 100 ohm with 100 nF, in one
 # ngspice transient each, one after the other on one thread. For each end it
-# prints vsg_v, t90_ns, qboot_pc and soa_margin_v, and at the end without
+# prints vsg_v, t90_ns, qboot_pc, soa_margin_v and soa_terminal_margin_v,
+# the least margin but the body junctions, and at the end without
 # capacitance bbm_ns, each after a case line that names the end. A phase
 # whose COM has not settled stops the bench.
 
@@ -77,10 +78,13 @@ proc measure {end circuit inputs column} {
         lappend lines "qboot_pc = [format %.6g [bss::tran::charge $times $boot $start $until]]"
     }
 
-    # the least safe-operating-area margin of any device
-    lassign [bss::tran::soa_margin $times $devices $soa $column $from] margin device model pair at
-    lappend lines "case: $load, least margin at $device ($model), $pair, at [format %.3f [expr {$at * 1e9}]] ns"
-    lappend lines "soa_margin_v = [format %.6g $margin]"
+    # the least safe-operating-area margin of any device, and the same
+    # without the body junctions
+    foreach {name skip what} {soa_margin_v {} "least margin" soa_terminal_margin_v VBS "least margin but the body junctions"} {
+        lassign [bss::tran::soa_margin $times $devices $soa $column $from $skip] margin device model pair at
+        lappend lines "case: $load, $what at $device ($model), $pair, at [format %.3f [expr {$at * 1e9}]] ns"
+        lappend lines "$name = [format %.6g $margin]"
+    }
     return $lines
 }
 

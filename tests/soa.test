@@ -135,6 +135,18 @@ test soa-resistor-current-inside {a segment carrying 499.9 uA per um passes} -bo
     expr {[lindex [bss::soa::margin $resistor [dict create r0 2.0 r1 0 sub 0] $current 0.35] 0] > 0}
 } -result 1
 
+test soa-resistor-capacitive {a segment with nothing across it and a capacitive current of 1 uA keeps its voltage margin} -body {
+    lassign [bss::soa::margin $resistor [dict create r0 7.0 r1 7.0 sub 0] 1e-6 0.35] value pair
+    list [format %.3f $value] $pair
+} -result {5.000 V}
+
+test soa-resistor-capacitive-run {over a run the same segment keeps its voltage margin, and a current past the limit is still judged} -body {
+    set limit [expr {500e-6 * 0.35}]
+    set inside [bss::soa::least $resistor [dict create r0 {7.0 7.0} r1 {7.0 6.0} sub {}] 2 0 {1e-6 1e-6} 0.35]
+    set past [bss::soa::least $resistor [dict create r0 {7.0 7.0} r1 {7.0 6.0} sub {}] 2 0 [list 1e-6 [expr {1.01 * $limit}]] 0.35]
+    list [format %.3f [lindex $inside 0]] [lindex $inside 1] [format %.3f [lindex $past 0]] [lindex $past 1]
+} -result {4.000 V -0.010 I}
+
 test soa-resistor-no-current {a resistor with a current limit and no current fails} -body {
     bss::soa::margin $resistor [dict create r0 2.0 r1 0 sub 0]
 } -returnCodes error -result {a resistor with a current limit needs its current and width}
@@ -232,6 +244,40 @@ test soa-run-garbled {a value that is not a number fails} -body {
 test soa-run-missing {a device without a terminal's values fails} -body {
     bss::soa::least $nfet [dict create d {1} g {1} s {0}] 1 0
 } -returnCodes error -result {no voltage for the terminal b}
+
+# the least margin with the body junctions left out
+
+test soa-skip-body {a body 0.6 V above its source is left out, and the gate 5.49 V above the source sets the margin} -body {
+    set found [bss::soa::least $nfet [dict create d {1 1} g {2 5.49} s {0 0} b {0.6 0.6}] 2 0 "" "" VBS]
+    list [format %.3f [lindex $found 0]] [lindex $found 1] [lindex $found 2]
+} -result {0.010 VGS 1}
+
+test soa-skip-body-judged {without the skip the same body sets the margin} -body {
+    set found [bss::soa::least $nfet [dict create d {1 1} g {2 5.49} s {0 0} b {0.6 0.6}] 2 0]
+    list [format %.3f [lindex $found 0]] [lindex $found 1]
+} -result {-0.600 VBS}
+
+test soa-skip-body-past {with the body left out a gate 5.51 V above its source still fails} -body {
+    format %.3f [lindex [bss::soa::least $nfet [dict create d {1} g {5.51} s {0} b {0.6}] 1 0 "" "" VBS] 0]
+} -result -0.010
+
+test soa-skip-pfet-body {a pfet body 0.7 V below its source is left out, and the gate-to-drain limit sets the margin} -body {
+    set found [bss::soa::least $pfet [dict create d {0 0} g {11.2 10} s {10.1 10.1} b {9.4 9.4}] 2 0 "" "" VBS]
+    list [format %.3f [lindex $found 0]] [lindex $found 1] [lindex $found 2]
+} -result {-0.200 VGD 0}
+
+test soa-skip-resistor {a resistor keeps its voltage limit when the body junctions are left out} -body {
+    set found [bss::soa::least $resistor [dict create r0 {5.01 1} r1 {0 0} sub {}] 2 0 {1e-6 1e-6} 0.35 VBS]
+    list [format %.3f [lindex $found 0]] [lindex $found 1]
+} -result {-0.010 V}
+
+test soa-skip-all {a device with every pair left out has nothing to judge} -body {
+    bss::soa::least $capacitor [dict create c0 {9} c1 {0}] 1 0 "" "" V
+} -result {}
+
+test soa-skip-unknown {a pair that the table does not know fails} -body {
+    bss::soa::least $nfet [dict create d {1} g {1} s {0} b {0}] 1 0 "" "" VBX
+} -returnCodes error -result {no pair 'VBX' to leave out; the pairs are VGS, VGD, VDS, VBS, V, I}
 
 # length
 

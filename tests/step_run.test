@@ -31,25 +31,80 @@ proc probe {folder name deck measures} {
 
 lassign [bench step $schematic sky130 step.tcl 5.5] step_status step_output step_folder
 
-test step-run-figures {the step bench prints a soa margin, a gate peak and a peak pair current for each select change} -body {
-    list $step_status [llength [figures $step_output soa_margin_v]] [llength [figures $step_output gate_v]] [llength [figures $step_output ipair_peak_a]]
-} -result {0 2 2 2}
+# the two ends of the step as their case lines name them
+set held "COM held by 1 uF"
+set loaded "COM loaded by 90 ohm and 100 nF"
+
+# The values of figure NAME that OUTPUT prints under case lines of LOAD. A
+# figure line before any case line, or a case line that names no end, stops
+# the caller.
+proc end_figures {output load name} {
+    set current ""
+    set values {}
+    foreach line [split $output \n] {
+        if {[string match "case: *" $line]} {
+            if {![regexp {^case: (COM [^,]+), } $line -> current]} {
+                error "a case line names no end: $line"
+            }
+        } elseif {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            if {$current eq ""} {
+                error "$name is printed before any case line"
+            }
+            if {$current eq $load} {
+                lappend values $value
+            }
+        }
+    }
+    return $values
+}
+
+test step-run-figures {at each end the step bench prints two soa margins, a gate peak and a peak pair current for each select change, and t90 at the loaded end} -body {
+    set counts [list $step_status]
+    foreach load [list $held $loaded] {
+        lappend counts [lmap name {soa_margin_v soa_terminal_margin_v gate_v ipair_peak_a t90_ns} {llength [end_figures $step_output $load $name]}]
+    }
+    set counts
+} -result {0 {2 2 2 2 0} {2 2 2 2 2}}
 
 # A second measurement of the rising step's gate peak by ngspice's own
 # measure on the same deck, taken from OUT1 alone. COM falls towards OUT1 in
 # this step, so the two agree only while OUT1 is the lower terminal at the
 # peak, which the bench finds from the lower of the two.
 test step-run-gate-print {the gate peak of the rising step agrees within 5 mV with ngspice's own measure} -body {
-    set file [open [file join $step_folder step.spice]]
+    set file [open [file join $step_folder step_held.spice]]
     set deck [read $file]
     close $file
-    set from [bss::tran::step_time sel_up]
-    set until [bss::tran::step_time sel_down]
+    set from [bss::tran::step_end held sel_up]
+    set until [bss::tran::step_end held sel_down]
     set measure "let gate_over_out1 = v(xdut.g1) - v(out1)\nmeas tran gate_peak max gate_over_out1 from=$from to=$until"
     set deck [string map [list "wrdata" "$measure\n* wrdata"] $deck]
     set printed [dict get [probe $step_folder probe.spice $deck gate_peak] gate_peak]
-    set bench [lindex [figures $step_output gate_v] 0]
+    set bench [lindex [end_figures $step_output $held gate_v] 0]
     expr {abs($bench - $printed) <= 0.005 ? "agree" : "bench $bench against $printed"}
+} -result agree
+
+# A second measurement of t90 at the loaded end, the select to the lower
+# rail, by ngspice's own measure on the same deck: from SEL at VDD/2 to the
+# incoming gate over the lower of COM and OUT1 at 90 % of its swing from 5 ns
+# before the edge to 10 ns before the next one. COM settles below OUT1 by the
+# load's pair drop, so the lower terminal is formed in the deck too.
+test step-run-t90-print {t90 of the select to the lower rail at the loaded end agrees within 0.5 ns with ngspice's own measure} -body {
+    set file [open [file join $step_folder step_loaded.spice]]
+    set deck [read $file]
+    close $file
+    set edge [bss::tran::step_end loaded sel_up]
+    set next [bss::tran::step_end loaded sel_down]
+    set measure [join [list \
+        "let lower = v(out1) - (v(out1) - v(com)) * (v(com) lt v(out1))" \
+        "let gate_over_lower = v(xdut.g1) - lower" \
+        "meas tran swing_start find gate_over_lower at=[expr {$edge - 5e-9}]" \
+        "meas tran swing_end find gate_over_lower at=[expr {$next - 10e-9}]" \
+        "let ninety = swing_start + 0.9 * (swing_end - swing_start)" \
+        "meas tran t90_print trig v(sel) val=1.65 rise=1 targ gate_over_lower val=\$&ninety rise=1 td=[expr {$edge - 1e-9}]"] \n]
+    set deck [string map [list "wrdata" "$measure\n* wrdata"] $deck]
+    set printed [expr {[dict get [probe $step_folder probe.spice $deck t90_print] t90_print] * 1e9}]
+    set bench [lindex [end_figures $step_output $loaded t90_ns] 0]
+    expr {abs($bench - $printed) <= 0.5 ? "agree" : "bench $bench ns against $printed ns"}
 } -result agree
 
 # The rail difference of 2.7 V over the incoming pair's resistance at the
@@ -58,7 +113,7 @@ test step-run-gate-print {the gate peak of the rising step agrees within 5 mV wi
 test step-run-current-hand {the peak pair current of the falling step lies between 0.5 and 1 times the rail difference over the pair's resistance} -body {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]
-    set ratio [expr {[lindex [figures $step_output ipair_peak_a] 0] / (2.7 / $resistance)}]
+    set ratio [expr {[lindex [end_figures $step_output $held ipair_peak_a] 0] / (2.7 / $resistance)}]
     expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
 } -result within
 
@@ -69,7 +124,7 @@ test step-run-current-hand {the peak pair current of the falling step lies betwe
 test step-run-current-hand-rising {the peak pair current of the rising step lies between 0.5 and 1 times the rail difference over the pair's resistance} -body {
     set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
     set resistance [expr {2 * [bss::fit::ron_ohm_um $fits tt 27 5.5 1.8] / [dict get [bss::sizes::read sky130] w_switch_um]}]
-    set ratio [expr {[lindex [figures $step_output ipair_peak_a] 1] / (2.7 / $resistance)}]
+    set ratio [expr {[lindex [end_figures $step_output $held ipair_peak_a] 1] / (2.7 / $resistance)}]
     expr {$ratio >= 0.5 && $ratio <= 1.0 ? "within" : "ratio $ratio"}
 } -result within
 

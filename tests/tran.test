@@ -115,6 +115,27 @@ test tran-soa-worst-last {the worse device is found when it comes last, at its o
     list [format %.3f $margin] $device $kind $at
 } -result {-0.200 xdut.m2 VGS 2e-9}
 
+test tran-soa-skip-first {with the body junctions left out the worse gate is found when its device comes first, past a forward body} -body {
+    set values [dict create v(a) {1 1 1} v(b) {5.7 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {5.6 2 2} v(f) {0 0 0}]
+    set bodied [list [dict replace [lindex $pair 0] nodes {a b c h}] [dict replace [lindex $pair 1] nodes {d e f h}]]
+    dict set values v(h) {0.9 0.9 0.9}
+    lassign [bss::tran::soa_margin $times $bodied $soa [columns $values] 0 VBS] margin device model kind at
+    list [format %.3f $margin] $device $kind $at
+} -result {-0.200 xdut.m1 VGS 0}
+
+test tran-soa-skip-last {with the body junctions left out the worse gate is found when its device comes last} -body {
+    set values [dict create v(a) {1 1 1} v(b) {5.6 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {2 2 5.7} v(f) {0 0 0}]
+    set bodied [list [dict replace [lindex $pair 0] nodes {a b c h}] [dict replace [lindex $pair 1] nodes {d e f h}]]
+    dict set values v(h) {0.9 0.9 0.9}
+    lassign [bss::tran::soa_margin $times $bodied $soa [columns $values] 0 VBS] margin device model kind at
+    list [format %.3f $margin] $device $kind $at
+} -result {-0.200 xdut.m2 VGS 2e-9}
+
+test tran-soa-skip-nothing-left {a run whose devices have every pair left out fails} -body {
+    set caps [list [dict create path xdut.c1 model sky130_fd_pr__cap_mim_m3_1 nodes {a c} params {}]]
+    bss::tran::soa_margin $times $caps $soa [columns [dict create v(a) {1 1 1} v(c) {0 0 0}]] 0 V
+} -returnCodes error -result {no device has a pair left to judge once V is left out}
+
 test tran-soa-from {a gate 9 V above its source before the start is not judged, so the body at its source sets the least margin} -body {
     set values [dict create v(a) {1 1 1} v(b) {9 2 2} v(c) {0 0 0} v(d) {1 1 1} v(e) {2 2 2} v(f) {0 0 0}]
     lrange [bss::tran::soa_margin $times $pair $soa [columns $values] 1e-9] 0 3
@@ -376,5 +397,47 @@ test tran-deck-solver {both ends run trap with xmu 0.45 from uic, with a first s
         list [regexp -all -line {^\.option method=trap xmu=0\.45$} $deck] [regexp -inline -line {^tran .*$} $deck]
     }
 } -result {{1 {{tran 1n 13.6e-6 1.1e-5 5e-9 uic}}} {1 {{tran 1n 30.5e-6 1.1e-5 5e-9 uic}}}}
+
+# the two ends of the step bench
+
+proc step_deck_text {end} {
+    set devices [list [dict create path xdut.m1 model sky130_fd_pr__nfet_g5v0d10v5 nodes {com g s 0} params {}]]
+    set circuit [dict create soa $::soa devices $devices nets {com out0 out1 boot en sel vdd 0} top mux2]
+    lindex [bss::tran::step_deck $end header.spice mux2.spice $circuit step.dat] 0
+}
+
+test tran-step-held {the held end has 1 uF alone on COM and the step limit of 20 ns} -body {
+    set deck [step_deck_text held]
+    list [regexp -all -line {^ccom com 0 1e-6$} $deck] [regexp -all -line {^rload } $deck] [regexp -inline -line {^tran .*$} $deck]
+} -result {1 0 {{tran 1n 85e-6 0 20e-9 uic}}}
+
+test tran-step-loaded {the loaded end has 100 nF and a resistor of 50 mA at the highest rail on COM, and the step limit of 5 ns} -body {
+    set deck [step_deck_text loaded]
+    list [regexp -all -line {^ccom com 0 100e-9$} $deck] [regexp -all -line {^rload com 0 \{rail_high / 0.05\}$} $deck] [regexp -inline -line {^tran .*$} $deck]
+} -result {1 1 {{tran 1n 32e-6 0 5e-9 uic}}}
+
+test tran-step-end-unknown {an end that the step bench does not have fails} -body {
+    bss::tran::step_end inductive text
+} -returnCodes error -result {the step bench has no end 'inductive'; its ends are held, loaded}
+
+# the gate over the lower of its channel terminals, with each terminal the
+# lower one in turn
+
+test tran-over-lower {the gate is taken over OUT while OUT is lower, and over COM once COM has fallen below it} -body {
+    bss::tran::over_lower {7.0 6.5 6.8} {4.5 2.5 1.7} {1.8 1.8 1.8}
+} -result {5.2 4.7 5.1}
+
+test tran-over-lower-short {terminals with fewer values than the gate fail} -body {
+    bss::tran::over_lower {7.0 6.5} {4.5} {1.8 1.8}
+} -returnCodes error -result {the gate and its channel terminals have 2, 1 and 2 values}
+
+# t90 of a falling select edge, on a gate over its lower terminal that starts
+# below zero, as at a step back to the higher rail
+
+test tran-t90-falling-edge {a gate over COM ramping from -1.8 V to 5.2 V over 70 ns after SEL falls at 50 ns reaches 90 % 63 ns after it} -body {
+    set control [ramp $grid 3.3 0 49.5e-9 50.5e-9]
+    set gate [ramp $grid -1.8 5.2 50e-9 120e-9]
+    format %.2f [bss::tran::t90 $grid $control $gate 3.3 fall 50e-9 390e-9]
+} -result 63.00
 
 cleanupTests

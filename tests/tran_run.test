@@ -37,13 +37,13 @@ proc end_figures {output load name} {
     return $values
 }
 
-test tran-run-figures {at each end the bench prints two vsg, three t90, two qboot and one soa figure, and two bbm figures at the end without capacitance} -body {
+test tran-run-figures {at each end the bench prints two vsg, three t90, two qboot and two soa figures, and two bbm figures at the end without capacitance} -body {
     set counts [list $status]
     foreach load [list $resistive $capacitive] {
-        lappend counts [lmap name {vsg_v t90_ns bbm_ns qboot_pc soa_margin_v} {llength [end_figures $output $load $name]}]
+        lappend counts [lmap name {vsg_v t90_ns bbm_ns qboot_pc soa_margin_v soa_terminal_margin_v} {llength [end_figures $output $load $name]}]
     }
     set counts
-} -result {0 {2 3 2 2 1} {2 3 0 2 1}}
+} -result {0 {2 3 2 2 1 1} {2 3 0 2 1 1}}
 
 test tran-run-bbm-resistive {every bbm figure follows a case line of the end without capacitance} -body {
     set loads {}
@@ -153,62 +153,93 @@ test tran-run-t90-hand {t90 of EN rising lies between 1 and 2 times the constant
 
 # The worst device's terminals printed by ngspice itself at the worst
 # instant, and the margin of the reported pair worked out from them.
-test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal voltages that ngspice prints} -body {
-    regexp -line {^case: COM load 100 ohm, least margin at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at
-    set margin [lindex [end_figures $output $resistive soa_margin_v] 0]
-    set file [open [file join $folder tran_resistive.spice]]
-    set deck [read $file]
+# The margin of DEVICE at AT ns from the terminal voltages that ngspice
+# prints on a copy of the deck DECK in FOLDER, for PAIR as the bench names
+# it. A terminal that ngspice does not print, or a pair without a formula
+# here, stops the caller.
+proc printed_margin {folder deck device model pair at} {
+    set file [open [file join $folder $deck]]
+    set text [read $file]
     close $file
 
     # the terminals' nets, from the flat view of the netlist
-    set text [read [set handle [open $schematic]]]
+    set netlist [read [set handle [open $::schematic]]]
     close $handle
-    set subckts [bss::spice::subckts [bss::spice::cards $text $schematic] $schematic]
+    set subckts [bss::spice::subckts [bss::spice::cards $netlist $::schematic] $::schematic]
     set portmap [dict create com com out0 out0 out1 out1 boot boot en en sel sel vdd vdd vss 0]
-    set devices [bss::spice::flatten $subckts mux2 xdut $portmap [dict keys [bss::soa::load sky130]]]
+    set table [bss::soa::load sky130]
+    set devices [bss::spice::flatten $subckts mux2 xdut $portmap [dict keys $table]]
     set nodes [dict get [lindex [lsearch -inline -index 1 -exact [lmap entry $devices {list $entry [dict get $entry path]}] $device] 0] nodes]
+    set limits [dict get $table $model]
+    set terminals [dict get $limits terminals]
 
     set prints {}
-    foreach terminal {d g s b} node $nodes {
+    foreach terminal $terminals node $nodes {
         if {$node eq "0"} {
             set volts($terminal) 0.0
         } else {
             lappend prints "meas tran print_$terminal find v($node) at=${at}n"
         }
     }
-    set deck [string map [list "wrdata" "[join $prints \n]\n* wrdata"] $deck]
+    set text [string map [list "wrdata" "[join $prints \n]\n* wrdata"] $text]
     set probe [open [file join $folder probe.spice] w]
-    puts -nonewline $probe $deck
+    puts -nonewline $probe $text
     close $probe
     set here [pwd]
     cd $folder
     catch {exec ngspice -b probe.spice 2>@1} log
     cd $here
-    foreach terminal {d g s b} {
+    foreach terminal $terminals {
         if {![info exists volts($terminal)] && ![regexp -line "^print_$terminal\\s+=\\s+(\\S+)" $log -> volts($terminal)]} {
             error "ngspice printed no voltage for $terminal"
         }
     }
 
     # the source of an nfet is its lower channel terminal, of a pfet its higher
-    set limits [dict get [bss::soa::load sky130] $model]
+    if {$pair eq "V"} {
+        lassign $terminals first second
+        return [expr {[dict get $limits v] - abs($volts($first) - $volts($second))}]
+    }
     if {[dict get $limits kind] eq "pfet"} {
         set source [expr {max($volts(d), $volts(s))}]
+        set drain [expr {min($volts(d), $volts(s))}]
     } else {
         set source [expr {min($volts(d), $volts(s))}]
+        set drain [expr {max($volts(d), $volts(s))}]
     }
     switch -- $pair {
         VBS {
-            set hand [expr {min([dict get $limits vbs_max] - ($volts(b) - $source), ($volts(b) - $source) - [dict get $limits vbs_min])}]
+            return [expr {min([dict get $limits vbs_max] - ($volts(b) - $source), ($volts(b) - $source) - [dict get $limits vbs_min])}]
         }
         VGS {
-            set hand [expr {[dict get $limits vgs] - abs($volts(g) - $source)}]
+            return [expr {[dict get $limits vgs] - abs($volts(g) - $source)}]
+        }
+        VGD {
+            return [expr {[dict get $limits vgd] - abs($volts(g) - $drain)}]
+        }
+        VDS {
+            return [expr {[dict get $limits vds] - abs($drain - $source)}]
         }
         default {
-            error "no hand formula here for $pair"
+            error "no formula here for $pair"
         }
     }
+}
+
+test tran-run-soa-print {the soa margin agrees within 5 mV with the terminal voltages that ngspice prints} -body {
+    regexp -line {^case: COM load 100 ohm, least margin at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at
+    set margin [lindex [end_figures $output $resistive soa_margin_v] 0]
+    set hand [printed_margin $folder tran_resistive.spice $device $model $pair $at]
     expr {abs($hand - $margin) <= 0.005 ? "agree" : "hand $hand against $margin"}
+} -result agree
+
+test tran-run-terminal-print {the margin without the body junctions agrees within 5 mV with the terminal voltages that ngspice prints} -body {
+    if {![regexp -line {^case: COM load 100 ohm, least margin but the body junctions at (\S+) \((\S+)\), (\w+), at (\S+) ns$} $output -> device model pair at]} {
+        error "the bench printed no case line of the margin without the body junctions"
+    }
+    set margin [lindex [end_figures $output $resistive soa_terminal_margin_v] 0]
+    set hand [printed_margin $folder tran_resistive.spice $device $model $pair $at]
+    expr {abs($hand - $margin) <= 0.005 ? "agree" : "$pair: hand $hand against $margin"}
 } -result agree
 
 # A deliberate test change on a copy of the netlist. The NAND gates of the

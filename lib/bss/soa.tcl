@@ -5,6 +5,7 @@ namespace eval bss::soa {
         resistor {terminals}
         capacitor {terminals v}
     }
+    variable pairs {VGS VGD VDS VBS V I}
 }
 
 proc bss::soa::path {kit {root ""}} {
@@ -100,9 +101,12 @@ proc bss::soa::margin {entry volts {current ""} {width ""}} {
                     error "a resistor with a current limit needs its current and width"
                 }
                 # As a voltage: how much more the segment may hold before its
-                # current reaches the limit, at its present resistance.
+                # current reaches the limit, at its present resistance. Under
+                # the limit that figure is left to a table without a voltage
+                # limit, because a capacitive current through a segment with
+                # nothing across it would read as a margin of 0 V.
                 set limit [expr {[dict get $entry current_ua_per_um] * 1e-6 * $width}]
-                if {abs($current) > 1e-15} {
+                if {abs($current) > 1e-15 && (abs($current) > $limit || ![dict exists $entry v])} {
                     lappend checks [expr {$across * ($limit / abs($current) - 1.0)}] I
                 }
             }
@@ -125,9 +129,16 @@ proc bss::soa::margin {entry volts {current ""} {width ""}} {
 # margin kept. SERIES is a dict from each terminal to its values, or to an
 # empty list for a terminal on ground, and CURRENT is the list of the
 # device's currents where the table limits it. Points before FIRST and from
-# COUNT on are left out.
-proc bss::soa::least {entry series count first {current ""} {width ""}} {
+# COUNT on are left out, and so are the pairs named in SKIP. A device left
+# with no pair to judge returns an empty margin.
+proc bss::soa::least {entry series count first {current ""} {width ""} {skip {}}} {
+    variable pairs
     set kind [dict get $entry kind]
+    foreach name $skip {
+        if {$name ni $pairs} {
+            error "no pair '$name' to leave out; the pairs are [join $pairs {, }]"
+        }
+    }
     set columns {}
     foreach terminal [dict get $entry terminals] {
         if {![dict exists $series $terminal]} {
@@ -152,6 +163,11 @@ proc bss::soa::least {entry series count first {current ""} {width ""}} {
             foreach key {vgs vgd vds vbs_max vbs_min} {
                 set $key [dict get $entry $key]
             }
+            set judged [lmap name {VGS VGD VDS VBS} {expr {$name ni $skip}}]
+            lassign $judged gate_judged drain_judged channel_judged body_judged
+            if {!($gate_judged || $drain_judged || $channel_judged || $body_judged)} {
+                return ""
+            }
             # min, max and abs spelled out, as they are calls in Tcl
             set lower [expr {$kind eq "nfet"}]
             foreach d [lindex $columns 0] g [lindex $columns 1] s [lindex $columns 2] b [lindex $columns 3] {
@@ -163,39 +179,48 @@ proc bss::soa::least {entry series count first {current ""} {width ""}} {
                     set drain $d
                 }
                 set vbs [expr {$b - $source}]
-                set gate [expr {$g - $source}]
-                if {$gate < 0} {
-                    set gate [expr {-$gate}]
+                set value ""
+                if {$gate_judged} {
+                    set gate [expr {$g - $source}]
+                    if {$gate < 0} {
+                        set gate [expr {-$gate}]
+                    }
+                    set value [expr {$vgs - $gate}]
+                    set pair VGS
                 }
-                set value [expr {$vgs - $gate}]
-                set pair VGS
-                set gate [expr {$g - $drain}]
-                if {$gate < 0} {
-                    set gate [expr {-$gate}]
+                if {$drain_judged} {
+                    set gate [expr {$g - $drain}]
+                    if {$gate < 0} {
+                        set gate [expr {-$gate}]
+                    }
+                    set check [expr {$vgd - $gate}]
+                    if {$value eq "" || $check < $value} {
+                        set value $check
+                        set pair VGD
+                    }
                 }
-                set check [expr {$vgd - $gate}]
-                if {$check < $value} {
-                    set value $check
-                    set pair VGD
+                if {$channel_judged} {
+                    set channel [expr {$drain - $source}]
+                    if {$channel < 0} {
+                        set channel [expr {-$channel}]
+                    }
+                    set check [expr {$vds - $channel}]
+                    if {$value eq "" || $check < $value} {
+                        set value $check
+                        set pair VDS
+                    }
                 }
-                set channel [expr {$drain - $source}]
-                if {$channel < 0} {
-                    set channel [expr {-$channel}]
-                }
-                set check [expr {$vds - $channel}]
-                if {$check < $value} {
-                    set value $check
-                    set pair VDS
-                }
-                set check [expr {$vbs_max - $vbs}]
-                if {$check < $value} {
-                    set value $check
-                    set pair VBS
-                }
-                set check [expr {$vbs - $vbs_min}]
-                if {$check < $value} {
-                    set value $check
-                    set pair VBS
+                if {$body_judged} {
+                    set check [expr {$vbs_max - $vbs}]
+                    if {$value eq "" || $check < $value} {
+                        set value $check
+                        set pair VBS
+                    }
+                    set check [expr {$vbs - $vbs_min}]
+                    if {$check < $value} {
+                        set value $check
+                        set pair VBS
+                    }
                 }
                 if {$least eq "" || $value < [lindex $least 0]} {
                     set least [list $value $pair $index]
@@ -217,9 +242,16 @@ proc bss::soa::least {entry series count first {current ""} {width ""}} {
             } else {
                 set currents [lrepeat [expr {$count - $first}] 0.0]
             }
-            set rated [dict exists $entry v]
+            set rated [expr {[dict exists $entry v] && "V" ni $skip}]
             if {$rated} {
                 set v [dict get $entry v]
+            }
+            set limited [expr {$limited && "I" ni $skip}]
+            if {!$rated && !$limited} {
+                if {[dict exists $entry v] || [dict exists $entry current_ua_per_um]} {
+                    return ""
+                }
+                error "the table checks nothing for a $kind"
             }
             foreach one [lindex $columns 0] two [lindex $columns 1] here $currents {
                 set across [expr {abs($one - $two)}]
@@ -228,7 +260,7 @@ proc bss::soa::least {entry series count first {current ""} {width ""}} {
                     set value [expr {$v - $across}]
                     set pair V
                 }
-                if {$limited && abs($here) > 1e-15} {
+                if {$limited && abs($here) > 1e-15 && (abs($here) > $limit || !$rated)} {
                     set check [expr {$across * ($limit / abs($here) - 1.0)}]
                     if {$value eq "" || $check < $value} {
                         set value $check

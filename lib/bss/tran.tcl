@@ -350,8 +350,9 @@ proc bss::tran::bbm {times outgoing incoming edge settled} {
 }
 
 # The least margin of any device over the run from FROM on, as
-# {margin device model pair time}. COLUMN returns the data of a vector.
-proc bss::tran::soa_margin {times devices soa column from} {
+# {margin device model pair time}. COLUMN returns the data of a vector, and
+# SKIP names the pairs that are left out, such as VBS for the body junctions.
+proc bss::tran::soa_margin {times devices soa column from {skip {}}} {
     set first 0
     while {$first < [llength $times] && [lindex $times $first] < $from} {
         incr first
@@ -379,10 +380,20 @@ proc bss::tran::soa_margin {times devices soa column from} {
             set current [{*}$column [format [dict get $entry current_probe] $path]]
             set width [bss::soa::width_um $entry [dict get $device params]]
         }
-        lassign [bss::soa::least $entry $series $count $first $current $width] value pair index
+        set found [bss::soa::least $entry $series $count $first $current $width $skip]
+        if {$found eq ""} {
+            continue
+        }
+        lassign $found value pair index
         if {$least eq "" || $value < [lindex $least 0]} {
             set least [list $value $path $model $pair [lindex $times $index]]
         }
+    }
+    if {$least eq "" && [llength $skip] == 0} {
+        error "the run holds no device to judge"
+    }
+    if {$least eq ""} {
+        error "no device has a pair left to judge once [join $skip {, }] is left out"
     }
     return $least
 }
@@ -555,19 +566,41 @@ proc bss::tran::windows {edges length} {
 }
 
 namespace eval bss::tran {
-    # The rail step: OUT0 at the highest rail, OUT1 at the lowest, 1 uF on
-    # COM. Each select change lasts until COM has settled within 1 % of the
-    # new rail, which the bench checks at the end of the step.
-    variable step_times {
-        ramp 1e-6
-        en_on 2e-6
-        sel_up 25e-6
-        sel_down 55e-6
-        stop 85e-6
-        edge 1e-9
-        maximum 20e-9
+    # The rail step: OUT0 at the highest rail, OUT1 at the lowest, and SEL
+    # changes to OUT1 and back. At the held end 1 uF alone holds COM, and
+    # each select change lasts until COM has settled within 1 % of the new
+    # rail. At the loaded end COM carries 100 nF, the most that the COM load
+    # allows, and a resistor that draws the pair current at the highest rail,
+    # so COM settles one pair drop away from the rail. There COM must stay
+    # within 1 % of the rail of its end value over the last settle of each
+    # step.
+    variable step_ends {
+        held {
+            text "COM held by 1 uF"
+            farad 1e-6
+            drain 0
+            ramp 1e-6
+            en_on 2e-6
+            sel_up 25e-6
+            sel_down 55e-6
+            stop 85e-6
+            maximum 20e-9
+            settle ""
+        }
+        loaded {
+            text "COM loaded by 90 ohm and 100 nF"
+            farad 100e-9
+            drain 1
+            ramp 1e-6
+            en_on 2e-6
+            sel_up 12e-6
+            sel_down 22e-6
+            stop 32e-6
+            maximum 5e-9
+            settle 500e-9
+        }
     }
-    variable step_farad 1e-6
+    variable step_edge 1e-9
     variable step_settle 0.01
 
     # VDD falls while channel 0 is on, then the run lasts 50 us, five time
@@ -584,9 +617,12 @@ namespace eval bss::tran {
     }
 }
 
-proc bss::tran::step_time {name} {
-    variable step_times
-    return [dict get $step_times $name]
+proc bss::tran::step_end {end name} {
+    variable step_ends
+    if {![dict exists $step_ends $end]} {
+        error "the step bench has no end '$end'; its ends are [join [dict keys $step_ends] {, }]"
+    }
+    return [dict get $step_ends $end $name]
 }
 
 proc bss::tran::unpowered_time {name} {
@@ -594,25 +630,28 @@ proc bss::tran::unpowered_time {name} {
     return [dict get $unpowered_times $name]
 }
 
-proc bss::tran::step_deck {header netlist circuit data} {
-    variable step_farad
+proc bss::tran::step_deck {end header netlist circuit data} {
+    variable step_edge
+    variable pair_current_a
     dict with circuit {}
-    set ramp [step_time ramp]
-    set edge [step_time edge]
-    set lines [list "* rail step bench of $top" ".include $header" ".include $netlist" ""]
+    set ramp [step_end $end ramp]
+    set lines [list "* rail step bench of $top, [step_end $end text]" ".include $header" ".include $netlist" ""]
     lappend lines "xdut [join $nets] $top"
     lappend lines "vboot boot com [pwl [list 0 0 $ramp {{vc}}]]"
-    lappend lines "ccom com 0 $step_farad"
+    lappend lines "ccom com 0 [step_end $end farad]"
+    if {[step_end $end drain]} {
+        lappend lines "rload com 0 {rail_high / $pair_current_a}"
+    }
     lappend lines "vout0 out0 0 [pwl [list 0 0 $ramp {{rail_high}}]]"
     lappend lines "vout1 out1 0 [pwl [list 0 0 $ramp {{rail_low}}]]"
     lappend lines "vvdd vdd 0 [pwl [list 0 0 $ramp {{vdd}}]]"
-    set on [step_time en_on]
-    lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $edge}] {{vdd}}]]"
-    set up [step_time sel_up]
-    set down [step_time sel_down]
-    lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $edge}] {{vdd}} $down {{vdd}} [expr {$down + $edge}] 0]]"
-    set vectors [concat {v(com) v(out0) v(out1) i(vout0) i(vout1)} [soa_vectors $circuit]]
-    lassign [control $vectors [step_time stop] [step_time maximum] $data] tail vectors
+    set on [step_end $end en_on]
+    lappend lines "ven en 0 [pwl [list 0 0 $on 0 [expr {$on + $step_edge}] {{vdd}}]]"
+    set up [step_end $end sel_up]
+    set down [step_end $end sel_down]
+    lappend lines "vsel sel 0 [pwl [list 0 0 $up 0 [expr {$up + $step_edge}] {{vdd}} $down {{vdd}} [expr {$down + $step_edge}] 0]]"
+    set vectors [concat {v(com) v(out0) v(out1) v(sel) i(vout0) i(vout1)} [soa_vectors $circuit]]
+    lassign [control $vectors [step_end $end stop] [step_end $end maximum] $data] tail vectors
     lappend lines {*}$tail
     return [list "[join $lines \n]\n" $vectors]
 }
@@ -643,8 +682,9 @@ proc bss::tran::unpowered_deck {header netlist circuit data} {
 }
 
 # The least margin within each of WINDOWS, a list of {from until}: a list of
-# {margin device model pair time}, one for each window.
-proc bss::tran::soa_windows {times devices soa column windows} {
+# {margin device model pair time}, one for each window. SKIP is as for
+# soa_margin.
+proc bss::tran::soa_windows {times devices soa column windows {skip {}}} {
     set found {}
     foreach window $windows {
         lassign $window from until
@@ -660,7 +700,7 @@ proc bss::tran::soa_windows {times devices soa column windows} {
             error "the window from [expr {$from * 1e9}] ns to [expr {$until * 1e9}] ns holds fewer than two time points"
         }
         set part [lrange $times 0 [expr {$last - 1}]]
-        lappend found [soa_margin $part $devices $soa $column $from]
+        lappend found [soa_margin $part $devices $soa $column $from $skip]
     }
     return $found
 }
@@ -685,6 +725,14 @@ proc bss::tran::gate_peak {times gate com out from until} {
         error "no time point between [expr {$from * 1e9}] and [expr {$until * 1e9}] ns"
     }
     return $peak
+}
+
+# A switch gate over the lower of its two channel terminals at each point.
+proc bss::tran::over_lower {gate com out} {
+    if {[llength $gate] != [llength $com] || [llength $gate] != [llength $out]} {
+        error "the gate and its channel terminals have [llength $gate], [llength $com] and [llength $out] values"
+    }
+    return [lmap g $gate c $com o $out {expr {$g - min($c, $o)}}]
 }
 
 # the largest magnitude of VALUES between FROM and UNTIL, as {value time}

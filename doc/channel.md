@@ -132,10 +132,11 @@ Over the last 50 ns of each phase, or 500 ns at the capacitive end, COM must sta
 | bbm_ns | outgoing to incoming current, each through 10 %, both SEL edges, 100 Ω only |
 | qboot_pc | BOOT charge from each SEL edge to the next edge or 200 ns |
 | soa_margin_v | least margin of any device from 11.5 µs on |
+| soa_terminal_margin_v | the same over every limit but the body junctions |
 
 ### step
 
-`benches/step.tcl KIT` holds OUT0 at 4.5 V and OUT1 at 1.8 V with 1 µF on COM. SEL rises at 25 µs and falls at 55 µs, and each step must settle within 1 % of the new rail. For each step it prints soa_margin_v, gate_v, the incoming gate above the lower of COM and its output, and ipair_peak_a.
+`benches/step.tcl KIT` holds OUT0 at 4.5 V and OUT1 at 1.8 V and moves COM between them with SEL, in one ngspice run at each of two ends. At the held end 1 µF alone holds COM, SEL rises at 25 µs and falls at 55 µs, and each step must settle within 1 % of the new rail. At the loaded end COM carries 100 nF and 90 Ω, which draws 50 mA at the highest rail, SEL rises at 12 µs and falls at 22 µs, and over the last 500 ns of each step COM must stay within 1 % of the rail of its value at the end. For each step it prints soa_margin_v, soa_terminal_margin_v, gate_v, the incoming gate above the lower of COM and its output, and ipair_peak_a. At the loaded end it also prints t90_ns, from SEL at VDD/2 to the incoming gate above its lower channel terminal at 90 % of its swing, read from 5 ns before the edge to 10 ns before the next one.
 
 ### limiter
 
@@ -147,7 +148,7 @@ Over the last 50 ns of each phase, or 500 ns at the capacitive end, COM must sta
 
 ### Solver of the command benches
 
-Every bench uses the trapezoidal rule damped by xmu 0.45 and the KLU solver, which the configuration sets for every run. The tran, step and unpowered benches start from uic with a first step of 1 ns and a step limit of 5 ns in the tran bench and 20 ns in the others, and the dc deck has no step limit and a truncation tolerance of 20. Gear stopped wider drivers on a time step too small (Design review, row 9.2), and the plain rule rang in one mismatch sample after a step of the forced current. With the damping that ringing died away, in a comparison run on the driver before the follower clamp.
+Every bench uses the trapezoidal rule damped by xmu 0.45 and the KLU solver, which the configuration sets for every run. The tran, step and unpowered benches start from uic with a first step of 1 ns and a step limit of 5 ns in the tran bench and at the loaded end of the step bench and 20 ns in the others, and the dc deck has no step limit and a truncation tolerance of 20. Gear stopped wider drivers on a time step too small (Design review, row 9.2), and the plain rule rang in one mismatch sample after a step of the forced current. With the damping that ringing died away, in a comparison run on the driver before the follower clamp.
 
 ## Safe-operating-area rule
 
@@ -172,7 +173,8 @@ tests/dc.test runs the dc bench at ss, 125 °C, VC 4.5 V and a 4.5 V rail. tests
 | dc-ioff-hand | 0.4 to 1 times one device's leakage, 0.181 µA |
 | tran-run-figures | each end prints its figures, bbm only without capacitance |
 | tran-run-t90-hand | 1 to 2 times a constant-current estimate |
-| tran-run-soa-print | margin within 5 mV of ngspice's printed terminals |
+| tran-run-soa-print, tran-run-terminal-print | each margin within 5 mV of ngspice's printed terminals |
+| step-run-t90-print | t90 of the loaded step within 0.5 ns of ngspice's own measure |
 | tran-run-overlap, tran-run-unsettled | negative bbm without the wait, a stop with weak switches |
 | limiter-keeper-dip | REF stays above COM less 1.95 V with the keeper, and not with its length doubled or without it |
 | step-run-current-hand, step-run-current-hand-rising | 0.5 to 1 times 2.7 V over the pair at VGS 5.5 V |
