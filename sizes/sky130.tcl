@@ -43,8 +43,13 @@ set size(l_bridge_um) 22
 set size(w_turnoff_um) 16
 set size(l_turnoff_um) 0.5
 set size(fingers_turnoff) 2
-set size(w_turnoff_clamp_um) 5
-set size(l_turnoff_clamp_um) 1
+# The turn-off clamp carries the whole kick current for as long as the kick
+# lasts. With the kick held on at VC 5.5 V, three diodes of W 50 um and
+# L 0.5 um hold BOOT less Q at 3.54 V to 4.20 V over the corners, inside the
+# 5.0 V of RQU and CQ (tclsh doc/kick_hand.tcl).
+set size(w_turnoff_clamp_um) 50
+set size(l_turnoff_clamp_um) 0.5
+set size(fingers_turnoff_clamp) 2
 set size(r_release_ohm) 500000
 set size(l_release_um) 67.805
 set size(w_turnoff_cap_um) 10
@@ -76,6 +81,8 @@ set size(w_limiter_bias_um) 1
 set size(l_limiter_bias_um) 1
 set size(r_limiter_bias_ohm) 5000000
 set size(l_limiter_bias_resistor_um) 678.05
+set size(w_limiter_bias_cap_um) 10
+set size(l_limiter_bias_cap_um) 10
 set size(w_limiter_lift_um) 22.5
 set size(l_limiter_lift_um) 22.5
 set size(w_limiter_stack_um) 700

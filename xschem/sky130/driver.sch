@@ -219,7 +219,7 @@ T {turn-off clamp} 2770 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MQC1
 L="tcleval([bss_size l_turnoff_clamp_um])"
 W="tcleval([bss_size w_turnoff_clamp_um])"
-nf=1
+nf="tcleval([bss_size fingers_turnoff_clamp])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2820 0 0 1 {name=l62 lab=KQ1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MQC2
 L="tcleval([bss_size l_turnoff_clamp_um])"
 W="tcleval([bss_size w_turnoff_clamp_um])"
-nf=1
+nf="tcleval([bss_size fingers_turnoff_clamp])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -243,7 +243,7 @@ C {lab_pin.sym} 3020 0 0 1 {name=l66 lab=KQ2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 0 0 0 {name=MQC3
 L="tcleval([bss_size l_turnoff_clamp_um])"
 W="tcleval([bss_size w_turnoff_clamp_um])"
-nf=1
+nf="tcleval([bss_size fingers_turnoff_clamp])"
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

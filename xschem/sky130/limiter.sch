@@ -32,7 +32,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=COM}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=COM}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=REF}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-T {bias, the pfet in its own n-well on BS} 370 80 0 0 0.2 0.2 {}
+T {bias, the pfet in its own n-well on BS, which CB holds to BOOT at a fast edge} 370 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=RB
 W="tcleval([bss_size w_resistor_um])"
 L="tcleval([bss_size l_limiter_bias_resistor_um])"
@@ -55,6 +55,15 @@ C {lab_pin.sym} 620 -30 0 1 {name=l12 lab=BS}
 C {lab_pin.sym} 580 0 0 0 {name=l13 lab=PN}
 C {lab_pin.sym} 620 30 0 1 {name=l14 lab=REF}
 C {lab_pin.sym} 620 0 0 1 {name=l15 lab=BS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB
+model=cap_mim_m3_1
+W="tcleval([bss_size w_limiter_bias_cap_um])"
+L="tcleval([bss_size l_limiter_bias_cap_um])"
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 500 -30 0 1 {name=l38 lab=BOOT}
+C {lab_pin.sym} 500 30 0 1 {name=l39 lab=BS}
 T {lift} 770 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CL
 model=cap_mim_m3_1

@@ -37,10 +37,10 @@ Sizes are W/L in µm, every res_xhigh_po is 0.35 wide, and resistances are at th
 | | MD | nfet, G to VSS, gate ENB | 80/0.5 in 4 fingers | pull-down |
 | | RHA, RHB | G to S | 1 MΩ in two segments | gate hold |
 | | MT | pfet, source and body BOOT, gate Q, drain P | 16/0.5 in 2 fingers | turn-off device |
-| | MQC1 to MQC3 | diodes from BOOT to Q, bodies on sources, DNW | 5/1 each | turn-off clamp |
+| | MQC1 to MQC3 | diodes from BOOT to Q, bodies on sources, DNW | 50/0.5 in 2 fingers each | turn-off clamp |
 | | RQU, CQ | each BOOT to Q | 500 kΩ, 10 × 10 | release, bypass |
 | | MK | nfet, drain Q, gate CHARGED, source EN | 4/0.5 | kick |
-| limiter | xlimiter | BOOT, G, COM, OUT, P, VSS | stack 700, shunt 140, blocking 72, keeper 100/0.5 | gate limiter |
+| limiter | xlimiter | BOOT, G, COM, OUT, P, VSS | stack 700, shunt 140, blocking 72, keeper 100/0.5, bias capacitor 10 × 10 | gate limiter |
 
 While a channel is off, MD holds its gate at VSS, R1 holds P at BOOT and RQU holds Q at BOOT, so the follower and MT are off.
 
@@ -80,7 +80,7 @@ With BOOT at 10 V the settled clamp runs from 2.980 V at sf, 125 °C to 4.293 V 
 
 ### Turn-off device
 
-Three diodes of W 5 µm and L 1 µm hold Q 2.443 V (sf, 125 °C) to 3.312 V (fs, -40 °C) below BOOT at 10 µA, and 3.981 V (sf, -40 °C) to 4.653 V (fs, 125 °C) at 100 µA, inside the pfet's 5.5 V. MT then sources 1.27 mA to 5.13 mA into P (driver fit, 4.5 V across). While MK conducts, RQU draws at most 11.0 µA, at fs, 125 °C.
+The kick lasts until the outgoing gate reads discharged, so the turn-off clamp must hold Q for as long as a slow gate takes. With MK held on, its gate at 3.6 V, its source at 0 V and BOOT at 10 V, MK draws 1.43 mA to 2.27 mA through three diodes of W 50 µm and L 0.5 µm, which hold BOOT less Q at 3.536 V (sf, 125 °C) to 4.203 V (fs, -40 °C), inside the 5.0 V of RQU and CQ and the 5.5 V of MT (operating points printed by `tclsh doc/kick_hand.tcl`). MT then sources 2.63 mA to 4.71 mA into P by the driver fit, and RQU draws at most 9.9 µA, at fs, -40 °C.
 
 ### Divider and gate hold
 

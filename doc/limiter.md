@@ -26,6 +26,7 @@ No comparator decides when the limiter acts, so it needs no offset window and no
 | MR, reference | nfet_g5v0d10v5 | drain and gate on REF, source COM | VSS | 250 in 10 fingers | 1 |
 | MK, keeper | nfet_g5v0d10v5 | drain and gate on COM, source REF | VSS | 100 in 5 fingers | 0.5 |
 | RB, bias resistor | res_xhigh_po | BOOT to BS, one segment, 5 MΩ at the typical corner | substrate | 0.35 | 678.05 |
+| CB, bias capacitor | cap_mim_m3_1 | BOOT to BS | none | 10 | 10 |
 | MI, bias pfet | pfet_g5v0d10v5 | source BS, gate PN, drain REF | BS, in its own n-well | 1 | 1 |
 | CL, lift capacitor | cap_mim_m3_1 | G to REF | none | 22.5 | 22.5 |
 | MD1 to MD3, stack | nfet_g5v0d10v5 | diode-connected from G through K1 and K2 to K3 | each on its own source, in deep n-well | 700 in 28 fingers each | 0.5 |
@@ -53,6 +54,8 @@ The step in the other direction needs no limiting. OUTn then lies above COM, MS 
 ## Turn-on and turn-off
 
 At turn-on the gate rises from VSS within a few nanoseconds, and CL lifts REF with it, so that MS is strong before the gate passes the gate limit. REF then relaxes through MR to its standing level. The charge that CL moves comes from the gate, not from BOOT, and it takes the place of the plan's timed burst of bias after each enable edge.
+
+When COM and BOOT rise by the rail within nanoseconds, as at an enable with no capacitance on COM, CB carries BS up with BOOT. Without it BS followed only through RB, which then held up to 5.52 V against the 5.0 V of a segment, and REF, lifted by CL, passed BS.
 
 At each turn-off the falling gate pushes REF down through CL, and MK catches it below COM.
 
