@@ -3,7 +3,7 @@ Design review
 
 The plan (bieswitchsizer architecture) was reviewed before any design work and again later, while the first cells were being built. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the last cell reads "not built yet" and names the part that will carry it.
 
-Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs. Rows 9.1 to 9.4 are findings 14 to 17 of Design review of the plan, section Findings from the drawn SKY130 mux2. Rows 10.1 to 10.7 are the findings of a review of the change Clamp follower and enable path on SKY130 (Changes to the plan), which read only the statement of work, the locked specification, the plan and the change, and checked its cases with stand-in decks of its own, which the project does not keep. Rows 11.1 to 11.8 are the findings of a review of two later changes to the SKY130 driver, the limiter keeper widened to W 100 µm and L 0.5 µm (commit 3421a24) and the bridges CRA and CRB across the reference bias segments (commit 22ecd3c). That review read only the statement of work, the locked specification, the plan and the two diffs, and ran nothing. Its third and fifth columns quote the signoff run on commit c8a9533.
+Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted from Design review of the plan, under the finding of the same number. Rows 2.1 to 2.5 are the cases of the second review that held for the plan. That review was made by reading the plan, and each of its cases was then simulated on a short stand-in circuit, because the blocks concerned are not built yet. Every stand-in ran in ngspice 45 at 27 °C, on SKY130 at the tt corner and on SG13G2 at mos_tt, and each figure names its deck. The stand-in decks are kept in ``benches/review``, named by the case and the kit, and ``make review`` runs them again. The rules that the second review adds are described in Changes to the plan. Rows 3.1 to 3.9 are the findings of a review of those changes, which read only the statement of work, the locked specification, the plan and the changes. Its stand-in decks are kept in ``benches/review`` as well and ran at the corner that each row names. Rows 4.1 to 4.4 are the four findings of a review of the amended plan, quoted from Design review of the plan, section Review of the amended plan, findings 10 to 13. Rows 5.1 and 5.2 were found while the device fits were built, by the fits themselves and by the hand calculations of the note Hand values of the device fits, row 5.3 while the dc bench of the SKY130 mux2 was built, rows 5.4 and 5.5 by the first runs of its tran bench, rows 5.6 to 5.8 while a first attempt at the SKY130 turn-off latch and gate limiter was measured, and row 5.9 by the signoff run of the turn-off device that the mux2 now carries. That attempt is not in the mux2. Its signoff run on the schematic missed the ron row with 154 Ω at fs, 125 °C, VC 5.5 V and a 4.5 V rail and the iboot row with 42.6 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, both met without it, left seven of the twenty rail steps unsettled, and stopped thirty tran runs on a time step too small. Its schematics, benches, notes and this run are kept on the branch limiter-attempt-1. A second attempt drew only the turn-off latch and its enable logic. Runs of the dc and tran benches at fs and ff (signoff sim of both benches on that schematic, not committed) met boot_charge at fs with 34.8 to 54.4 pC and ran every tran run through, but the dc bench gave one mismatch sample a channel of 8.47 Ω at ff, 125 °C, VC 4.5 V and a 4.5 V rail, printed BOOT currents of -58604 µA and 17653 µA, which no circuit on that rail can draw, in one corner run and one sample at fs, and stopped two samples on a time step too small. The dc bench ramps EN with the supplies, so the latch may start in its off state at power-up, and that attempt is not in the mux2 either. A third attempt drew the turn-off device without a latch, as a kick timed by the non-overlap stage, and it is the turn-off device that the mux2 now carries (Changes to the plan, section Turn-off device on SKY130). A third attempt at the gate limiter, drawn on the branch limiter-attempt-3, is the limiter that the mux2 now carries (the note Gate limiter of the SKY130 driver). Rows 6.1 to 6.8 are the findings of a review of that attempt's change to the plan, which read only the statement of work, the locked specification, the plan and the changes described on that branch, and ran no simulation. Rows 7.1 to 7.10 are the findings of a review of the turn-off device's change to the plan, which read only the statement of work, the locked specification, the plan and the changes, and ran no simulation. The measurements in their third column were made afterwards. Rows 8.1 to 8.9 are the findings of a review of the gate limiter's change to the plan, made in the same way, and their third columns quote the limiter's note and the signoff runs. Rows 9.1 to 9.4 are findings 14 to 17 of Design review of the plan, section Findings from the drawn SKY130 mux2. Rows 10.1 to 10.7 are the findings of a review of the change Clamp follower and enable path on SKY130 (Changes to the plan), which read only the statement of work, the locked specification, the plan and the change, and checked its cases with stand-in decks of its own, which the project does not keep. Rows 11.1 to 11.8 are the findings of a review of two later changes to the SKY130 driver, the limiter keeper widened to W 100 µm and L 0.5 µm (commit 3421a24) and the bridges CRA and CRB across the reference bias segments (commit 22ecd3c). That review read only the statement of work, the locked specification, the plan and the two diffs, and ran nothing. Its third and fifth columns quote the signoff run on commit c8a9533. Rows 12.1 to 12.3 come from three issues filed against the SKY130 mux2, whose cases the step and tran benches now carry.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Without VDD the kick, the enable and the pull-down are all off, so a rise of BOOT reaches an off channel's Pn only through R1, and the gate charge that the driver then passes drains only through the gate hold. The unpowered bench holds COM at a fixed rail, and the ioff rows are settled figures, so no row sees it.
      - High
      - Held, and not answered. The driver on main before the turn-off device had the same state, and so did the attempt's latch (row 6.8), whose hold sink also ran on VDD. Copies of the unpowered bench's deck on the mux2 schematic, with VDD gone, both outputs at 0 V and COM stepped from 0 V to 4.5 V in 10 ns with BOOT 5.5 V above it, left Pn of each channel up to 2.3 V behind BOOT, raised the gates to 3.80 V and 2.44 V and passed 0.53 A and 0.25 A into OUT0 and OUT1 at sf, 125 °C, and 0.08 A and 0.19 A at ss, 125 °C. At ff, -40 °C the gates stayed below 0.9 V and the outputs took about 1 mA (copies of the bench's deck edited by a script, not kept). In the tran bench the same edge finds the outgoing channel's turn-off pfet still on while Q recovers (row 7.1), which is why it showed no such current there. A turn-off device that holds Pn without VDD needs a state that defaults to on. One was tried and not kept: Q biased towards COM through 2 MΩ, so that the turn-off pfet conducts whenever nothing lifts Q, a latch pfet from BOOT to Q with its gate on Pn, and a release pfet that a second kick from the non-overlap stage turns on at each enable. In copies of the unpowered deck with the step 42 µs after the fall of VDD, it held an off channel's Pn within 3 mV of BOOT from 1 µs after the step on, and cut the current 1 µs after the step at sf, 125 °C from 0.20 A to 0.33 mA, but its signoff run on the schematic (branch turnoff-hold, 10 min 57 s on 8 cores) missed ioff with 2.41 µA at ff, 125 °C, VC 5.5 V and a 1.8 V rail, because the bias draws from BOOT into COM, and iboot with 43.4 µA at ff, 125 °C, VC 5.5 V and a 4.5 V rail, and five of the twenty rail steps at ff, -40 °C never turned the incoming channel on. A capacitor from BOOT to Pn is the other way, which row 5.9 weighs against t90.
-     - tests/tran_run.test, case unpowered-com-step, a copy of the unpowered bench's deck at tt, 27 °C and VC 5.5 V with COM stepped while VDD is absent, which expects each output to take less than the ioff row's 1 µA from 1 µs after the step. It read 2.77 mA into OUT0 with the turn-off device alone and reads 14.2 mA with the gate limiter merged, and it is a listed miss. Why the limiter raises it was not looked into. No row of the configuration judges that current, and the locked ioff row is a settled figure.
+     - tests/step_run.test, case unpowered-com-step, a copy of the unpowered bench's deck at tt, 27 °C and VC 5.5 V with COM stepped while VDD is absent, which expects each output to take less than the ioff row's 1 µA from 1 µs after the step. It read 2.77 mA into OUT0 with the turn-off device alone and reads 14.2 mA with the gate limiter merged, and it is a listed miss. Why the limiter raises it was not looked into. No row of the configuration judges that current, and the locked ioff row is a settled figure.
    * - 7.3
      - The pull-down starts at the same edge as the kick, and the kick must first discharge the bypass capacitor, so the driver conducts into the pull-down for longer than in the stand-in of row 2.2, and the clamp and capacitor charge also come from BOOT.
      - Medium
@@ -424,3 +424,18 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - Medium
      - Measured. The run on commit c8a9533 reads vsg 4.818 V, t90 17.33 ns, bbm 1.936 ns, boot_charge 74.79 pC, soa -1.043 V and rail_step_soa -0.654 V, against 4.822 V, 17.27 ns, 1.970 ns, 74.79 pC, -1.035 V and -0.654 V on commit 3421a24 without them.
      - The rows of the tran and step benches of mux2_sky130.
+   * - 12.1
+     - With 100 nF on COM, a select to a lower rail holds the gate three diode drops above OUTn, and t90 reaches 621 ns.
+     - High
+     - None. Three recorded attempts found no stack level inside the window at every corner.
+     - rail_step_t90, pending.
+   * - 12.2
+     - At a turn-off the kick pulled BOOT less Q past 5.0 V, and RB held 5.52 V at an enable.
+     - High
+     - A turn-off clamp of W 50 µm and L 0.5 µm, and CB from BOOT to BS.
+     - Rows soa_terminals and rail_step_soa_terminals.
+   * - 12.3
+     - The documents gave t90, boot_charge and iboot without their conditions, one rail and no load current.
+     - Medium
+     - The notes and pending rows state the conditions and name the misses.
+     - None.

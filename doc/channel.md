@@ -64,6 +64,8 @@ EN0 is EN and not SEL and "gate 1 discharged", and EN1 is EN and SEL and "gate 0
 
 The COM load of the mux2 is 50 mA with a capacitance on COM from none to a maximum of 100 nF. The tran bench runs both ends at every corner and combination, 100 Ω alone and 100 Ω with 100 nF. Each phase starts from a settled COM and ends once COM has settled. bbm is read at the end without capacitance only, because a capacitor's time constant would hide a break of 1 ns.
 
+The tran bench holds both outputs at one rail, so COM does not move at a select while a capacitor holds it. A select to a lower rail while capacitance holds COM is a rail step, which the step bench makes at both of its ends (section Benches).
+
 ## Hand calculation
 
 The figures come from the committed fits through `bss::fit` with the sizes of record at commit 5fc80f3, worked out as in tests/dc.test, with each resistor at the corner's resistor extreme. The clamp scales the fitted diode by W over L, which leaves out narrow-width and short-channel effects (Design review, row 10.4).
@@ -93,7 +95,7 @@ With one channel on, BOOT supplies R2, the gate hold, both reference chains and 
 | tt, 27 °C | 3.701 V | 15.74 | 4.89 | 2.17 | 0.84 | 23.64 |
 | ff, 125 °C | 3.284 V | 19.76 | 6.00 | 2.64 | 0.84 | 29.24 |
 
-The highest sum lies 10.76 µA inside the specification's 40 µA for iboot. ngspice applies no temperature coefficient to the res_xhigh_po body, so silicon draws more at 125 °C (Design review, row 10.3). At ss, 125 °C, VC 4.5 V and a 4.5 V rail the sum is 18.12 µA.
+The highest sum lies 10.76 µA inside the specification's 40 µA for iboot. The sum holds with no current through the pair. With 50 mA from COM into OUTn, COM stands above OUTn and the limiter's shunt adds to the BOOT current (the note Gate limiter of the SKY130 driver, section Results, limiter_load_ua). ngspice applies no temperature coefficient to the res_xhigh_po body, so silicon draws more at 125 °C (Design review, row 10.3). At ss, 125 °C, VC 4.5 V and a 4.5 V rail the sum is 18.12 µA.
 
 No resistor segment reaches 5.0 V in a settled state. R2 holds at most 3.51 V and the reference bias 3.78 V per segment, both at sf, 125 °C with BOOT at 10 V. At the first enable, with BOOT equal to VC, R1 and R2 give BOOT less P of VC / 1.4, 3.214 V at VC 4.5 V, or the clamp where it is lower.
 

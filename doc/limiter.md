@@ -45,11 +45,25 @@ Load current through the pair lifts COM above OUTn by the pair's drop, 0.16 V at
 
 ## Rail step
 
-When SEL selects the lower rail while the 1 µF capacitor holds COM, COM stands 2.7 V above the incoming OUTn. MS is then fully on, and the stack holds Gn about three diode drops above OUTn while MP pours its full current into it. The pair conducts and COM discharges into OUTn. As COM approaches OUTn, MS weakens, and the gate rises onto the plateau and then to its settled level.
+When SEL selects the lower rail while capacitance holds COM, COM stands up to 2.7 V above the incoming OUTn. MS is then fully on, and the stack holds Gn about three diode drops above OUTn while MP pours its full current into it. The pair conducts and COM discharges into OUTn. As COM approaches OUTn, MS weakens, and the gate rises onto the plateau and then to its settled level. The step bench makes this edge with 1 µF alone on COM and with 100 nF and 90 Ω.
 
-The limiter does not withhold the driver, so MP conducts into the stack until COM has come within a few hundred millivolts of OUTn. Only the stretch row rail_step_current judges the pair's peak current, and no document of the kit limits it.
+The limiter does not withhold the driver, so MP conducts into the stack from BOOT until COM has come within a few hundred millivolts of OUTn. The incoming gate therefore reaches 90 % of its settled swing only then, and the row rail_step_t90 is missed (section Hold level at a rail step). The row boot_charge, which the tran bench reads with both outputs at one rail, does not see the charge that the stack carries. Only the stretch row rail_step_current judges the pair's peak current, and no document of the kit limits it.
 
 The step in the other direction needs no limiting. OUTn then lies above COM, MS is off, and Gn is referred to BOOT, which stands VC above COM, the lower terminal. For the same reason the limiter has no shunt to COM.
+
+## Hold level at a rail step
+
+At a select to the lower rail the stack's level over OUTn must lie above 90 % of the incoming gate's settled swing, for the specification's 20 ns of t90, and below the gate limit of 5.5 V, for the row rail_step_gate. At VC 5.5 V and a 1.8 V rail the settled gate stands up to 5.162 V above COM (section Hand calculation, sf, 125 °C), so the 90 % level lies up to about 4.47 V above OUT1, 0.9 × (1.8 V + 5.162 V) less 1.8 V, and the window is about 1.0 V wide. The stack carries MP's full current, 3.61 mA to 23.73 mA in the hand calculation, so its level rises with the driver's current and falls with temperature. The settled gate and its 90 % level rise with temperature. The lowest hold level and the highest 90 % level therefore both fall at sf, 125 °C, and the highest hold level falls at -40 °C.
+
+Three recorded attempts moved the hold level by the number of diodes, their kind and size, and the driver's current. Each ran `signoff sim signoff/mux2_sky130.toml step --schematic --samples 0` on its branch, whose first commit makes the change on commit 43e974c. On the branches of attempts 2 and 3 a second commit lets the benches find the driver pfet beside a stack of pfets.
+
+| Attempt | Branch and commit | Change | rail_step_t90 | rail_step_gate |
+|---|---|---|---|---|
+| 1 | t90-attempt-1, e564ad6 | a fourth nfet diode of W 700 µm and L 0.5 µm | 433.6 ns at sf, 125 °C, VC 5.5 V, 1 of 40 values missed | 5.765 V at fs, -40 °C, VC 5.5 V, 2 of 80 values missed |
+| 2 | t90-attempt-2, cc0f883 | three pfet diodes of W 700 µm and L 0.6 µm, each body on its source | 304.0 ns at sf, 125 °C, VC 5.5 V, 1 of 40 | 5.667 V at fs, -40 °C, VC 5.5 V, 5 of 80 |
+| 3 | t90-attempt-3, 4ea9795 | three pfet diodes of W 1000 µm and L 1 µm, and the headroom device at W 300 µm | 372.3 ns at sf, 125 °C, VC 5.5 V, 1 of 40 | 5.567 V at ss, -40 °C, VC 5.5 V, 3 of 80 |
+
+Each attempt left the hold level below the 90 % level at sf, 125 °C and VC 5.5 V, while in the same set of runs the gate passed 5.5 V at -40 °C and VC 5.5 V. The spread of a diode stack's level over the corners is therefore wider than the window, and the drawn limiter, with the lowest gate peaks, is kept. A level that tracks the settled gate would have to be referred to VC, which exists only between BOOT and COM, and a current that carried it to OUTn while the channel is off would count in ioff. The row rail_step_t90 stays printed as missed and carries these three records as out of reach in the configuration. This conclusion is an analysis of the runs named here, not a run of its own.
 
 ## Turn-on and turn-off
 
@@ -134,11 +148,11 @@ The safe-operating-area rows stay missed. The note Body placement of the SKY130 
 
 ## Left open
 
-- The BOOT charge of a rail step, which no row judges and which was not run on the present limiter. On the third attempt the falling step drew 9.8 nC to 11.4 nC against 0.6 nC without the limiter (copies of the step deck on the branch limiter-attempt-3).
+- The BOOT charge of a select to a lower rail while capacitance holds COM, which boot_charge does not see because the tran bench holds both outputs at one rail. On the third attempt at the limiter the falling step with 1 µF drew 9.8 nC to 11.4 nC against 0.6 nC without the limiter (copies of the step deck on the branch limiter-attempt-3).
 - Rail steps between high rails and with 50 mA forced into COM, and mismatch samples of the gate rows (Design review, rows 6.3, 8.2 and 8.4).
 - A row that reads REF, and the layout with its extracted netlist.
 - The fault short_limiter_burst, which the row rail_step_gate no longer catches.
-- The listed miss unpowered-com-step of `tests/tran_run.test`, which stands in the pending list with its figures (Design review, row 7.2).
+- The listed miss unpowered-com-step of `tests/step_run.test`, which stands in the pending list with its figures (Design review, row 7.2).
 - The SG13G2 driver, whose settled gate lies too close to its gate limit of 3.3 V for a plateau (Design review, row 8.9).
 
 ## Earlier attempts
