@@ -186,46 +186,49 @@ Four cases fail on the present driver and stand in the pending list as listed mi
 
 ## Results
 
-All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533, with the keeper MK of W 100 µm and L 0.5 µm and the bridges CRA and CRB. It took 32 min 18 s on 8 cores, the spec group 1328 s and the faults 608 s, with the test suite running beside it for its first 5 minutes. One tran run took 7.6 s of ngspice on average at the resistive end and 14.6 s at the capacitive end, at most 10.9 s and 22.3 s. Limits are the specification's.
+All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of commit 7aecc6b, with the turn-off clamp of W 50 µm and L 0.5 µm and the limiter's bias capacitor CB. It took 19 min 21 s on 8 cores, the spec group 774 s and the faults 380 s. A step run took 6.8 s of ngspice on average at the held end and 9.6 s at the loaded end, at most 9.3 s and 12.1 s. Limits are the specification's, and the rows below pair_ron are the project's own.
 
 | Row | Figure | Limit | Margin | Case |
 |---|---|---|---|---|
 | ron | 3.086 Ω | ≤ 4 Ω | 0.914 Ω | fs, 125 °C, VC 4.5 V, rail 4.5 V |
-| ron_mc | 2.901 Ω | ≤ 4 Ω | 1.099 Ω | tt, 125 °C, sample 19 |
-| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the extracted pair alone, ss, 125 °C, VC 4.5 V, rail 4.5 V |
-| vsg | 4.818 V | ≤ 5.0 V | 0.182 V | fs, -40 °C, VC 5.5 V, rail 4.5 V, 100 nF, 2.1 ns after EN rises |
-| vsg_mc | 4.456 V | ≤ 5.0 V | 0.544 V | tt, -40 °C, sample 11 |
-| t90 | 17.33 ns | ≤ 20 ns | 2.67 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V |
-| t90_mc | 12.83 ns | ≤ 20 ns | 7.17 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 1 |
-| bbm | 1.936 ns | ≥ 1 ns | 0.936 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
-| bbm_mc | 2.562 ns | ≥ 1 ns | 1.562 ns | tt, -40 °C, sample 21 |
+| ron_mc | 2.901 Ω | ≤ 4 Ω | 1.099 Ω | tt, 125 °C, sample 30 |
+| vsg | 4.816 V | ≤ 5.0 V | 0.184 V | fs, -40 °C, VC 5.5 V, rail 4.5 V |
+| vsg_mc | 4.450 V | ≤ 5.0 V | 0.550 V | tt, -40 °C, sample 39 |
+| t90 | 17.44 ns | ≤ 20 ns | 2.56 ns | sf, 125 °C, VC 5.5 V, rail 1.8 V, met with both outputs at one rail; missed at a select to a lower rail while capacitance holds COM, where the limiter holds the gate about three diode drops above OUTn until COM has discharged (row rail_step_t90) |
+| t90_mc | 12.85 ns | ≤ 20 ns | 7.15 ns | tt, 125 °C, VC 4.5 V, rail 1.8 V, sample 39 |
+| bbm | 1.947 ns | ≥ 1 ns | 0.947 ns | ff, -40 °C, VC 5.5 V, rail 1.8 V |
+| bbm_mc | 2.586 ns | ≥ 1 ns | 1.586 ns | tt, -40 °C, sample 38 |
 | ioff | 0.879 µA | ≤ 1 µA | 0.121 µA | sf, 125 °C, VC 5.5 V, rail 4.5 V, VDD at 0 V |
-| ioff_mc | 0.208 µA | ≤ 1 µA | 0.792 µA | tt, 125 °C, sample 34 |
-| iboot | 31.06 µA | ≤ 40 µA | 8.94 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V |
-| iboot_mc | 26.31 µA | ≤ 40 µA | 13.69 µA | tt, 125 °C, sample 25 |
-| boot_charge | 74.79 pC | ≤ 100 pC | 25.21 pC | ff, 125 °C, VC 5.5 V, rail 4.5 V |
+| ioff_mc | 0.208 µA | ≤ 1 µA | 0.792 µA | tt, 125 °C, sample 3 |
+| iboot | 31.06 µA | ≤ 40 µA | 8.94 µA | ff, 125 °C, VC 5.5 V, rail 4.5 V, read with no current through the pair; 50 mA from COM into OUTn raises it |
+| iboot_mc | 26.34 µA | ≤ 40 µA | 13.66 µA | tt, 125 °C, sample 34, read in the same way |
+| soa | -0.920 V | ≥ 0 V | missed by 0.920 V | fs, 125 °C, VC 5.5 V, rail 1.8 V, 100 Ω, the limiter reference MR of channel 1, 3.4 ns after SEL falls, and -0.663 V with 100 nF |
+| pair_ron | 3.327 Ω | ≤ 4 Ω | 0.673 Ω | the extracted pair alone, ss, 125 °C, VC 4.5 V, rail 4.5 V |
+| soa_terminals | 0.266 V | ≥ 0 V | 0.266 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, 100 nF, the settled gate of channel 1 over its output |
+| boot_charge | 75.59 pC | ≤ 100 pC | 24.41 pC | sf, 125 °C, VC 5.5 V, rail 4.5 V, met with both outputs at one rail; missed at a select to a lower rail while capacitance holds COM, where the limiter's stack carries MP's current from BOOT until COM has discharged |
 | limiter_gate | 5.280 V | ≤ 5.5 V | 0.220 V | sf, 125 °C, VC 5.5 V, rail 1.8 V |
-| rail_step_gate | 5.232 V | ≤ 5.5 V | 0.268 V | sf, 125 °C, VC 5.5 V |
-| soa | -1.043 V | ≥ 0 V | missed by 1.043 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, limiter bias pfet MI of channel 0, 100 Ω, 6.2 ns after EN rises, and -0.663 V with 100 nF |
-| rail_step_soa | -0.654 V | ≥ 0 V | missed by 0.654 V | sf, 125 °C, VC 5.5 V, limiter stack MD3 of channel 0, 6.3 ns after SEL rises |
+| rail_step_gate | 5.232 V | ≤ 5.5 V | 0.268 V | sf, 125 °C, VC 5.5 V, 1 µF |
+| rail_step_t90 | 620.97 ns | ≤ 20 ns | missed by 600.97 ns | sf, 125 °C, VC 4.5 V, the select to the lower rail, 8 of 40 values missed; the select to the higher rail takes at most 15.18 ns |
+| rail_step_soa_terminals | 0.268 V | ≥ 0 V | 0.268 V | sf, 125 °C, VC 5.5 V, 1 µF, the settled gate of channel 1 over its output |
+| rail_step_soa | -0.663 V | ≥ 0 V | missed by 0.663 V | sf, 125 °C, VC 5.5 V, 100 nF and 90 Ω, limiter stack MD1 of channel 0, 5.9 ns after SEL rises, and -0.656 V with 1 µF |
 | unpowered_soa | -0.612 V | ≥ 0 V | missed by 0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, non-overlap pfet MPA1, 0.1 µs after VDD falls |
-| qinj, stretch | 15.37 pC | ≤ 5 pC | missed by 10.37 pC | ff |
+| qinj, stretch | 15.35 pC | ≤ 5 pC | missed by 10.35 pC | ff |
 | rail_step_current, stretch | 0.931 A | ≤ 0.05 A | missed by 0.881 A | sf, -40 °C, VC 5.5 V |
 
-The ioff and ioff_mc rows come from the CI run of `.ci/run` on commit d03ab7a, whose dc bench settles the held states for 10 ms (the note CI time, section dc bench). Every other row read the same figure in that run. The earlier bench read 0.884 µA and 0.209 µA before the held states without VDD had settled.
+Over the tran and step runs BOOT less Q reaches at most 3.60 V and BOOT less BS 3.27 V, both at fs, -40 °C and VC 5.5 V, inside the 5.0 V of RQU, CQ and RB (a listing of the run's data files by a script outside the project, not kept). The least items without the body junctions are the pair's gate over its lower terminal, MT, RQU, CQ and RB lie further inside their limits, and MI is no longer the least device of any run.
 
-The three safe-operating-area rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2.
+The three body rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2. rail_step_t90 stays missed as out of reach, with its analysis and attempts in the note Gate limiter of the SKY130 driver, section Hold level at a rail step.
 
 | Fault | Change | Caught by |
 |---|---|---|
-| no_turnoff_device | MT's gate on BOOT | boot_charge, 2499 pC against 100 pC |
+| no_turnoff_device | MT's gate on BOOT | boot_charge, 2511 pC against 100 pC |
 | no_gate_limiter | the limiter's shunt drain cut | rail_step_gate, 7.690 V against 5.5 V |
-| short_limiter_burst | the lift capacitor cut to a tenth | not caught, rail_step_gate 5.245 V against 5.5 V |
+| short_limiter_burst | the lift capacitor cut to a tenth | not caught, rail_step_gate 5.246 V against 5.5 V |
 | halve_switch_width | switch width and fingers halved | ron, 6.402 Ω against 4 Ω |
 
-short_limiter_burst was caught at 5.542 V with the keeper of W 10 µm and L 1 µm (signoff run on commit 687db1c). The wide keeper holds REF so close to COM that a tenth of the lift now keeps the gate within 13 mV of the clean figure in the run of record. The keeper is not narrowed to have the fault caught, and the fault stands in the pending list.
+short_limiter_burst was caught at 5.542 V with the keeper of W 10 µm and L 1 µm (signoff run on commit 687db1c). The wide keeper holds REF so close to COM that a tenth of the lift keeps the gate within 14 mV of the clean figure in the run of record. The keeper is not narrowed to have the fault caught, and the fault stands in the pending list.
 
-Two size draws of issue 19 were rerun on the present driver. With w_driver_um halved, a single run of the tran bench at sf, 125 °C, VC 5.5 V and a 1.8 V rail on a copy of the netlist of commit 3421a24 read t90 24.84 ns, which the t90 row catches. No row reads REF, so the keeper's length doubled is caught by the case limiter-keeper-dip of tests/tran_run.test (section Checks).
+Two size draws of issue 19 were rerun on the driver of commit 3421a24. With w_driver_um halved, a single run of the tran bench at sf, 125 °C, VC 5.5 V and a 1.8 V rail on a copy of that netlist read t90 24.84 ns, which the t90 row catches. No row reads REF, so the keeper's length doubled is caught by the case limiter-keeper-dip of tests/tran_run.test (section Checks).
 
 ## Earlier attempts
 

@@ -1,6 +1,6 @@
 # Gate limiter of the SKY130 driver
 
-The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as the tree of commit c8a9533 draws it, whose limiter is that of commit 3421a24. The driver is described in the note SKY130 channel and mux2, and the bodies of the limiter's devices in the note Body placement of the SKY130 mux2.
+The gate limiter keeps each switch gate Gn of the SKY130 mux2 within the specification's gate limit of 5.5 V above the lower of COM and OUTn while a rail step discharges COM into a lower rail. It is the cell `limiter` of each driver, built from kit devices only. This note describes it as the tree of commit 7aecc6b draws it, whose limiter is that of commit 3421a24 with the bias capacitor CB of commit 43e974c. The driver is described in the note SKY130 channel and mux2, and the bodies of the limiter's devices in the note Body placement of the SKY130 mux2.
 
 ## Design
 
@@ -77,7 +77,7 @@ At each turn-off the falling gate pushes REF down through CL, and MK catches it 
 
 MK is a diode from COM to REF. It holds REF near COM after each turn-off and while the channel is off, so that REF does not stand far below COM when the next turn-on or rail step begins. No row reads REF. The case limiter-keeper-dip of `tests/tran_run.test` checks that REF stays within 1.95 V below COM at both ends of the COM load, and that it does not on copies of the netlist with the keeper's length doubled or without the keeper. Section Results gives the dips of REF with each keeper.
 
-The keeper was widened from W 10 µm, L 1 µm to W 100 µm, L 0.5 µm in commit 3421a24. The wide keeper holds REF close enough to COM that the lift has less to do. In the run of record the fault short_limiter_burst, which cuts CL to a tenth of its area, moved the incoming gate of the rail step by only 13 mV, and the row rail_step_gate no longer catches it. The fault stands in the pending list. The keeper was not narrowed to have the fault caught.
+The keeper was widened from W 10 µm, L 1 µm to W 100 µm, L 0.5 µm in commit 3421a24. The wide keeper holds REF close enough to COM that the lift has less to do. In the run of record the fault short_limiter_burst, which cuts CL to a tenth of its area, moved the incoming gate of the rail step by only 14 mV, and the row rail_step_gate no longer catches it. The fault stands in the pending list. The keeper was not narrowed to have the fault caught.
 
 The lift is still needed. With the wide keeper and without CL the incoming gate of the rail step passes the gate limit (section Results).
 
@@ -105,18 +105,19 @@ The sf, 125 °C, VC 5.5 V row holds the highest plateau. The standing current ru
 
 ## Results
 
-The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533, whose limiter is that of commit 3421a24 and whose driver adds the bridges of the clamp reference's bias. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, and the limiter deck sets the gear method itself. Limits are the specification's, and figures are read from the logs of that run unless the last column names another.
+The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit 7aecc6b, whose limiter adds CB to that of commit 3421a24. The tran and step benches integrate with the trapezoidal rule damped by xmu 0.45, and the limiter deck sets the gear method itself. Limits are the specification's, and figures are read from the logs of that run unless the last column names another.
 
 | Figure | Value | Case | Limit | Run |
 |---|---|---|---|---|
 | limiter_gate | 5.280 V | sf, 125 °C, VC 5.5 V, rail 1.8 V | at most 5.5 V | limiter bench |
-| rail_step_gate | 5.232 V | sf, 125 °C, VC 5.5 V | at most 5.5 V | step bench |
+| rail_step_gate | 5.232 V | sf, 125 °C, VC 5.5 V, 1 µF | at most 5.5 V | step bench |
+| rail_step_t90 | 620.97 ns | sf, 125 °C, VC 4.5 V, 100 nF and 90 Ω, the select to the lower rail | at most 20 ns, missed | step bench |
 | limiter_drop_v, the gate's fall below its settled level plus a mismatch of 0.16 V | 0.108 V at most | fs, -40 °C, VC 4.5 V, rail 1.8 V | no row | limiter bench |
-| limiter_load_ua, the BOOT current added at that mismatch | 60.68 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
+| limiter_load_ua, the BOOT current added at that mismatch | 60.71 µA at most | fs, -40 °C, VC 5.5 V, rail 4.5 V | no row | limiter bench |
 | rail_step_current, stretch | 0.931 A | sf, -40 °C, VC 5.5 V | at most 0.05 A, missed | step bench |
-| soa | -1.043 V | ss, 125 °C, VC 4.5 V, rail 4.5 V, body of MI of channel 0, 100 Ω on COM, 6.2 ns after EN rises | at least 0 V, missed | tran bench |
-| the same at the capacitive end | -0.663 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of MD3 of channel 0, 100 Ω and 100 nF on COM, 6.1 ns after SEL rises | at least 0 V, missed | tran bench |
-| rail_step_soa | -0.654 V | sf, 125 °C, VC 5.5 V, body of MD3 of channel 0, 6.3 ns after SEL rises | at least 0 V, missed | step bench |
+| soa | -0.920 V | fs, 125 °C, VC 5.5 V, rail 1.8 V, body of MR of channel 1, 100 Ω on COM, 3.4 ns after SEL falls | at least 0 V, missed | tran bench |
+| the same at the capacitive end | -0.663 V | sf, 125 °C, VC 5.5 V, rail 4.5 V, body of MD3 of channel 0, 100 Ω and 100 nF on COM, 5.9 ns after SEL rises | at least 0 V, missed | tran bench |
+| rail_step_soa | -0.663 V | sf, 125 °C, VC 5.5 V, body of MD1 of channel 0, 100 nF and 90 Ω on COM, 5.9 ns after SEL rises, and -0.656 V on MD3 with 1 µF | at least 0 V, missed | step bench |
 | unpowered_soa | -0.612 V | sf, 125 °C, VC 5.5 V, rail 1.8 V, body of the non-overlap pfet MPA1, 0.1 µs after VDD falls | at least 0 V, missed | unpowered bench |
 | REF below COM, resistive and capacitive end | 1.66 V and 1.85 V | tt, 27 °C, VC 4.5 V, rail 4.5 V | no row | single runs of the tran bench on copies of the netlist of commit c8a9533 |
 | the same with the keeper's length doubled | 2.11 V and 2.38 V | the same | no row | the same |
@@ -124,14 +125,14 @@ The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commi
 | the same with the keeper of W 10 µm, L 1 µm | 3.48 V and 3.80 V | the same | no row | runs of limiter-keeper-dip at commit 687db1c |
 | rail_step_gate with the wide keeper and without CL | 6.34 V | fs, -40 °C, VC 5.5 V | at most 5.5 V | a single run of the step bench on a copy of the netlist of commit 3421a24 |
 
-The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench read -0.766 V on MR of channel 0 in the run on commit 3421a24 and -0.758 V in the run of record.
+The previous signoff run, on the tree of commit 687db1c with the keeper of W 10 µm and L 1 µm, gave the same limiter_gate, rail_step_gate and unpowered_soa. Its soa was -1.054 V at sf, 125 °C, VC 5.5 V and a 1.8 V rail, on MR of channel 0 3.8 ns after EN falls, and its rail_step_soa -0.994 V at sf, 125 °C and VC 5.5 V, on MR of channel 1. With the wide keeper MR is no longer the least device of the step bench, and at the case of that soa figure the tran bench read -0.766 V on MR of channel 0 in the run on commit 3421a24 and -0.758 V in the run on commit c8a9533.
 
 The safe-operating-area rows stay missed. The note Body placement of the SKY130 mux2 gives their causes and why no body placement meets them.
 
 | Fault | Change | Result in the run of record |
 |---|---|---|
 | no_gate_limiter | MS's drain moved to a net of its own | caught by rail_step_gate, 7.690 V at sf, 125 °C, VC 5.5 V |
-| short_limiter_burst | CL cut to a tenth of its area, 7.115 µm square | not caught, 5.245 V against 5.232 V without the fault at sf, 125 °C, VC 5.5 V, and caught at 5.542 V in the run of commit 687db1c |
+| short_limiter_burst | CL cut to a tenth of its area, 7.115 µm square | not caught, 5.246 V against 5.232 V without the fault at sf, 125 °C, VC 5.5 V, and caught at 5.542 V in the run of commit 687db1c |
 
 ## Checks
 

@@ -1,6 +1,6 @@
 # Body placement of the SKY130 mux2
 
-This note gives the body of every device of the SKY130 mux2 as commit c8a9533 draws it, the junctions that still forward-bias, and the attempts made on them. The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit c8a9533. Nothing was simulated for this note. Its figures were read from the logs of that run and of the run on commit 3421a24, which lacked the bridges CRA and CRB of the reference bias, from the note SKY130 channel and mux2 for the run of commit 687db1c, and from the note Device bodies of the SKY130 mux2 on the unmerged branch soa-bodies (commit 2d0b3e3), called the branch note below.
+This note gives the body of every device of the SKY130 mux2 as commit 7aecc6b draws it, the junctions that still forward-bias, and the attempts made on them. The run of record is `signoff run signoff/mux2_sky130.toml` on the tree of commit 7aecc6b. Nothing was simulated for this note. Its figures were read from the logs of that run, of the run on commit c8a9533, before the limiter's bias capacitor CB and the wider turn-off clamp, and of the run on commit 3421a24, which lacked the bridges CRA and CRB of the reference bias, from the note SKY130 channel and mux2 for the run of commit 687db1c, and from the note Device bodies of the SKY130 mux2 on the unmerged branch soa-bodies (commit 2d0b3e3), called the branch note below.
 
 ## Body rule
 
@@ -16,14 +16,14 @@ DNW marks deep n-well. The kit table judges the res_xhigh_po segments and the Mi
 |---|---|---|---|
 | M1, M2, switch pair | pair | VSS | COM, OUTn and S lie above VSS while the channel conducts. Not met after a cut-off |
 | MH, headroom, MC1 to MC3, clamp reference, MQC1 to MQC3, turn-off clamp | driver | each on its own source, DNW | each is a diode from BOOT downwards, whose source is its lower terminal |
-| MF, clamp follower | driver | P, its source, DNW | R1 and MT hold P below BOOT, its drain |
+| MF, clamp follower | driver | P, its source, DNW | R1 and MT hold P below BOOT, its drain. Not met when COM and BOOT fall at a select with 100 Ω alone on COM |
 | MP, driver pfet, MT, turn-off pfet | driver | BOOT | H, G and P lie at or below BOOT |
 | MEA, MEB, enable | driver | VSS | ED and EM should stay at or above VSS. Not met at a turn-off |
 | MD, gate pull-down, MK, kick | driver | VSS | G, Q and EN stay at or above VSS |
-| MR, reference, MK, keeper | limiter | VSS | REF should stay above VSS. Not met at a turn-off on a 1.8 V rail |
-| MI, bias pfet | limiter | BS, its source, in its own n-well | REF should stay below BS. Not met at a turn-on with 100 Ω alone on COM |
+| MR, reference, MK, keeper | limiter | VSS | REF should stay above VSS. Not met at a turn-off |
+| MI, bias pfet | limiter | BS, its source, in its own n-well | REF should stay below BS, and CB holds BS to BOOT at a fast rise of BOOT |
 | MD1 to MD3, stack | limiter | each on its own source, DNW | each diode's source is its lower terminal while the stack conducts. Not met at a turn-off |
-| MS, shunt, MB, blocking | limiter | VSS | K3 and KB should stay above VSS. Not met at a turn-off on a 1.8 V rail |
+| MS, shunt, MB, blocking | limiter | VSS | K3 and KB should stay above VSS. Not met at a turn-off |
 | pfets of the non-overlap stage | nonoverlap | VDD | outputs lie at or below VDD while VDD is present. Not met when VDD falls |
 | nfets of the non-overlap stage, sense nfets MS0, MS1 | nonoverlap | VSS | outputs lie at or above VSS between edges. Not met at an edge (Out of reach) |
 
@@ -31,19 +31,21 @@ Section Remaining items describes each junction marked as not met. The run of re
 
 ## Remaining items
 
-The table counts the least device that each run of the run of record prints, over the 40 corner runs of the tran bench at each end of the COM load, the 20 step runs in each direction and the 20 unpowered runs. The counts were taken by a script, not kept. The causes were read from the schematics and from the branch note's analysis of commit 8ba5684, whose limiter, pair and enable path are drawn as now. No waveform of the run of record was examined for them.
+The table counts the least device that each run of the run of record prints, over the 40 corner runs of the tran bench at each end of the COM load, the 20 step runs in each direction at each end of the step bench and the 20 unpowered runs, 180 figures in all. The counts were taken by a script, not kept, and the ends and rails of the tran runs from the same bench in `signoff sim signoff/mux2_sky130.toml tran --schematic --samples 0` on the same tree, whose figures equal those of the run of record. The causes were read from the schematics and from the branch note's analysis of commit 8ba5684, whose limiter, pair and enable path are drawn as now. No waveform of the run of record was examined for them.
 
 | Junction | Least in | Worst figure | Cause |
 |---|---|---|---|
-| MI of the incoming channel, REF to BS | 20 tran runs at 100 Ω, all at a 4.5 V rail | -1.043 V, ss, 125 °C, VC 4.5 V, channel 0, 6.2 ns after EN rises | With 100 Ω alone, COM and BOOT rise by the rail within nanoseconds at the enable and after the break-before-make gap. BS hangs from BOOT through RB, while CL lifts REF with the rising gate, so REF passes BS |
-| MR and MK of the outgoing channel, REF to VSS | 18 tran runs at 100 Ω, all at a 1.8 V rail | -0.920 V, fs, 125 °C, VC 5.5 V, channel 0, 3.4 ns after EN falls | The falling gate pushes REF down through CL, and the keeper catches it only below COM, so REF passes VSS when COM is low |
-| MS of channel 0, KB to VSS | 2 tran runs at 100 Ω, at a 1.8 V rail | -0.613 V, fs, -40 °C, VC 4.5 V, 2.4 ns after EN falls | The stack drags K3 and KB below VSS after EN falls |
-| MD1 to MD3 of the outgoing channel | 11 tran runs with 100 nF, all at a 4.5 V rail, and 10 step runs with SEL rising | -0.663 V, tran, sf, 125 °C, VC 5.5 V, rail 4.5 V, MD3 of channel 0, 6.1 ns after SEL rises. -0.654 V, step, sf, 125 °C, VC 5.5 V, MD3 of channel 0, 6.3 ns after SEL rises | The outgoing gate falls faster than K1 to K3, which follow it only through the stack's junctions |
-| M1 of the outgoing pair, S to VSS | 17 tran runs with 100 nF and 16 step runs | -0.560 V, tran, fs, -40 °C, VC 4.5 V, rail 1.8 V, 2.6 ns after SEL rises | After the cut-off the gate's fall couples S below VSS through the pair's gate capacitance |
-| MEA of the outgoing channel, ED or EM to VSS | 12 tran runs with 100 nF, 11 of them at a 1.8 V rail, and 14 step runs | -0.541 V, tran, fs, 125 °C, VC 5.5 V, rail 1.8 V, 3.8 ns after SEL rises | As the gate falls, MP's gate-drain capacitance pulls P down, and the bridges pass that step to ED |
+| MR of the outgoing channel, REF to VSS | 25 tran runs at 100 Ω, 18 of them at a 1.8 V rail | -0.920 V, fs, 125 °C, VC 5.5 V, rail 1.8 V, channel 1, 3.4 ns after SEL falls | The falling gate pushes REF down through CL, and the keeper catches it only below COM, so REF passes VSS when COM is low |
+| MD1 to MD3 of the outgoing channel | 11 tran runs with 100 nF, all at a 4.5 V rail, and 29 step runs, 22 of them with SEL rising | -0.663 V, tran, sf, 125 °C, VC 5.5 V, rail 4.5 V, MD3 of channel 0, 5.9 ns after SEL rises. -0.663 V, step with 100 nF and 90 Ω, sf, 125 °C, VC 5.5 V, MD1 of channel 0, 5.9 ns after SEL rises | The outgoing gate falls faster than K1 to K3, which follow it only through the stack's junctions |
+| MEA of the outgoing channel, ED or EM to VSS | 14 tran runs, 13 of them with 100 nF and 11 at a 1.8 V rail, and 17 step runs | -0.660 V, tran, ss, 125 °C, VC 4.5 V, rail 4.5 V, 100 Ω, channel 0, 2.8 ns after EN falls | As the gate falls, MP's gate-drain capacitance pulls P down, and the bridges pass that step to ED |
+| MF of the incoming channel, P to BOOT | 4 tran runs at 100 Ω, all at a 4.5 V rail | -0.649 V, ff, 125 °C, VC 4.5 V, rail 4.5 V, channel 0, 3.2 ns after SEL falls | While both channels are off at a select, the load pulls COM and BOOT down within nanoseconds, and P, held to BOOT only through R1, stands above BOOT (Design review, row 5.9) |
+| MS of the outgoing channel, KB to VSS | 10 tran runs at 100 Ω, 8 of them at a 4.5 V rail | -0.608 V, fs, -40 °C, VC 5.5 V, rail 4.5 V, channel 0, 2.3 ns after EN falls | The stack drags K3 and KB below VSS after EN falls |
+| M1 of the outgoing pair, S to VSS | 16 tran runs with 100 nF and 34 step runs | -0.560 V, tran, fs, -40 °C, VC 4.5 V, rail 1.8 V, channel 0, 2.7 ns after EN falls | After the cut-off the gate's fall couples S below VSS through the pair's gate capacitance |
 | MPA1 of the non-overlap stage, ENB1 to VDD | all 20 unpowered runs | -0.612 V, sf, 125 °C, VC 5.5 V, rail 1.8 V, 0.1 µs after VDD falls | The bodies on VDD fall below charged outputs that have no path to follow VDD |
 
-In the run on commit 3421a24 the reference bias segment RKA of channel 1 held 5.675 V against the table's 5.0 V, 4.6 ns after EN rose at sf, -40 °C, VC 5.5 V and a 4.5 V rail with 100 Ω on COM. COM and BOOT rose by the rail, CKB and CKC carried K3 with them, and KR stayed. Commit 22ecd3c bridges each segment with 10 µm square of MiM, CRA and CRB, and no run of the run of record names a resistor.
+MI was the least device of 20 tran runs at 100 Ω in the run on commit c8a9533, at -1.043 V, and of none in the run of record.
+
+In the run on commit 3421a24 the reference bias segment RKA of channel 1 held 5.675 V against the table's 5.0 V, 4.6 ns after EN rose at sf, -40 °C, VC 5.5 V and a 4.5 V rail with 100 Ω on COM. COM and BOOT rose by the rail, CKB and CKC carried K3 with them, and KR stayed. Commit 22ecd3c bridges each segment with 10 µm square of MiM, CRA and CRB. The rows soa_terminals and rail_step_soa_terminals judge every limit but the body junctions, so that a gate, channel, resistor or capacitor item shows beside a forward-biased body. Both are met in the run of record, at 0.266 V and 0.268 V, and their least item is the pair's settled gate over its output.
 
 ## Attempts
 
@@ -63,6 +65,6 @@ Rows marked as from the branch note quote figures that were not rerun. Its signo
 
 An nfet body can sit on VSS or, in deep n-well, on its own source. A body on the source serves a device whose source is always the same terminal. A switching nfet has none, since its channel terminals swap roles, and a body tied to either forward-biases in one state. Its body must therefore lie at or below both terminals, and no node of the mux2 lies below VSS.
 
-A node that a channel or a resistance holds at VSS while an edge couples charge out of it dips below VSS by the coupled current times that resistance. The outputs of the logic nfets do so at their input edges, and the pair's shared source does so after a cut-off. A body on S would forward-bias under load, because S then lies between COM and OUTn. The run of record names the pair as the least device in 33 runs. On commit 5af629b, whose logic and pair are connected as now, the branch note reads the logic nfets at -0.050 V and -0.102 V and the pair at -0.354 V and -0.235 V in the tran and step benches, and the NAND nfet MNA at -0.436 V in the unpowered bench.
+A node that a channel or a resistance holds at VSS while an edge couples charge out of it dips below VSS by the coupled current times that resistance. The outputs of the logic nfets do so at their input edges, and the pair's shared source does so after a cut-off. A body on S would forward-bias under load, because S then lies between COM and OUTn. The run of record names the pair as the least device in 50 runs. On commit 5af629b, whose logic and pair are connected as now, the branch note reads the logic nfets at -0.050 V and -0.102 V and the pair at -0.354 V and -0.235 V in the tran and step benches, and the NAND nfet MNA at -0.436 V in the unpowered bench.
 
 Each of the rows soa, rail_step_soa and unpowered_soa therefore stays below 0 V whatever the sizes, since each bench drives a junction of this kind. A pfet's well can stand above its rail, which removes the pfet half only while VDD is present (Attempts, row 4). The three rows stay printed as missed with their figures and stand in the pending list with this note as their reason. This conclusion is an analysis of the runs named above, not a run of its own.
