@@ -148,7 +148,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - The rail step bench stopped long before the limiter releases. With 1 µF on COM an ideal limiter at 5.0 V engaged 12 ns after the edge and released 5.98 µs after it, while at a fixed 300 ns cut-off COM still stood at 4.27 V and the limiter still acted. A limiter that lets go when its burst ends would pass.
      - Medium
      - Each step lasts until COM has settled within 1 % of the new rail and the limiter has released, and the 1 µF case stays.
-     - benches/step.tcl runs each step for 30 µs and fails unless COM has come within 1 % of the new rail by its end (tests/tran.test, cases tran-settled-inside and tran-settled-outside). Whether the limiter has released is not checked by the bench. The row rail_step_gate reads the gate over the whole step, and in the 21 step runs of the limiter's note every step settled within 1 % of the new rail.
+     - benches/step.tcl runs each step of its held end, with 1 µF alone on COM, for 30 µs and fails unless COM has come within 1 % of the new rail by its end (tests/tran.test, cases tran-settled-inside and tran-settled-outside). Whether the limiter has released is not checked by the bench. The row rail_step_gate reads the gate over the whole step, and in the 21 step runs of the limiter's note every step settled within 1 % of the new rail.
    * - 5.1
      - ngspice applies no temperature coefficient to the body of sky130_fd_pr__res_xhigh_po. The fit gives 2083 Ω per square at 1.41 µm, tt, at -40, 27 and 125 °C alike (fits/sky130.tcl), while the card's coefficients (tc1 of -2.47·10⁻³ K⁻¹ and tc2 of 2.7·10⁻⁶ K⁻² from 25 °C) give about 22 % less at 125 °C. The body is written as an expression of its terminal voltages, which appears to be why. A divider sized on the simulated value draws about 28 % more from BOOT at 125 °C than the simulation shows. The rhigh fit of SG13G2 does fall with temperature, from 1478 Ω per square at 27 °C to 1175 Ω at 125 °C at 1 µm, tt.
      - Medium
@@ -430,7 +430,7 @@ Rows 1.1 to 1.9 are the findings of the first review, whose figures are quoted f
      - None. Three recorded attempts found no stack level inside the window at every corner.
      - rail_step_t90, pending.
    * - 12.2
-     - At a turn-off the kick pulled BOOT less Q past 5.0 V, and RB held 5.52 V at an enable.
+     - The turn-off kick could pull BOOT less Q past 5.0 V when it lasts, and RB held 5.52 V at an enable.
      - High
      - A turn-off clamp of W 50 µm and L 0.5 µm, and CB from BOOT to BS.
      - Rows soa_terminals and rail_step_soa_terminals.

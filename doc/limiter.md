@@ -53,7 +53,7 @@ The step in the other direction needs no limiting. OUTn then lies above COM, MS 
 
 ## Hold level at a rail step
 
-At a select to the lower rail the stack's level over OUTn must lie above 90 % of the incoming gate's settled swing, for the specification's 20 ns of t90, and below the gate limit of 5.5 V, for the row rail_step_gate. At VC 5.5 V and a 1.8 V rail the settled gate stands up to 5.162 V above COM (section Hand calculation, sf, 125 °C), so the 90 % level lies up to about 4.47 V above OUT1, 0.9 × (1.8 V + 5.162 V) less 1.8 V, and the window is about 1.0 V wide. The stack carries MP's full current, 3.61 mA to 23.73 mA in the hand calculation, so its level rises with the driver's current and falls with temperature. The settled gate and its 90 % level rise with temperature. The lowest hold level and the highest 90 % level therefore both fall at sf, 125 °C, and the highest hold level falls at -40 °C.
+At a select to the lower rail the stack's level over OUTn must lie above 90 % of the incoming gate's settled swing, for the specification's 20 ns of t90, and below the gate limit of 5.5 V, for the row rail_step_gate. At VC 5.5 V and a 1.8 V rail the settled gate stands up to 5.162 V above COM (section Hand calculation, sf, 125 °C), so the 90 % level lies up to about 4.47 V above OUT1, 0.9 × (1.8 V + 5.162 V) less 1.8 V, and the window is about 1.0 V wide. The stack carries MP's full current, 3.61 mA to 23.73 mA in the hand calculation, so its level rises with the driver's current and falls with temperature. The settled gate and its 90 % level rise with temperature. The lowest hold level and the highest 90 % level therefore both occur at sf, 125 °C, and the highest hold level occurs at -40 °C.
 
 Three recorded attempts moved the hold level by the number of diodes, their kind and size, and the driver's current. Each ran `signoff sim signoff/mux2_sky130.toml step --schematic --samples 0` on its branch, whose first commit makes the change on commit 43e974c. On the branches of attempts 2 and 3 a second commit lets the benches find the driver pfet beside a stack of pfets.
 
