@@ -2,6 +2,7 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require bss
 set kit [bss::kit::load sky130]
 set sizes [bss::sizes::read sky130]
+set fits [bss::fit::load [file join $::bss::root fits sky130.tcl] sky130]
 
 proc size {name} {
     return [dict get $::sizes $name]
@@ -30,7 +31,9 @@ file delete -force $folder
 file mkdir $folder
 set runs [bss::pool::run $jobs 4 $folder {apply {args {}}}]
 
-puts "corner temp | BOOT less Q (V) | kick (mA)"
+# MT's current into P at that gate drive from the driver fit, and RQU's
+# current from the resistor fit
+puts "corner temp | BOOT less Q (V) | kick (mA) | MT (mA) | RQU (uA)"
 foreach job $jobs {
     set name [dict get $job name]
     lassign [dict get $runs $name] worker status
@@ -43,5 +46,7 @@ foreach job $jobs {
         exit 1
     }
     lassign [lrange [split $name _] 1 2] corner temp
-    puts [format "%-4s %4d | %6.3f | %5.2f" $corner $temp $across $kick]
+    set turnoff [expr {[bss::fit::driver_ua_per_um $fits $corner $temp $across] * [size w_turnoff_um] * 1e-3}]
+    set release [expr {$across / [bss::fit::resistor_ohm $fits $corner $temp [size w_resistor_um] [size l_release_um]] * 1e6}]
+    puts [format "%-4s %4d | %6.3f | %5.2f | %5.2f | %5.2f" $corner $temp $across $kick $turnoff $release]
 }

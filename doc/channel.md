@@ -82,7 +82,7 @@ With BOOT at 10 V the settled clamp runs from 2.980 V at sf, 125 °C to 4.293 V 
 
 ### Turn-off device
 
-The kick lasts until the outgoing gate reads discharged, so the turn-off clamp must hold Q for as long as a slow gate takes. With MK held on, its gate at 3.6 V, its source at 0 V and BOOT at 10 V, MK draws 1.43 mA to 2.27 mA through three diodes of W 50 µm and L 0.5 µm, which hold BOOT less Q at 3.536 V (sf, 125 °C) to 4.203 V (fs, -40 °C), inside the 5.0 V of RQU and CQ and the 5.5 V of MT (operating points printed by `tclsh doc/kick_hand.tcl`). MT then sources 2.63 mA to 4.71 mA into P by the driver fit, and RQU draws at most 9.9 µA, at fs, -40 °C.
+The kick lasts until the outgoing gate reads discharged, so the turn-off clamp must hold Q for as long as a slow gate takes. With MK held on, its gate at 3.6 V, its source at 0 V and BOOT at 10 V, MK draws 1.43 mA to 2.27 mA through three diodes of W 50 µm and L 0.5 µm, which hold BOOT less Q at 3.536 V (sf, 125 °C) to 4.203 V (fs, -40 °C), inside the 5.0 V of RQU and CQ and the 5.5 V of MT. MT then sources 2.63 mA to 4.71 mA into P by the driver fit, and RQU draws at most 9.89 µA, at fs, -40 °C. `tclsh doc/kick_hand.tcl` prints these figures from operating points of the clamp and MK and from the fits.
 
 ### Divider and gate hold
 
@@ -215,7 +215,7 @@ All figures come from `signoff run signoff/mux2_sky130.toml` on the tree of comm
 | qinj, stretch | 15.35 pC | ≤ 5 pC | missed by 10.35 pC | ff |
 | rail_step_current, stretch | 0.931 A | ≤ 0.05 A | missed by 0.881 A | sf, -40 °C, VC 5.5 V |
 
-Over the tran and step runs BOOT less Q reaches at most 3.60 V and BOOT less BS 3.27 V, both at fs, -40 °C and VC 5.5 V, inside the 5.0 V of RQU, CQ and RB (a listing of the run's data files by a script outside the project, not kept). The least items without the body junctions are the pair's gate over its lower terminal, MT, RQU, CQ and RB lie further inside their limits, and MI is no longer the least device of any run.
+Over the tran and step runs BOOT less Q reaches at most 3.60 V and BOOT less BS 3.27 V, both at fs, -40 °C and VC 5.5 V, inside the 5.0 V of RQU, CQ and RB (a listing of the run's data files by a script outside the project, not kept). The least item of both rows without the body junctions is the pair's settled gate over its output, MT, RQU, CQ and RB lie further inside their limits, and MI is no longer the least device of any run.
 
 The three body rows stay missed and stand in the pending list. Their analysis and attempts are in the note Body placement of the SKY130 mux2. rail_step_t90 stays missed as out of reach, with its analysis and attempts in the note Gate limiter of the SKY130 driver, section Hold level at a rail step.
 

@@ -53,7 +53,7 @@ The step in the other direction needs no limiting. OUTn then lies above COM, MS 
 
 ## Hold level at a rail step
 
-At a select to the lower rail the stack's level over OUTn must lie above 90 % of the incoming gate's settled swing, for the specification's 20 ns of t90, and below the gate limit of 5.5 V, for the row rail_step_gate. At VC 5.5 V and a 1.8 V rail the settled gate stands up to 5.162 V above COM (section Hand calculation, sf, 125 °C), so the 90 % level lies up to about 4.47 V above OUT1, 0.9 × (1.8 V + 5.162 V) less 1.8 V, and the window is about 1.0 V wide. The stack carries MP's full current, 3.61 mA to 23.73 mA in the hand calculation, so its level rises with the driver's current and falls with temperature. The settled gate and its 90 % level rise with temperature. The lowest hold level and the highest 90 % level therefore both occur at sf, 125 °C, and the highest hold level occurs at -40 °C.
+At a select to the lower rail the stack's level over OUTn must lie above 90 % of the incoming gate's settled swing, for the specification's 20 ns of t90, and below the gate limit of 5.5 V, for the row rail_step_gate. At VC 5.5 V and a 1.8 V rail the settled gate stands up to 5.162 V above COM (section Hand calculation, sf, 125 °C), so the 90 % level lies up to about 4.47 V above OUT1, 0.9 × (1.8 V + 5.162 V) less 1.8 V, and the window is about 1.0 V wide. The stack carries MP's full current, 3.61 mA to 23.73 mA in the hand calculation, which is highest when cold, so its level is highest when cold. The settled gate and its 90 % level rise with temperature (the same table, fs, from 4.675 V at -40 °C to 4.986 V at 125 °C). The lowest hold level and the highest 90 % level therefore both occur at sf, 125 °C, and the highest hold level occurs at -40 °C.
 
 Three recorded attempts moved the hold level by the number of diodes, their kind and size, and the driver's current. Each ran `signoff sim signoff/mux2_sky130.toml step --schematic --samples 0` on its branch, whose first commit makes the change on commit 43e974c. On the branches of attempts 2 and 3 a second commit lets the benches find the driver pfet beside a stack of pfets.
 
@@ -69,7 +69,7 @@ Each attempt left the hold level below the 90 % level at sf, 125 °C and VC 5.5 
 
 At turn-on the gate rises from VSS within a few nanoseconds, and CL lifts REF with it, so that MS is strong before the gate passes the gate limit. REF then relaxes through MR to its standing level. The charge that CL moves comes from the gate, not from BOOT, and it takes the place of the plan's timed burst of bias after each enable edge.
 
-When COM and BOOT rise by the rail within nanoseconds, as at an enable with no capacitance on COM, CB carries BS up with BOOT. Without it BS followed only through RB, which then held up to 5.52 V against the 5.0 V of a segment, and REF, lifted by CL, passed BS.
+When COM and BOOT rise by the rail within nanoseconds, as at an enable with no capacitance on COM, CB carries BS up with BOOT. Without it BS followed only through RB, which then held up to 5.52 V against the 5.0 V of a segment (signoff sim of the tran bench on the schematic of the tree of commit abe7c84, fs, 125 °C, VC 5.5 V, a 4.5 V rail), and REF, lifted by CL, passed BS (the run on commit c8a9533, the note Body placement of the SKY130 mux2, section Remaining items).
 
 At each turn-off the falling gate pushes REF down through CL, and MK catches it below COM.
 
